@@ -1,0 +1,63 @@
+# ============================================================================
+# Makefile : layouts, netlists, tests and sign-off
+# ============================================================================
+PDK_ROOT ?= /opt/pdk
+PDK      ?= ihp-sg13g2
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+PYTHON   ?= python3
+KLAYOUT  ?= klayout
+XSCHEM   ?= xschem
+SIGNOFF  ?= signoff
+
+SIZES    := 4 16 32
+ROWS     := $(SIZES:%=buffer_row_%)
+CONFIGS  := primitives
+SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py)
+
+export PDK_ROOT PDK
+
+.PHONY: all gds netlists test pytest signoff area clean
+
+all: gds netlists
+
+# ---------------------------------------------------------------- layouts
+
+gds: $(ROWS:%=build/gds/%.gds)
+
+# The kit's PCell loader writes its preprocessed modules into the temporary
+# folder under fixed names, so every KLayout run gets a folder of its own.
+build/gds/%.gds: $(SOURCES)
+	@mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r jiatap/build.py \
+	  -rd root=$(CURDIR) -rd out=$(CURDIR)/build/gds -rd cells=$*
+
+# ---------------------------------------------------------------- schematics
+
+netlists: $(ROWS:%=build/xschem/%.spice)
+
+xschem/buffer_row_%.sch: xschem/rows.py
+	$(PYTHON) xschem/rows.py $*
+
+# xschem exits without a netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch xschem/stage.sch xschem/stage.sym
+	@mkdir -p build/xschem "$(or $(HOME),/tmp)/.xschem"
+	cd xschem && $(XSCHEM) -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
+	  --tcl 'set top_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $*.sch
+	@grep -q '^\.subckt stage' $@
+
+# ---------------------------------------------------------------- checks
+
+test: pytest signoff area
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
+
+area: build/signoff/primitives/report.json
+	$(PYTHON) -m jiatap.checks.area --report $< $(ROWS)
+
+clean:
+	rm -rf build

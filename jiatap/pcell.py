@@ -1,0 +1,90 @@
+# ============================================================================
+# pcell.py : SG13_dev PCell instances with readable geometry
+# ============================================================================
+from dataclasses import dataclass
+
+from .tech import KitError
+
+MOS_KINDS = ("nmos", "pmos")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def microns(value):
+    """PCell parameters are strings such as '0.5u'."""
+    return f"{round(value, 4):g}u"
+
+
+def check_mos(tech, width, length, fingers):
+    """Reject a finger the PCell would draw without contacts, or too short a gate."""
+    min_length = tech.rule("Gat_a")
+    if length < min_length - 1e-9:
+        raise ParameterError(f"gate length {length} um is under the kit's {min_length} um")
+    if fingers < 1 or int(fingers) != fingers:
+        raise ParameterError(f"finger count {fingers} must be a whole number of at least 1")
+    if width < 0.15 - 1e-9:
+        raise ParameterError(f"finger width {width} um is under the PCell minimum of 0.15 um")
+    if width < 0.3 - 1e-9 and abs(width * 100 - round(width * 100)) > 1e-6:
+        raise ParameterError(
+            f"finger width {width} um is under 0.3 um and not a multiple of 10 nm, "
+            "so the PCell would draw no contacts")
+    if abs(width / tech.grid - round(width / tech.grid)) > 1e-6:
+        raise ParameterError(f"finger width {width} um is off the {tech.grid} um grid")
+    if abs(length / tech.grid - round(length / tech.grid)) > 1e-6:
+        raise ParameterError(f"gate length {length} um is off the {tech.grid} um grid")
+
+
+@dataclass
+class MosGeometry:
+    """Where a multi-finger PCell put its gates and contacted strips (um, cell origin)."""
+    cell: object
+    gates: list          # (x0, x1) of each gate finger, left to right
+    strips: list         # (x0, x1) of each source or drain Metal1 strip
+    active: tuple        # (x0, y0, x1, y1) of the Activ strip
+    gate_extent: tuple   # (y0, y1) of the gate fingers
+
+
+def library(tech):
+    import pya
+    lib = pya.Library.library_by_name(tech.files["library"])
+    if lib is None:
+        raise KitError(
+            f"PCell library {tech.files['library']} is not loaded; run under "
+            "'klayout -zz -r' with KLAYOUT_PATH set to the kit's klayout folder")
+    return lib
+
+
+def mos(layout, tech, kind, finger_width, length, fingers):
+    """One multi-finger transistor strip of the kit's PCell."""
+    if kind not in MOS_KINDS:
+        raise ParameterError(f"unknown transistor kind '{kind}'")
+    check_mos(tech, finger_width, length, fingers)
+    library(tech)
+    params = {"w": microns(finger_width * fingers), "l": microns(length), "ng": str(fingers)}
+    cell = layout.create_cell(kind, tech.files["library"], params)
+    if cell is None:
+        raise KitError(f"the kit's PCell {kind} could not be made with {params}")
+    return read_mos(layout, tech, cell)
+
+
+def read_mos(layout, tech, cell):
+    def boxes(name):
+        index = layout.find_layer(*tech.layer(name))
+        if index is None:
+            return []
+        found = set()
+        for shape in cell.each_shape(index):
+            box = shape.dbbox()
+            found.add((round(box.left, 4), round(box.bottom, 4), round(box.right, 4), round(box.top, 4)))
+        return sorted(found)
+
+    gates = sorted({(x0, x1) for x0, _, x1, _ in boxes("GatPoly")})
+    gate_y = [(y0, y1) for _, y0, _, y1 in boxes("GatPoly")]
+    contacts = boxes("Cont")
+    strips = sorted({(x0, x1) for x0, _, x1, _ in contacts})
+    active = max(boxes("Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    if len(strips) != len(gates) + 1:
+        raise KitError(f"PCell {cell.name} has {len(gates)} gates but {len(strips)} contacted strips")
+    return MosGeometry(cell, gates, strips, active, (min(y for y, _ in gate_y), max(y for _, y in gate_y)))
