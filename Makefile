@@ -4,7 +4,8 @@
 PDK_ROOT ?= /opt/pdk
 PDK      ?= ihp-sg13g2
 KIT      := $(PDK_ROOT)/ihp-sg13g2
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   ?= $(VENV)/bin/python
 KLAYOUT  ?= klayout
 XSCHEM   ?= xschem
 SIGNOFF  ?= signoff
@@ -16,7 +17,7 @@ SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py)
 
 export PDK_ROOT PDK
 
-.PHONY: all gds netlists test pytest signoff area clean
+.PHONY: all gds netlists test pytest signoff clean
 
 all: gds netlists
 
@@ -36,7 +37,7 @@ build/gds/%.gds: $(SOURCES)
 netlists: $(ROWS:%=build/xschem/%.spice)
 
 xschem/buffer_row_%.sch: xschem/rows.py
-	$(PYTHON) xschem/rows.py $*
+	python3 xschem/rows.py $*
 
 # xschem exits without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/stage.sch xschem/stage.sym
@@ -47,17 +48,23 @@ build/xschem/%.spice: xschem/%.sch xschem/stage.sch xschem/stage.sym
 
 # ---------------------------------------------------------------- checks
 
-test: pytest signoff area
+test: pytest signoff
 
-pytest: all
+$(VENV)/bin/python: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	@touch $@
+
+pytest: all $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+# every configuration runs whole, then the area estimate is set beside its figures
+signoff: all $(VENV)/bin/python
 	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
-
-area: build/signoff/primitives/report.json
-	$(PYTHON) -m jiatap.checks.area --report $< $(ROWS)
+	  $(SIGNOFF) run signoff/$$config.toml || status=1; done; \
+	$(PYTHON) -m jiatap.checks.area --report build/signoff/primitives/report.json $(ROWS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

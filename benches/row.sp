@@ -56,22 +56,32 @@ let half = v(vdd)[length(v(vdd)) - 1] / 2
 * starved edge: the line rises, so every tap falls. The replica's tap has no
 * sampler load, so the first stage is timed from the first labelled tap.
 let count = 0
+let missing = 0
 let total = 0
 let slowest = 0
 let fastest = 1
+let previous = -1
 meas tran previous when v(t1)=half fall=1
+if previous < 0
+  let missing = 1
+end
 foreach tap t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
+  let crossing = -1
   meas tran crossing when v($tap)=half fall=1
-  let delay = crossing - previous
-  let total = total + delay
-  let count = count + 1
-  if delay > slowest
-    let slowest = delay
+  if crossing < 0
+    let missing = missing + 1
+  else
+    let delay = crossing - previous
+    let total = total + delay
+    let count = count + 1
+    if delay > slowest
+      let slowest = delay
+    end
+    if delay < fastest
+      let fastest = delay
+    end
+    let previous = crossing
   end
-  if delay < fastest
-    let fastest = delay
-  end
-  let previous = crossing
 end
 
 * results
@@ -82,8 +92,14 @@ let spread = high
 if low > high
   let spread = low
 end
+
+* a tap that never falls is a whole stage missing
+if missing > 0
+  let spread = 100
+end
 let stage = mean * 1e12
 echo "stage_ps = $&stage"
 echo "tap_spread_pct = $&spread"
+echo "missing_taps = $&missing"
 .endc
 .end

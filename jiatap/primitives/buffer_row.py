@@ -1,9 +1,9 @@
 # ============================================================================
 # buffer_row.py : current-starved delay stages on three shared strips
 # ============================================================================
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
-from ..pcell import ParameterError
+from ..pcell import ParameterError, check_mos
 from ..route import Router
 from ..tech import Tech
 from .row import Device, gate_pitch, row
@@ -18,9 +18,31 @@ class BufferRowParams:
     length: float = 0.13
     kit: str = "ihp-sg13g2"
 
-    def check(self):
-        if int(self.stages) != self.stages or self.stages < 1:
-            raise ParameterError(f"stage count {self.stages} must be a whole number of at least 1")
+    def check(self, tech):
+        """Every parameter is checked before anything is drawn."""
+        if isinstance(self.stages, bool) or not isinstance(self.stages, int) or self.stages < 1:
+            raise ParameterError(f"stage count {self.stages!r} must be a whole number of at least 1")
+        check_mos(tech, self.pmos_width, self.length, 1)
+        check_mos(tech, self.nmos_width, self.length, 1)
+        check_mos(tech, self.starving_width, starving_length(tech, self.length), 1)
+
+
+def params_from(name, text=""):
+    """Parameters of a cell named buffer_row_N, with overrides such as 'nmos_width=0.8'."""
+    prefix, _, count = name.rpartition("_")
+    if prefix != "buffer_row" or not count.lstrip("-").isdigit():
+        raise ParameterError(f"unknown cell '{name}' (expected buffer_row_N)")
+    kinds = {field.name: field.type for field in fields(BufferRowParams)}
+    values = {}
+    for item in filter(None, text.split(",")):
+        key, _, value = item.partition("=")
+        if key not in kinds or key == "stages":
+            raise ParameterError(f"unknown buffer row parameter '{key}'")
+        try:
+            values[key] = value if kinds[key] in (str, "str") else float(value)
+        except ValueError:
+            raise ParameterError(f"buffer row parameter {key} = '{value}' is not a number") from None
+    return BufferRowParams(int(count), **values)
 
 
 # Fingers of one stage on the 0.13 um strips, and of the starving strip.
@@ -55,10 +77,10 @@ def stage_nets(unit, stages):
 
 # ---------------------------------------------------------------- strips
 
-def strips(layout, tech, params):
-    units = params.stages + 2
+def devices(params):
+    """Devices of the pmos, 0.13 um nfet and starving strips, left to right."""
     pmos, nmos, starving = [], [], []
-    for unit in range(units):
+    for unit in range(params.stages + 2):
         net = stage_nets(unit, params.stages)
         pmos += [
             Device(f"P1_{unit}", net["in"], net["outn"], "VDD"),
@@ -71,7 +93,12 @@ def strips(layout, tech, params):
             Device(f"N3_{unit}", net["out"], "VSS", net["tap"]),
         ]
         starving.append(Device(f"NB_{unit}", "VBN", "VSS", net["x"], 2))
+    return pmos, nmos, starving
 
+
+def strips(layout, tech, params):
+    units = params.stages + 2
+    pmos, nmos, starving = devices(params)
     top = row(layout, tech, "pmos", params.pmos_width, params.length, "VDD", pmos)
     middle = row(layout, tech, "nmos", params.nmos_width, params.length, "VSS", nmos)
     bottom = row(layout, tech, "nmos", params.starving_width,
@@ -85,9 +112,9 @@ def strips(layout, tech, params):
 # ---------------------------------------------------------------- layout
 
 def buffer_row(layout, params, tech=None, name=None):
-    """N stages with an input replica and an end load; returns cell, ports and area report."""
-    params.check()
+    """N stages with an input replica and an end load; returns cell, ports and strips."""
     tech = tech or Tech(params.kit)
+    params.check(tech)
     import pya
 
     cell = layout.create_cell(name or f"buffer_row_{params.stages}")

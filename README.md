@@ -1,0 +1,51 @@
+# Jiatap
+
+Jiatap is a Python library of layout primitives for the IHP SG13G2 process and the
+blocks built from them. Every transistor is an instance of the kit's SG13_dev PCells,
+placed on shared-diffusion strips, and every wire is drawn by the library's own track
+router in `klayout.db`. The first primitive is `buffer_row`, a row of current-starved
+delay stages with identical tap straps, built at 4, 16 and 32 stages. It is the delay
+line of the fine stage of a coarse-fine time-based ADC (a 5-bit delay-line TDC), which
+comes later.
+
+## 1 Set-up and use
+
+Two commands build and check everything on a fresh machine:
+
+    make          # every layout (build/gds) and schematic netlist (build/xschem)
+    make test     # the tests, then `signoff run` on every configuration
+
+`make test` makes its own Python environment in `build/venv` (numpy, scipy, klayout and
+pytest from PyPI). CI runs `.ci/run`, which installs the Debian packages, calls
+`make test` and prints `signoff/pending`.
+
+The following tools must be on the machine. They are not Python packages.
+
+| Tool | Used for |
+|---|---|
+| `klayout` 0.30 | running the generators with the kit's PCells (`klayout -zz -r`) |
+| `xschem` 3.4 | netlisting the schematics with the kit's xschemrc |
+| `ngspice` 45 | the benches, with the kit's `.spiceinit` |
+| `magic` 8.3, `netgen` | extraction and LVS, called by `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
+| IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2` |
+
+## 2 Sign-off
+
+`signoff` is the sign-off of this project. Its configurations are `signoff/NAME.toml`,
+each including the locked `signoff/NAME.limits.toml`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
+in `signoff/pending`, the list of what is not met or not built yet.
+
+## 3 Layout
+
+| Folder | Contents |
+|---|---|
+| `jiatap/` | `tech.py` (kit layers and rules), `pcell.py`, `route.py`, `build.py` |
+| `jiatap/primitives/` | `row.py` (shared-diffusion strip), `buffer_row.py` |
+| `jiatap/checks/` | `area.py` (shared-diffusion area estimate) |
+| `xschem/` | stage schematic and symbol, buffer row schematics (written by `rows.py`) |
+| `benches/` | ngspice decks and the stage study driver |
+| `signoff/` | configurations, locked limits and the pending list |
+| `tests/` | pytest tests, `cases/` (inputs written here) |
+| `doc/`, `runs/` | design review, block description and summaries of long runs |
