@@ -50,7 +50,10 @@ C32 t32 0 {cload}
 
 .control
 set num_threads=1
-tran 0.5p 5n 0 1p
+
+* A 2 ps step moves no crossing by more than 0.25 ps against a 1 ps step, and
+* 3.6 ns holds 33 stages at ss, -40 C with about 0.4 ns to spare.
+tran 1p 3.6n 0 2p
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * starved edge: the line rises, so every tap falls. The replica's tap has no
