@@ -48,8 +48,9 @@ to 8 are serious and findings 9 to 15 are minor.
        ``dnl_typical`` (0.25 LSB at tt, 27 C) is set against the fault, and the
        fault's DNL against the specification's row is recorded.
      - Stage study of the schematic line at all nine corners (``F``, ``S``,
-       ``s`` and the DNL of the stage-17 fault in a 32-stage line), whose
-       figures are in its run summary. The ``stage17_starver`` fault entry
+       ``s`` and the DNL of the stage-17 fault in a 32-stage line), run
+       stage-study-20261222. It found the floor far above the review's
+       figure (section 3, case A). The ``stage17_starver`` fault entry
        against ``dnl_typical`` comes with the TDC block, which is not built
        yet.
    * - 2
@@ -260,3 +261,38 @@ lists the three cases.
        with the falling edge at tap 1 against its sampler clock.
      - ``taps`` at nine corners, with the TDC block, which is not built yet.
        Pending rows ``tdc:spec:offset_code0`` and ``tdc:spec:hold_margin``.
+
+
+3 Stage study
+=============
+
+The stage study (run stage-study-20261222) simulated the schematic stage of the
+buffer row at all nine corners. Its floor is more than the plan allows, so the case
+below stands against the plan until the stage is changed and the change is reviewed
+in the same way. The table below gives the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - A
+     - With the starving nfet fully on, the stage takes 71.6 ps at tt,
+       27 C and 92.8 ps at ss, 125 C on the schematic (the review assumed a
+       floor of 35 to 45 ps). The starved share at the row bench's bias is
+       3 to 5 %. At ss, 27 C and ss, 125 C the floor alone is above the
+       specification's 85 ps LSB, so no trim code can meet that row, and a
+       starving nfet of three times its width moves its stage by only
+       0.12 LSB at tt, 27 C, which the block's own 0.25 LSB row cannot see.
+     - serious
+     - None yet. The floor is set by two gate delays and the tap inverter
+       load in this process, so the stage itself has to change (for
+       example an inverting stage with both edges starved, or a lighter tap
+       load). That is a change of the architecture, which is reviewed before
+       the TDC block is built.
+     - Stage study, run stage-study-20261222, sections 2 to 4. Pending rows
+       ``tdc:spec:lsb`` and ``faults:stage17_starver``.
