@@ -44,6 +44,7 @@ class MosGeometry:
     strips: list         # (x0, x1) of each source or drain Metal1 strip
     active: tuple        # (x0, y0, x1, y1) of the Activ strip
     gate_extent: tuple   # (y0, y1) of the gate fingers
+    implant: tuple       # (y0, y1) of the pSD the PCell draws, or None
 
 
 def library(tech):
@@ -87,4 +88,7 @@ def read_mos(layout, tech, cell):
     active = max(boxes("Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
     if len(strips) != len(gates) + 1:
         raise KitError(f"PCell {cell.name} has {len(gates)} gates but {len(strips)} contacted strips")
-    return MosGeometry(cell, gates, strips, active, (min(y for y, _ in gate_y), max(y for _, y in gate_y)))
+    implants = boxes("pSD")
+    implant = (min(box[1] for box in implants), max(box[3] for box in implants)) if implants else None
+    gate_extent = (min(y for y, _ in gate_y), max(y for _, y in gate_y))
+    return MosGeometry(cell, gates, strips, active, gate_extent, implant)

@@ -11,14 +11,6 @@ class Box:
     x1: float
     y1: float
 
-    @property
-    def width(self):
-        return self.x1 - self.x0
-
-    @property
-    def height(self):
-        return self.y1 - self.y0
-
 
 class Router:
     """Draws wires into one cell, with every size and enclosure taken from the kit."""
@@ -45,16 +37,10 @@ class Router:
         self.cell.shapes(self.index(name)).insert(pya.DBox(box.x0, box.y0, box.x1, box.y1))
         return box
 
-    def hwire(self, name, x0, x1, y, width):
-        return self.rect(name, x0, y - width / 2, x1, y + width / 2)
-
     def vwire(self, name, x, y0, y1, width):
         return self.rect(name, x - width / 2, y0, x + width / 2, y1)
 
     # ---------------------------------------------------------------- cuts
-
-    def cut_size(self, cut):
-        return {"Cont": self.rule("Cnt_a"), "Via1": self.rule("V1_a")}.get(cut, self.rule("Vn_a"))
 
     def via1(self, x, y, vertical=True):
         """Via1 with Metal1 and Metal2 pads, long sides along the wire."""
@@ -67,16 +53,6 @@ class Router:
         self.rect("Via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         self.rect("Metal1", x - lower[0], y - lower[1], x + lower[0], y + lower[1])
         return self.rect("Metal2", x - upper[0], y - upper[1], x + upper[0], y + upper[1])
-
-    def via2(self, x, y, vertical=True):
-        x, y = self.on_grid(x), self.on_grid(y)
-        size = self.rule("Vn_a")
-        pad = (size / 2 + self.rule("Vn_c"), size / 2 + self.rule("Vn_c1"))
-        if not vertical:
-            pad = pad[::-1]
-        self.rect("Via2", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        self.rect("Metal2", x - pad[0], y - pad[1], x + pad[0], y + pad[1])
-        return self.rect("Metal3", x - pad[0], y - pad[1], x + pad[0], y + pad[1])
 
     def poly_contact(self, x, y, vertical=True):
         """Contact on GatPoly with its poly pad and a Metal1 landing."""

@@ -49,6 +49,12 @@ def params_from(name, text=""):
 UNIT_FINGERS = 5
 STARVING_FINGERS = 2
 
+# rail ends, tie insets, band half width and pin length (um)
+OVERHANG = 0.3
+INSET = 0.1
+BAND = 0.1
+PIN = 0.4
+
 
 def starving_length(tech, length):
     """The starving pair fills exactly one stage pitch, so its length follows from the row's."""
@@ -134,7 +140,9 @@ def buffer_row(layout, params, tech=None, name=None):
     contact_to_active = rule("Cnt_e")
     tie = rule("Cnt_a") + 2 * rule("Cnt_c")
     endcap = rule("Gat_c")
+    overlap = 2 * tech.grid
     snap = tech.snap
+    pmos_implant = top.geometry.implant[1] - top.geometry.active[3]
 
     y_vbn = 0.0
     y_s0 = snap(y_vbn + landing + m1_space)
@@ -149,9 +157,8 @@ def buffer_row(layout, params, tech=None, name=None):
     y_p0 = snap(y_b + band_half + m1_space)
     y_p1 = y_p0 + params.pmos_width
     y_vdd = snap(y_p1 + m1_space + landing)
-    y_w0 = snap(max(y_vdd + poly_pad + poly_to_active, y_p1 + 0.3 + rule("pSD_d")))
+    y_w0 = snap(max(y_vdd + poly_pad + poly_to_active, y_p1 + pmos_implant + rule("pSD_d")))
     y_w1 = y_w0 + tie
-    y_rail = y_w1
     nwell_top = snap(y_w1 + rule("NW_e"))
 
     # strip placement, stage 0 output node at x = 0
@@ -162,7 +169,6 @@ def buffer_row(layout, params, tech=None, name=None):
         strip.diffusion_x = [round(x + dx, 4) for x in strip.diffusion_x]
         for finger in strip.fingers:
             finger.x = round(finger.x + dx, 4)
-        strip.offset = (dx, dy)
 
     x_of = middle.diffusion_x
     place(top, 0.0, y_p0)
@@ -171,19 +177,19 @@ def buffer_row(layout, params, tech=None, name=None):
 
     half_gate = params.length / 2
     half_strip = rule("Cnt_a") / 2
-    left = min(bottom.diffusion_x[0], middle.diffusion_x[0]) - 0.3
-    right = max(bottom.diffusion_x[-1], middle.diffusion_x[-1]) + 0.3
+    left = min(bottom.diffusion_x[0], middle.diffusion_x[0]) - OVERHANG
+    right = max(bottom.diffusion_x[-1], middle.diffusion_x[-1]) + OVERHANG
 
     # rails, ties and wells
-    vdd = route.rect("Metal1", left, y_p1 + m1_space, right, y_rail)
+    vdd = route.rect("Metal1", left, y_p1 + m1_space, right, y_w1)
     vss = route.rect("Metal1", left, y_t0 + rule("Cnt_c"), right, y_iso + landing)
-    route.rect("Activ", left + 0.1, y_w0, right - 0.1, y_w1)
-    route.contact_row(left + 0.1 + rule("Cnt_c"), right - 0.1 - rule("Cnt_c"), (y_w0 + y_w1) / 2)
-    route.rect("NWell", left - 0.2, y_p0 - rule("NW_c"), right + 0.2, nwell_top)
+    route.rect("Activ", left + INSET, y_w0, right - INSET, y_w1)
+    route.contact_row(left + INSET + rule("Cnt_c"), right - INSET - rule("Cnt_c"), (y_w0 + y_w1) / 2)
+    route.rect("NWell", left - 2 * INSET, y_p0 - rule("NW_c"), right + 2 * INSET, nwell_top)
 
     starving_dummies = [finger for finger in bottom.fingers if finger.device == "dummy"]
-    tie_left = starving_dummies[0].x + bottom.length / 2 + poly_to_active + 0.1
-    tie_right = starving_dummies[-1].x - bottom.length / 2 - poly_to_active - 0.1
+    tie_left = starving_dummies[0].x + bottom.length / 2 + poly_to_active + INSET
+    tie_right = starving_dummies[-1].x - bottom.length / 2 - poly_to_active - INSET
     route.rect("Activ", tie_left, y_t0, tie_right, y_t1)
     route.rect("pSD", tie_left - rule("pSD_c1"), y_t0 - rule("pSD_c1"),
                tie_right + rule("pSD_c1"), y_t1 + rule("pSD_c1"))
@@ -198,7 +204,7 @@ def buffer_row(layout, params, tech=None, name=None):
             route.rect("Metal1", x - half_strip, y_iso, x + half_strip, y_n1)
     for x, net in zip(bottom.diffusion_x, bottom.diffusions):
         if net == "VSS":
-            route.rect("Metal1", x - half_strip, y_s0, x + half_strip, y_t0 + rule("Cnt_c") + 0.01)
+            route.rect("Metal1", x - half_strip, y_s0, x + half_strip, y_t0 + rule("Cnt_c") + overlap)
 
     # gates tied to the rails
     for finger in top.fingers:
@@ -228,14 +234,13 @@ def buffer_row(layout, params, tech=None, name=None):
         half = bottom.length / 2
         route.rect("GatPoly", finger.x - half, y_vbn, finger.x + half, y_s0)
         route.poly_contact(finger.x, y_vbn)
-    vbn = route.rect("Metal1", bias[0].x - landing - 0.4, y_vbn - landing,
+    vbn = route.rect("Metal1", bias[0].x - landing - PIN, y_vbn - landing,
                      bias[-1].x + landing, y_vbn + landing)
 
     # stages
     y_pm = (y_p0 + y_p1) / 2
     y_nm = (y_n0 + y_n1) / 2
     y_sm = (y_s0 + y_s1) / 2
-    strap = None
     taps = {}
     for unit in range(units):
         origin = unit * pitch
@@ -251,18 +256,18 @@ def buffer_row(layout, params, tech=None, name=None):
                    y_p1 + poly_to_active + rule("Gat_a"))
 
         # inverted node: nmos drain up to band A, pmos drain by Metal2
-        route.rect("Metal1", n0 - half_strip, y_n1 - 0.01, n0 + half_strip, y_a)
+        route.rect("Metal1", n0 - half_strip, y_n1 - overlap, n0 + half_strip, y_a)
         route.poly_contact(c3, y_a, vertical=False)
-        route.rect("Metal1", n0 - via_half, y_a - 0.1, c3 + landing, y_a + 0.1)
+        route.rect("Metal1", n0 - via_half, y_a - BAND, c3 + landing, y_a + BAND)
         route.via1(n0, y_a, vertical=False)
         route.via1(n0, y_pm)
         route.vwire("Metal2", n0, y_a, y_pm, rule("Mn_a"))
 
         # stage output: pmos drain down to band B, nmos drain by Metal2
-        route.rect("Metal1", n2 - half_strip, y_b, n2 + half_strip, y_p0 + 0.01)
+        route.rect("Metal1", n2 - half_strip, y_b, n2 + half_strip, y_p0 + overlap)
         route.poly_contact(c4, y_b, vertical=False)
         far = c1 + pitch if unit < units - 1 else c4
-        route.rect("Metal1", n2 - via_half - 0.05, y_b - 0.1, far + landing, y_b + 0.1)
+        route.rect("Metal1", n2 - via_half - rule("V1_c1"), y_b - BAND, far + landing, y_b + BAND)
         route.via1(n2, y_b, vertical=False)
         route.via1(n2, y_nm)
         route.vwire("Metal2", n2, y_nm, y_b, rule("Mn_a"))
@@ -277,25 +282,21 @@ def buffer_row(layout, params, tech=None, name=None):
         # tap strap, one shape for every stage
         route.via1(n4, y_nm)
         route.via1(n4, y_pm)
-        strap = route.vwire("Metal2", n4, y_nm, nwell_top, rule("Mn_a"))
-        net = stage_nets(unit, params.stages)["tap"]
-        if net.startswith("TAP") and net not in ("TAP0",):
-            taps[net] = strap
+        taps[stage_nets(unit, params.stages)["tap"]] = route.vwire("Metal2", n4, y_nm, nwell_top, rule("Mn_a"))
 
     # input of the replica stage
     first = top.fingers[1].x
-    stub = route.rect("Metal1", left + 0.1, y_b - 0.1, first + landing, y_b + 0.1)
+    stub = route.rect("Metal1", left + INSET, y_b - BAND, first + landing, y_b + BAND)
     route.poly_contact(first, y_b, vertical=False)
 
     # ports
-    pin = 0.4
-    route.label("Metal1", "IN", route.rect("Metal1", stub.x0, stub.y0, stub.x0 + pin, stub.y1))
-    route.label("Metal1", "VBN", route.rect("Metal1", vbn.x0, vbn.y0, vbn.x0 + pin, vbn.y1))
-    route.label("Metal1", "VDD", route.rect("Metal1", vdd.x0, vdd.y0, vdd.x0 + pin, vdd.y1))
-    route.label("Metal1", "VSS", route.rect("Metal1", vss.x0, vss.y0, vss.x0 + pin, vss.y1))
+    route.label("Metal1", "IN", route.rect("Metal1", stub.x0, stub.y0, stub.x0 + PIN, stub.y1))
+    route.label("Metal1", "VBN", route.rect("Metal1", vbn.x0, vbn.y0, vbn.x0 + PIN, vbn.y1))
+    route.label("Metal1", "VDD", route.rect("Metal1", vdd.x0, vdd.y0, vdd.x0 + PIN, vdd.y1))
+    route.label("Metal1", "VSS", route.rect("Metal1", vss.x0, vss.y0, vss.x0 + PIN, vss.y1))
     for number in range(1, params.stages + 1):
         box = taps[f"TAP{number}"]
-        route.label("Metal2", f"TAP{number}", route.rect("Metal2", box.x0, box.y1 - pin, box.x1, box.y1))
+        route.label("Metal2", f"TAP{number}", route.rect("Metal2", box.x0, box.y1 - PIN, box.x1, box.y1))
 
     ports = ["IN"] + [f"TAP{number}" for number in range(1, params.stages + 1)] + ["VBN", "VDD", "VSS"]
     return cell, ports, (top, middle, bottom)
