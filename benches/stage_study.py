@@ -44,7 +44,7 @@ WORKERS = 5
 COST_REPEATS = 3
 
 LINE_KEYS = ("stage3_ps", "stage4_ps", "stage5_ps", "stage6_ps", "stage_ps", "drain4_v")
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -53,7 +53,8 @@ class StudyError(Exception):
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
     if not match:
         raise StudyError(f"cannot read '{text}' as a SPICE number")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
@@ -204,6 +205,8 @@ class Run:
 
 
 def read_results(log, keys):
+    if not log.is_file():
+        raise StudyError(f"{log} is missing")
     found = {}
     for line in log.read_text(errors="replace").splitlines():
         match = re.match(r"^(\w+) = ?(.*)$", line)
@@ -249,9 +252,11 @@ def line_run(corner, name, vbn, width):
 def target_bias(delays):
     """First bias in the sweep, from the starved end, where the stage delay
     comes down through the target, or None."""
+    if len(delays) != len(SWEEP):
+        raise StudyError(f"{len(delays)} delays for a sweep of {len(SWEEP)} biases")
     for index in range(len(SWEEP) - 1):
         low, high = delays[index], delays[index + 1]
-        if (low - TARGET_PS) * (high - TARGET_PS) <= 0 and low != high:
+        if low >= TARGET_PS >= high and low != high:
             fraction = (low - TARGET_PS) / (low - high)
             return round(SWEEP[index] + fraction * (SWEEP[index + 1] - SWEEP[index]), 3)
     return None
