@@ -7,6 +7,9 @@ from .tech import KitError
 
 MOS_KINDS = ("nmos", "pmos")
 
+# A finger narrower than this gets contacts only on the 10 nm grid.
+CONTACTED_WIDTH = 0.3
+
 
 class ParameterError(ValueError):
     pass
@@ -17,18 +20,19 @@ def microns(value):
     return f"{round(value, 4):g}u"
 
 
-def check_mos(tech, width, length, fingers):
+def check_mos(tech, width, length, fingers, kind="nmos"):
     """Reject a finger the PCell would draw without contacts, or too short a gate."""
-    min_length = tech.rule("Gat_a")
+    min_length = tech.microns(f"{kind}_minL")
+    min_width = tech.microns(f"{kind}_minW")
     if length < min_length - 1e-9:
         raise ParameterError(f"gate length {length} um is under the kit's {min_length} um")
     if fingers < 1 or int(fingers) != fingers:
         raise ParameterError(f"finger count {fingers} must be a whole number of at least 1")
-    if width < 0.15 - 1e-9:
-        raise ParameterError(f"finger width {width} um is under the PCell minimum of 0.15 um")
-    if width < 0.3 - 1e-9 and abs(width * 100 - round(width * 100)) > 1e-6:
+    if width < min_width - 1e-9:
+        raise ParameterError(f"finger width {width} um is under the PCell minimum of {min_width} um")
+    if width < CONTACTED_WIDTH - 1e-9 and abs(width * 100 - round(width * 100)) > 1e-6:
         raise ParameterError(
-            f"finger width {width} um is under 0.3 um and not a multiple of 10 nm, "
+            f"finger width {width} um is under {CONTACTED_WIDTH} um and not a multiple of 10 nm, "
             "so the PCell would draw no contacts")
     if abs(width / tech.grid - round(width / tech.grid)) > 1e-6:
         raise ParameterError(f"finger width {width} um is off the {tech.grid} um grid")
@@ -43,7 +47,6 @@ class MosGeometry:
     gates: list          # (x0, x1) of each gate finger, left to right
     strips: list         # (x0, x1) of each source or drain Metal1 strip
     active: tuple        # (x0, y0, x1, y1) of the Activ strip
-    gate_extent: tuple   # (y0, y1) of the gate fingers
     implant: tuple       # (y0, y1) of the pSD the PCell draws, or None
 
 
@@ -61,7 +64,7 @@ def mos(layout, tech, kind, finger_width, length, fingers):
     """One multi-finger transistor strip of the kit's PCell."""
     if kind not in MOS_KINDS:
         raise ParameterError(f"unknown transistor kind '{kind}'")
-    check_mos(tech, finger_width, length, fingers)
+    check_mos(tech, finger_width, length, fingers, kind)
     library(tech)
     params = {"w": microns(finger_width * fingers), "l": microns(length), "ng": str(fingers)}
     cell = layout.create_cell(kind, tech.files["library"], params)
@@ -82,7 +85,6 @@ def read_mos(layout, tech, cell):
         return sorted(found)
 
     gates = sorted({(x0, x1) for x0, _, x1, _ in boxes("GatPoly")})
-    gate_y = [(y0, y1) for _, y0, _, y1 in boxes("GatPoly")]
     contacts = boxes("Cont")
     strips = sorted({(x0, x1) for x0, _, x1, _ in contacts})
     active = max(boxes("Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
@@ -90,5 +92,4 @@ def read_mos(layout, tech, cell):
         raise KitError(f"PCell {cell.name} has {len(gates)} gates but {len(strips)} contacted strips")
     implants = boxes("pSD")
     implant = (min(box[1] for box in implants), max(box[3] for box in implants)) if implants else None
-    gate_extent = (min(y for y, _ in gate_y), max(y for _, y in gate_y))
-    return MosGeometry(cell, gates, strips, active, gate_extent, implant)
+    return MosGeometry(cell, gates, strips, active, implant)

@@ -77,6 +77,15 @@ class Tech:
             raise KitError(f"kit {self.kit} has no rule value {name}")
         return float(self.rules[name])
 
+    def microns(self, name):
+        """A PCell limit written with its unit, such as '0.15u'."""
+        text = str(self.rules.get(name, ""))
+        scale = {"u": 1.0, "n": 1e-3}.get(text[-1:])
+        try:
+            return round(float(text[:-1]) * scale, 6)
+        except (TypeError, ValueError):
+            raise KitError(f"kit {self.kit} has no length {name} (read '{text}')") from None
+
     def snap(self, value):
         """Round a length in um up to the manufacturing grid."""
         steps = -(-round(value / self.grid, 6) // 1)

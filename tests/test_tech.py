@@ -48,6 +48,15 @@ def test_garbled_rule_file_fails(tmp_path):
         Tech("ihp-sg13g2", tmp_path)
 
 
+def test_pcell_limits_are_read_with_their_unit(tech):
+    assert tech.microns("nmos_minW") == pytest.approx(0.15)
+    assert tech.microns("pmos_minL") == pytest.approx(0.13)
+    with pytest.raises(KitError):
+        tech.microns("nmos_noW")
+    with pytest.raises(KitError):
+        tech.microns("grid")
+
+
 def test_snap_rounds_up_to_the_grid(tech):
     assert tech.snap(0.1234) == pytest.approx(0.125)
     assert tech.snap(0.125) == pytest.approx(0.125)

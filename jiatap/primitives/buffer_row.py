@@ -22,7 +22,7 @@ class BufferRowParams:
         """Every parameter is checked before anything is drawn."""
         if isinstance(self.stages, bool) or not isinstance(self.stages, int) or self.stages < 1:
             raise ParameterError(f"stage count {self.stages!r} must be a whole number of at least 1")
-        check_mos(tech, self.pmos_width, self.length, 1)
+        check_mos(tech, self.pmos_width, self.length, 1, "pmos")
         check_mos(tech, self.nmos_width, self.length, 1)
         check_mos(tech, self.starving_width, starving_length(tech, self.length), 1)
 

@@ -34,14 +34,6 @@ class Strip:
     geometry: object = None
     diffusion_x: list = field(default_factory=list)
 
-    @property
-    def isolations(self):
-        return sum(1 for finger in self.fingers if finger.device == "isolation")
-
-    @property
-    def dummies(self):
-        return sum(1 for finger in self.fingers if finger.device == "dummy")
-
 
 # ---------------------------------------------------------------- sequence
 
@@ -72,7 +64,7 @@ def sequence(devices, rail):
 
 def row(layout, tech, kind, width, length, rail, devices):
     """One Activ strip: the kit PCell with a finger for every device, isolation and dummy."""
-    check_mos(tech, width, length, 1)
+    check_mos(tech, width, length, 1, kind)
     fingers, diffusions = sequence(devices, rail)
     geometry = mos(layout, tech, kind, width, length, len(fingers))
     for finger, (x0, x1) in zip(fingers, geometry.gates):
