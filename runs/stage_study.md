@@ -1,6 +1,6 @@
 # Stage delay study
 
-Figures from run stage-study-20261222, benches/stage_study.py, ngspice 45, schematic netlist of xschem/stage.sch at commit 664d712.
+Figures from run stage-study-20261222, benches/stage_study.py, ngspice 45, schematic netlist of xschem/stage.sch at commit c6d2d7f.
 
 ## 1 Design and method
 
@@ -99,8 +99,8 @@ The transient of the extracted 32-stage row at tt, 27 C was timed for the CI bud
 
 | Repeat | User + system (s) | stage_ps printed (ps) |
 | -----: | ----------------: | --------------------: |
-|      1 |             41.58 |                 73.46 |
-|      2 |             41.86 |                 73.46 |
-|      3 |             42.05 |                 73.46 |
+|      1 |             42.85 |                 73.46 |
+|      2 |             43.77 |                 73.46 |
+|      3 |             44.32 |                 73.46 |
 
-The deck simulates 3.6 ns, so the median of 41.86 s comes to 11.6 core-seconds per ns simulated.
+The deck simulates 3.6 ns, so the median of 43.77 s comes to 12.2 core-seconds per ns simulated.
