@@ -17,8 +17,10 @@ The table below gives the wall time of each step.
 | `make -j8 all` (three layouts, three netlists) | 2.0 s | not recorded | 60 s |
 | `signoff run` (DRC, LVS, extraction, row bench at three corners) | 54.4 s | 157.9 s | 5 min on 8 cores |
 
-A whole `.ci/run` on a clean clone took 51 s of wall time before RC extraction was
-turned on, with the apt step, the Python environment and the tests included.
+A whole `.ci/run` on a clean clone of commit ec6ca94, with a copy of the shared folder
+beside it and an empty home folder, took 74 s of wall time and 169 s of user CPU time
+(run ci-20261222). That includes the apt step, the Python environment, the 132 tests,
+the sign-off with RC extraction and the area check.
 
 ## 2 Layout
 
