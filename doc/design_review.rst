@@ -268,8 +268,8 @@ lists the three cases.
 
 The stage study (run stage-study-20261222) simulated the schematic stage of the
 buffer row at all nine corners. Its floor is more than the plan allows, so the case
-below stands against the plan until the stage is changed and the change is reviewed
-in the same way. The table below gives the case.
+below stands against the plan until the stage is changed and the change has been
+reviewed in the same way. The table below gives the case.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +292,7 @@ in the same way. The table below gives the case.
      - None yet. The floor is set by two gate delays and the tap inverter
        load in this process, so the stage itself has to change (for
        example an inverting stage with both edges starved, or a lighter tap
-       load). That is a change of the architecture, which is reviewed before
-       the TDC block is built.
+       load). That is a change of the architecture, which must be reviewed
+       before the TDC block is built.
      - Stage study, run stage-study-20261222, sections 2 to 4. Pending rows
        ``tdc:spec:lsb`` and ``faults:stage17_starver``.

@@ -50,26 +50,21 @@ def test_even_row_has_no_spread(tmp_path):
     assert figures["tap_spread_pct"] == pytest.approx(0.0, abs=0.01)
 
 
-@pytest.mark.parametrize("slow, fast", [(10, 20), (20, 10)])
-def test_largest_deviation_wins_in_either_order(tmp_path, slow, fast):
-    # stage 'slow' is 3 ps long, stage 'fast' 1 ps short: the long one sets the spread
+# two odd stages, each order: the larger deviation from the mean sets the spread
+@pytest.mark.parametrize("first, second, worst", [
+    ((10, 75e-12), (20, 71e-12), 75e-12),
+    ((20, 75e-12), (10, 71e-12), 75e-12),
+    ((5, 66e-12), (25, 73e-12), 66e-12),
+    ((25, 66e-12), (5, 73e-12), 66e-12),
+])
+def test_largest_deviation_wins_in_either_order(tmp_path, first, second, worst):
     delays = [72e-12] * 32
-    delays[slow] = 75e-12
-    delays[fast] = 71e-12
+    for stage, delay in (first, second):
+        delays[stage] = delay
     figures, _ = run(tmp_path, times(delays))
     mean = sum(delays[:31]) / 31
     assert figures["stage_ps"] == pytest.approx(mean * 1e12, abs=0.01)
-    assert figures["tap_spread_pct"] == pytest.approx((75e-12 - mean) / mean * 100, abs=0.01)
-
-
-@pytest.mark.parametrize("short, long", [(5, 25), (25, 5)])
-def test_short_stage_can_set_the_spread(tmp_path, short, long):
-    delays = [72e-12] * 32
-    delays[short] = 66e-12
-    delays[long] = 73e-12
-    figures, _ = run(tmp_path, times(delays))
-    mean = sum(delays[:31]) / 31
-    assert figures["tap_spread_pct"] == pytest.approx((mean - 66e-12) / mean * 100, abs=0.01)
+    assert figures["tap_spread_pct"] == pytest.approx(abs(worst - mean) / mean * 100, abs=0.01)
 
 
 @pytest.mark.parametrize("missing", [1, 2, 17, 32])
