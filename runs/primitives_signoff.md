@@ -45,17 +45,21 @@ printed at the three corners of the primitives configuration.
 | ff_125  | 61.31                 | 0.062            | 2 %                        |
 
 The time step was relaxed from a 1 ps to a 2 ps maximum and the stop time from 5 ns to
-3.6 ns after a comparison at tt_27 on the same extracted netlist. Over the 32 taps the
+3.6 ns after a comparison at tt_27 on the same extracted netlist (run step-20261222, the
+bench's deck and netlist from `signoff sim` run by hand with ngspice at both settings
+at the same time, with each crossing printed). Over the 32 taps the
 crossings moved by at most 0.24 ps, the mean stage delay by 0.008 ps and the spread by
 0.0002 percentage points, and the transient took 40 CPU seconds instead of 93.
 
-With C-only extraction (an earlier run of the same layouts) the spread was 0.010 % to
+With C-only extraction (run primitives-c-20261222, `signoff run` on the same layouts
+with the 1 ps step and 5 ns stop time) the spread was 0.010 % to
 0.020 % and the bench took 24 s of wall time. RC extraction is kept because the bias
 line and the rails are long straps whose resistance C-only extraction cannot show.
 
 ## 4 Crossing outside the configuration
 
-The row bench was run once more outside CI with `signoff sim signoff/primitives.toml row`
+The row bench was run once more outside CI (run crossings-20261222) with
+`signoff sim signoff/primitives.toml row --at vdd=1.08`
 at ff, 125 C with a 1.08 V supply, the fast and hot crossing at low supply. The row
 has no passives, so the crossings of passives against transistors do not apply. The
 table below gives the result, together with one run at ss, -40 C and 1.08 V, which
