@@ -1,66 +1,104 @@
 * stage.sp
 * ============================================================================
-* stage.sp : starved-edge delay of eight schematic stages
+* stage.sp : twenty schematic stages timed on both edges
 * ============================================================================
 
-* The run header sets the corner, temperature, vbn and wfault and includes
-* the stage subcircuit taken from the xschem netlist.
+* The run header sets the corner, temperature and the parameters below, and
+* includes the stage cells. bias.sp holds the diode pair or the floor sources.
 .include header.sp
+.include bias.sp
 .option rshunt=1e12
 .param vdd=1.2
 .param cload=2f
+.csparam stop={stop}
+.csparam ceiling={ceiling}
 
 * supplies and stimulus
 Vdd  vdd 0 {vdd}
 Vss  vss 0 0
-Vbn  vbn 0 {vbn}
-Vin  in  0 pwl(0 0 0.1n 0 0.12n {vdd})
 
-* line, with the starving width of stage 4 set apart
-X1 in l1 t1 vbn vdd vss vdd vss stage
-X2 l1 l2 t2 vbn vdd vss t1  t1  stage
-X3 l2 l3 t3 vbn vdd vss t2  t2  stage
-X4 l3 l4 t4 vbn vdd vss t3  t3  stage wnb={wfault}
-X5 l4 l5 t5 vbn vdd vss t4  t4  stage
-X6 l5 l6 t6 vbn vdd vss t5  t5  stage
-X7 l6 l7 t7 vbn vdd vss t6  t6  stage
-X8 l7 l8 t8 vbn vdd vss t7  t7  stage
+* IN rises at the start of a conversion. After the three lead stages and the
+* replica, L0 (stage 1's input) rises and every odd stage's output falls.
+Vin  in  0 pwl(0 0 100p 0 120p {vdd} {120p + width} {vdd} {140p + width} 0)
 
-* tap loads
-C1 t1 0 {cload}
-C2 t2 0 {cload}
-C3 t3 0 {cload}
-C4 t4 0 {cload}
-C5 t5 0 {cload}
-C6 t6 0 {cload}
-C7 t7 0 {cload}
-C8 t8 0 {cload}
+* lead stages, replica, line and end stages
+XL1  in   la1  tl1  vbp vbn vdd vss stage
+XL2  la1  la2  tl2  vbp vbn vdd vss stage
+XL3  la2  la3  tl3  vbp vbn vdd vss stage
+X0   la3  l0   t0   vbp vbn vdd vss stage
+X1   l0   l1   t1   vbp vbn vdd vss stage
+X2   l1   l2   t2   vbp vbn vdd vss stage
+X3   l2   l3   t3   vbp vbn vdd vss stage
+X4   l3   l4   t4   vbp vbn vdd vss stage
+X5   l4   l5   t5   vbp vbn vdd vss stage
+X6   l5   l6   t6   vbp vbn vdd vss stage
+X7   l6   l7   t7   vbp vbn vdd vss stage
+X8   l7   l8   t8   vbp vbn vdd vss stage
+X9   l8   l9   t9   vbp vbn vdd vss stage
+X10  l9   l10  t10  vbp vbn vdd vss stage
+X11  l10  l11  t11  vbp vbn vdd vss stage
+X12  l11  l12  t12  vbp vbn vdd vss stage
+X13  l12  l13  t13  vbp vbn vdd vss stage
+X14  l13  l14  t14  vbp vbn vdd vss stage
+X15  l14  l15  t15  vbp vbn vdd vss stage
+X16  l15  l16  t16  vbp vbn vdd vss stage
+X17  l16  l17  t17  vbp vbn vdd vss stage
+X18  l17  l18  t18  vbp vbn vdd vss stage
+X19  l18  l19  t19  vbp vbn vdd vss stage
+X20  l19  l20  t20  vbp vbn vdd vss stage
+XE1  l20  le1  te1  vbp vbn vdd vss stage
+XE2  le1  le2  te2  vbp vbn vdd vss stage
+
+* sampler loads, from the replica's tap on
+C0   t0   0 {cload}
+C1   t1   0 {cload}
+C2   t2   0 {cload}
+C3   t3   0 {cload}
+C4   t4   0 {cload}
+C5   t5   0 {cload}
+C6   t6   0 {cload}
+C7   t7   0 {cload}
+C8   t8   0 {cload}
+C9   t9   0 {cload}
+C10  t10  0 {cload}
+C11  t11  0 {cload}
+C12  t12  0 {cload}
+C13  t13  0 {cload}
+C14  t14  0 {cload}
+C15  t15  0 {cload}
+C16  t16  0 {cload}
+C17  t17  0 {cload}
+C18  t18  0 {cload}
+C19  t19  0 {cload}
+C20  t20  0 {cload}
 
 .control
 set num_threads=1
-tran 1p 4n 0 1p
-let half = v(vdd)[length(v(vdd)) - 1] / 2
+tran 1p $&stop 0 $&ceiling
+let half = v(vdd)[0] / 2
+let vbn_v = v(vbn)[0]
+let vbp_v = v(vbp)[0]
 
-* starved edge: the line rises and every tap falls. Stages 3 to 6 are timed,
-* away from the ideal source and the unloaded end.
-meas tran fall2 when v(t2)=half fall=1
-meas tran fall3 when v(t3)=half fall=1
-meas tran fall4 when v(t4)=half fall=1
-meas tran fall5 when v(t5)=half fall=1
-meas tran fall6 when v(t6)=half fall=1
-meas tran drain max v(x4.x)
+* A crossing that is not found keeps -1, which the study rejects.
+foreach node l0 l2 l4 l6 l8 l10 l12 l14 l16 l18 l20 t1 t3 t5 t7 t9 t11 t13 t15 t17 t19
+  let lead = -1
+  let trail = -1
+  meas tran lead when v($node)=half rise=1
+  meas tran trail when v($node)=half fall=1
+  echo "lead_$node = $&lead"
+  echo "trail_$node = $&trail"
+end
+foreach node l1 l3 l5 l7 l9 l11 l13 l15 l17 l19 t0 t2 t4 t6 t8 t10 t12 t14 t16 t18 t20
+  let lead = -1
+  let trail = -1
+  meas tran lead when v($node)=half fall=1
+  meas tran trail when v($node)=half rise=1
+  echo "lead_$node = $&lead"
+  echo "trail_$node = $&trail"
+end
 
 * results
-let stage3 = (fall3 - fall2) * 1e12
-let stage4 = (fall4 - fall3) * 1e12
-let stage5 = (fall5 - fall4) * 1e12
-let stage6 = (fall6 - fall5) * 1e12
-let mean = (fall6 - fall2) / 4 * 1e12
-echo "stage3_ps = $&stage3"
-echo "stage4_ps = $&stage4"
-echo "stage5_ps = $&stage5"
-echo "stage6_ps = $&stage6"
-echo "stage_ps = $&mean"
-echo "drain4_v = $&drain"
+echo "vbn_v = $&vbn_v"
+echo "vbp_v = $&vbp_v"
 .endc
 .end

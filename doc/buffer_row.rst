@@ -6,13 +6,16 @@
 Buffer row
 ==========
 
-``buffer_row`` is a row of N current-starved delay stages for the delay line of the
-fine-stage TDC. Every stage is a current-starved inverter (pmos, switch nfet at the
-output, starving nfet at the rail with gate ``VBN``), a restoring inverter and a small
-tap inverter that drives the tap strap. An input replica stage and an end load stage
-give every tap the same neighbours. The row is drawn on three shared-diffusion strips,
-each one multi-finger SG13_dev PCell: the pmos strip, the 0.13 um nfet strip and the
-starving nfets on a strip of their own. It is built at 4, 16 and 32 stages.
+``buffer_row`` is a row of N inverting current-starved delay stages for the
+delay line of the fine-stage TDC. Every stage is starved on both edges: a
+starving pfet on ``VBP`` at ``VDD``, the switch pfet and switch nfet at the
+output, and a starving nfet on ``VBN`` at ``VSS``. A small tap inverter reads
+the stage output and drives the tap strap, so the sampler's load does not sit
+on the line. Three lead stages and an input replica stage come before stage 1,
+and two end stages follow stage N, so every timed stage has the same
+neighbours and an edge that has settled to its own shape. The row is drawn on
+four shared-diffusion strips, each one multi-finger SG13_dev PCell, and is
+built at 4, 16 and 32 stages.
 
 
 1 Ports
@@ -22,7 +25,7 @@ The ports are labelled on metal in the top cell, as listed in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 12 62
+   :widths: 16 12 12 60
 
    * - Port
      - Direction
@@ -31,11 +34,19 @@ The ports are labelled on metal in the top cell, as listed in the table below.
    * - ``IN``
      - input
      - Metal1
-     - input of the replica stage, rising edge starved
+     - input of the first lead stage; a rising edge starts a conversion
+   * - ``TAP0``
+     - output
+     - Metal2
+     - tap of the replica stage, loaded like every other tap
    * - ``TAP1`` .. ``TAPN``
      - output
      - Metal2
      - complement of stage k's output, one identical strap per stage
+   * - ``VBP``
+     - input
+     - Metal1
+     - gate of every starving pfet
    * - ``VBN``
      - input
      - Metal1
@@ -45,73 +56,98 @@ The ports are labelled on metal in the top cell, as listed in the table below.
      - Metal1
      - 1.2 V rail with the n-well tie, ground rail with the substrate tie
 
-A rising edge at ``IN`` is delayed by the starved pull-down of every stage, so every
-tap falls one stage delay after the previous one. The falling edge at ``IN`` is not
-starved.
+The three lead stages invert, so a rising ``IN`` gives a rising input at
+stage 1. The odd stages' outputs then fall on their nfet-starved edge and the
+even stages' outputs rise on their pfet-starved edge, so the odd taps rise and
+the even taps fall. A falling ``IN`` passes the line the same way with every
+edge reversed.
 
 
 2 Devices
 =========
 
-Each strip holds one finger width and one gate length, so the devices of one stage
-differ only in their finger counts. The table below gives the default sizes
-(``BufferRowParams``).
+Each strip holds one finger width and one gate length, so the devices of one
+stage differ only in their finger counts. The table below gives the default
+sizes (``BufferRowParams``), which the stage schematic (``xschem/stage.sch``)
+repeats device for device.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 16 14 14 38
+   :widths: 14 18 18 10 40
 
    * - Device
      - Strip
      - Finger (um)
      - Fingers
      - Role
-   * - MP1, MNS
-     - pmos, nfet
-     - 0.6, 0.6
-     - 1, 1
-     - starved inverter (MNS is the switch at the output)
-   * - MNB
-     - starving
-     - 2.0 (L 0.895)
+   * - MPB
+     - starving pfet
+     - 6.0 (L 0.895)
      - 2
-     - starving nfet at the rail, gate ``VBN``
-   * - MP2, MN2
-     - pmos, nfet
-     - 0.6, 0.6
-     - 2, 1
-     - restoring inverter
+     - starving pfet at ``VDD``, gate ``VBP``
+   * - MPS, MNS
+     - pfet, nfet
+     - 0.775, 0.3
+     - 2, 2
+     - switch pair, output in the middle
    * - MP3, MN3
-     - pmos, nfet
-     - 0.6, 0.6
+     - pfet, nfet
+     - 0.775, 0.3
      - 1, 1
      - tap inverter
-   * - MPL, MNL, MNI
-     - pmos, nfet
-     - 0.6, 0.6
+   * - MPL, MPI, MNL, MNI
+     - pfet, nfet
+     - 0.775, 0.3
      - 1 each
      - isolation fingers with their gates on the rails
+   * - MNB
+     - starving nfet
+     - 3.0 (L 0.895)
+     - 2
+     - starving nfet at ``VSS``, gate ``VBN``
 
-A stage takes five gate pitches (2.55 um) on the 0.13 um strips. The starving pair
-fills the same pitch, so its gate length follows from the row's (0.895 um at
-L = 0.13 um) and every stage of every strip lines up. An isolation finger is placed
-where two private nets meet, and it is drawn in the schematic as well, so LVS matches
-device for device. Each strip ends in one dummy finger tied to its rail.
+A stage takes five gate pitches (2.55 um) on the 0.13 um strips. The two
+starving fingers fill the same pitch, so their gate length follows from the
+row's (0.895 um at L = 0.13 um) and every stage of every strip lines up. The
+isolation fingers are devices of the stage, so every diffusion is shared and
+LVS matches device for device. Each strip ends in one dummy finger at each end,
+tied to its rail.
+
+The tap inverter shares the strips' finger widths with the switch pair, so its
+pfet to nfet ratio and the switch's are the same parameter (``pmos_width``
+over ``nmos_width``). That ratio balances the taps, and the starving ratio of
+the bias balances the stage outputs (section 5).
 
 
 3 Layout
 ========
 
-The pmos and nfet gates that share a net are joined by poly between the strips, and
-two Metal1 bands there carry the inverted node and the stage output to the gates.
-Metal2 joins the pmos and nfet drains and the starved node to the starving pair. The
-tap strap is one Metal2 shape placed N + 2 times at the stage pitch. The bias line runs
-under the starving strip with a contact on every starving gate. The ground rail lies
-between the nfet strip and the starving strip over a substrate tie that runs the whole
-row, and the supply rail lies above the pmos strip over an n-well tie.
+From the bottom, the cell holds the ``VBN`` line with a contact on every
+starving nfet gate, the starving nfet strip, the substrate tie under the
+ground rail, the nfet strip, the gate band, the pfet strip, the supply rail
+over the n-well tie, the starving pfet strip and the ``VBP`` line. The
+isolation and dummy gates are contacted in one row inside each rail.
 
-The table below gives the size of each cell and the shared-diffusion estimate that
-``make test`` prints beside signoff's area (run primitives-20261222).
+The switch pair's gates and the tap inverter's gate cross the gate band, where
+one Metal1 band per stage carries the stage output from a via beside the
+switch pair to the tap inverter's gate and to the switch pair of the next
+stage. The two switch gates are joined by poly under the band. Metal2 joins
+the output drains of both strips, and each starved node reaches its starving
+pair by Metal2 landed near the switch side of the starving strip, which keeps
+its wiring short. The tap strap is one Metal2 shape placed at the stage pitch
+from the nfet strip to the top edge. Every stage is the same drawing shifted
+by one pitch.
+
+The starving devices are drawn as a strip of their own at L = 0.895 um rather
+than as a stack of minimum-length fingers, because of the mismatch and floor
+figures of the stage study (run stage-study-20261223-0217, section 8). In that
+form both starving currents vary by at most 1.85 % (1 sigma, 40 mismatch
+samples), while a stack of 0.13 um fingers with the same gate area lowers the
+floor from 42.6 to 33.6 ps but lets the nfet current vary by 5.24 %, over the
+5 % target.
+
+The table below gives the size of each cell and the shared-diffusion estimate
+that ``make test`` prints beside signoff's area (run primitives-20261223).
 
 .. list-table::
    :header-rows: 1
@@ -123,61 +159,114 @@ The table below gives the size of each cell and the shared-diffusion estimate th
      - Area (um2)
      - Estimate (um2)
    * - buffer_row_4
-     - 18.85
-     - 6.95
-     - 131.0
-     - 131.6
+     - 29.05
+     - 14.085
+     - 409.2
+     - 401.7
    * - buffer_row_16
-     - 49.45
-     - 6.95
-     - 343.7
-     - 346.1
+     - 59.65
+     - 14.085
+     - 840.2
+     - 825.9
    * - buffer_row_32
-     - 90.25
-     - 6.95
-     - 627.2
-     - 632.1
+     - 100.45
+     - 14.085
+     - 1414.8
+     - 1391.6
 
 
 4 Figures
 =========
 
-The row bench drives the extracted 32-stage row (RC extraction) with ``VBN`` at 0.9 V
-and 2 fF on every tap. The table below gives its figures (run primitives-20261222).
+The row bench drives the extracted 32-stage row (RC extraction) with a rising
+and then a falling input, with 2 fF on every tap from ``TAP0`` to ``TAP32``.
+The bias comes from a diode pair in the bench, a quarter of each starving
+device, fed by ``ibias`` with the mirror leg at ``ratio`` times the diode's
+width. Each of the 32 stage delays is timed on both edges, and a stage's delay
+is the mean of the two. The figures are given in the table below (run
+primitives-20261223, ``ibias`` = 8.20 uA, ``ratio`` = 1.0).
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 16 16 16 16 16 20
 
    * - Corner
-     - Stage delay (ps)
+     - Stage (ps)
      - Tap spread (%)
-     - Limit (%)
+     - Edge spread (%)
+     - Odd and even (%)
+     - Limit of the tap spread (%)
    * - tt, 27 C
-     - 73.5
-     - 0.056
+     - 76.04
+     - 0.277
+     - 6.98
+     - 13.80
      - 2
    * - ss, -40 C
-     - 87.3
-     - 0.049
+     - 94.63
+     - 0.137
+     - 4.80
+     - 9.44
      - 2
    * - ff, 125 C
-     - 61.3
-     - 0.062
+     - 60.47
+     - 1.102
+     - 2.37
+     - 3.07
      - 2
 
-The row bench times the starved edge from tap 1 to tap 32, so 31 stage delays enter
-the spread. Tap 0 of the replica stage carries no sampler load in the bench and is
-not used.
+The tap spread is the largest deviation of one stage's two-edge delay from the
+mean of all 32. The edge spread is the same on one edge alone, and the odd and
+even figure is the difference between the mean odd-tap and even-tap intervals
+on one edge, over their mean, the larger of the two edges.
+
+The stage takes 76.0 ps at tt, 27 C on the extracted row against 71.8 ps on the
+schematic at the same bias. The odd and even taps differ by 13.8 % on the
+extracted row against 4.7 % on the schematic, because the wiring moves the tap
+inverter's balance. A 1.0 um pmos finger brought the extracted figure to 1.4 %
+(run tap-balance-20261223). The finger stays at 0.775 um until the samplers,
+whose two apertures belong to the same balance, are drawn (Design review,
+section 5, finding 39).
+
+The bench takes a 4 ps maximum time step, which moved the mean stage by 0.03 ps
+and the tap spread by 0.015 points against a 2 ps step, at 54 % of the cost
+(run step-20261223).
 
 
-5 Floor of the stage
-====================
+5 Stage study
+=============
 
-The stage study (run stage-study-20261222) simulated the schematic stage at all nine
-corners. With the starving nfet fully on (``VBN`` at 1.2 V) the stage still takes
-55.9 ps at ff, -40 C, 71.6 ps at tt, 27 C and 92.8 ps at ss, 125 C, and at the row
-bench's bias only 3 to 5 % of the delay is set by the starving current. The row
-therefore delays well and evenly, but its delay can be trimmed over a few percent
-only. The consequence for the TDC's LSB row is recorded in the design review,
-section 3.
+The stage study (run stage-study-20261223-0217) simulated the schematic stage at
+all nine corners in a line of the row's structure, biased by the same diode
+pair. The table below gives its main figures at tt, 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - floor ``F`` (starving devices fully on), falling / rising output
+     - 45.7 / 39.6 ps
+   * - ``ibias`` for a 72 ps stage, starving ratio 1
+     - 8.20 uA
+   * - starved share ``s`` at that bias
+     - 40.7 %
+   * - stage outputs, falling less rising, over the stage delay
+     - +7.7 %
+   * - taps, odd less even interval, over the stage delay
+     - +4.7 %
+   * - largest DNL in size with stage 17's starving nfet at three times its
+       width, 64 ps and 72 ps stage
+     - 0.42 and 0.47 LSB
+
+The floor is at most 54.6 ps (ss, 125 C), and a 72 ps stage is reached at every
+corner with an ``ibias`` from 6.20 uA (ff, 125 C) to 13.41 uA (ss, -40 C), a
+spread of 2.16. The balance was searched over the starving ratio and the pmos
+finger width at tt, 27 C. The finger width sets the tap inverter and the switch
+pair together, so the taps balance near 0.82 um and the stage outputs near
+0.64 um, and the study takes the width that keeps the taps within 5 % with the
+smallest output imbalance. Below a starving ratio of 1 the edge takes longer to
+settle along the line, which the lead stages must absorb, so the ratio is held
+at 1 or more. The residue over the other eight corners reaches 25.7 % at the
+outputs and 14.3 % at the taps.

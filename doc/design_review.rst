@@ -7,16 +7,18 @@ Design review
 =============
 
 The architecture plan of the fine-stage TDC (a 5-bit delay-line TDC on IHP
-SG13G2) and of the primitives it is built from went through a design
-review. Concrete cases were worked through the plan at the worst
-corner, and only faults that could be shown were reported. A second design
-review of the plan was later made by reading alone. Every finding is kept
-here as one row with its failing case, its severity, the fix carried into the
-plan or the reason for none, and the test or run that covers it. Where that
-test belongs to a part that is not built yet, the part is named and the row
-says so. The figures in section 1 are those of the first review, which ran a
-seven-stage schematic line at tt, 27 C for the floor of findings 1 and 3 and
-worked the other figures by hand.
+SG13G2) and of the primitives it is built from went through a design review.
+Concrete cases were worked through the plan at the worst corner, and only
+faults that could be shown were reported. A second design review of the plan
+was later made by reading alone, a third review covered the change of the
+delay stage that followed the stage study, and a fourth the row as it was
+built. Every finding is kept here as one
+row with its failing case, its severity, the fix carried into the plan or the
+reason for none, and the test or run that covers it. Where that test belongs
+to a part that is not built yet, the part is named and the row says so. The
+figures in section 1 are those of the first review, which ran a seven-stage
+schematic line at tt, 27 C for the floor of findings 1 and 3 and worked the
+other figures by hand.
 
 
 1 First review
@@ -267,9 +269,10 @@ lists the three cases.
 =============
 
 The stage study (run stage-study-20261222) simulated the schematic stage of the
-buffer row at all nine corners. Its floor is more than the plan allows, so the case
-below stands against the plan until the stage is changed and the change has been
-reviewed in the same way. The table below gives the case.
+buffer row at all nine corners. Its floor was more than the plan allows, so the
+stage was changed to one inverting current-starved stage per LSB with both edges
+starved, and the change was reviewed in the same way (section 4). The table
+below gives the case.
 
 .. list-table::
    :header-rows: 1
@@ -289,10 +292,421 @@ reviewed in the same way. The table below gives the case.
        starving nfet of three times its width moves its stage by only
        0.12 LSB at tt, 27 C, which the block's own 0.25 LSB row cannot see.
      - serious
-     - None yet. The floor is set by two gate delays and the tap inverter
-       load in this process, so the stage itself has to change (for
-       example an inverting stage with both edges starved, or a lighter tap
-       load). That is a change of the architecture, which must be reviewed
-       before the TDC block is built.
-     - Stage study, run stage-study-20261222, sections 2 to 4. Pending rows
-       ``tdc:spec:lsb`` and ``faults:stage17_starver``.
+     - The two-inverter stage is replaced by one inverting stage per LSB
+       with a starving pfet on ``VBP`` and a starving nfet on ``VBN``, so
+       both edges are starved (architecture plan, sections 4.2 and 4.3). On
+       the schematic its floor is 42.6 ps at tt, 27 C and at most 54.6 ps
+       over the nine corners (ss, 125 C), and a bias current for a 72 ps
+       stage exists at every corner. The stage-17 fault of the new stage
+       is taken up in finding 17.
+     - Stage study of the old stage, run stage-study-20261222, sections 2
+       to 4. Stage study of the inverting stage at nine corners (floor,
+       delay against bias current for falling and rising outputs, and the
+       72 ps bias current), run stage-study-20261223-0217. The block's LSB
+       row stands under ``tdc:spec:*``, and the fault under pending row
+       ``faults:stage17_starver``.
+
+
+4 Delay stage change
+====================
+
+The plan was changed to one inverting stage per LSB with both edges starved
+(architecture plan, sections 4.2 to 4.6, 5, 6 and 7). One reader who had no
+part in the change read the requirements and the changed plan and tried to
+break it. The reader rebuilt the sixteen-stage check of the architecture
+plan, section 4.3, in ngspice and ran the bias chain and a power-down case on
+the schematic. The tap alternation of finding 17 was run again while the
+findings were checked (88.6 ps against 54.5 ps between taps at tt, 27 C and
+15 uA). Every finding was checked against the plan, and the plan was
+changed. The table below lists findings 16 to 20, which are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 16
+     - ``VBP`` is driven by a mirror leg of the bias nfet and must pull 32
+       pfet gates by 0.6 V. ``VBN`` was within 1 % after 15 to 18 ns and
+       ``VBP`` after 45 to 48 ns (three corners), but the start-up hold was
+       sized and tested on ``VBN``. Such a hold releases the block with the
+       pfets nearly off, every interval reads code 0 with ``VALID`` raised,
+       and the bench's hit at 10 ns lands inside the hold and passes.
+     - serious
+     - The hold is sized at ss, -40 C on the later of ``VBN`` and ``VBP``
+       plus the line's drain time. ``startup`` measures both settling times
+       and places its hit just after the hold ends, with the code compared
+       with the model.
+     - ``startup`` bench at three corners, with an own row on both settling
+       times. It comes with the bias and trim and the TDC block, which are
+       not built yet. The rule is given in Fine-stage TDC, section 4.
+       Pending row ``tdc:spec:startup_settling``.
+   * - 17
+     - The thresholds alternate at the taps by 0.24 LSB, mostly from the tap
+       inverter. Removing that with the starving ratio alone needs an nfet
+       to pfet current ratio of 3.4 to 4.6. The nfet edge is then mostly
+       unstarved, and the stage-17 fault moves its stage by 0.13 to
+       0.17 LSB at the 64 to 72 ps LSB that the calibration rule gives,
+       under the block's own 0.15 LSB row.
+     - serious
+     - Each source of alternation is balanced where it arises (starving
+       ratio, tap inverter ratio, sampler input devices), and the fault is
+       studied at the LSB that the calibration rule gives. With the tap
+       inverter balanced, the fault moved its stage by 0.26 LSB at 64 ps.
+     - Stage study, run stage-study-20261223-0217, sections 2, 6 and 7.
+       At tt, 27 C the taps are balanced within 4.7 % by the tap inverter's
+       pfet to nfet ratio (0.775 um over 0.3 um) at a starving ratio of 1.
+       The stage outputs stay 7.7 % apart, because the switch pair shares
+       that finger ratio and the starving ratio moves them only weakly. The
+       residue at the other eight corners is at most 25.7 % at the outputs
+       and 14.3 % at the taps. The stage-17 fault moves the largest DNL in size
+       to 0.42 LSB at a 64 ps stage and 0.47 LSB at a 72 ps stage (tt,
+       27 C). The sampler input devices and the
+       ``stage17_starver`` fault entry against ``dnl_typical`` come with the
+       samplers and the TDC block, which are not built yet. Pending row
+       ``faults:stage17_starver``.
+   * - 18
+     - The extracted old row took 12.2 core-seconds per simulated ns. A
+       full-block ``mc`` sample of about 2.6 ns on a netlist two to three
+       times larger needs 43 to 53 core-minutes against a share of 25, and
+       ``taps`` 20 to 30 against 15. The aperture bisections and the sampler
+       Monte Carlo had no line in the budget.
+     - serious
+     - ``taps`` and ``mc`` run on the extracted line sub-block (line, tap
+       inverters, straps, stop tree and each sampler's extracted input
+       network). The apertures are measured apart and have a budget line of
+       their own. One ``mc`` transient is timed on the schematic before the
+       cost table is committed.
+     - Cost table in ``runs/``, measured on the schematic block and then on
+       the extracted block, and the CI wall time. Both come with the TDC
+       block, which is not built yet. The budget is given in Fine-stage TDC,
+       section 6. Pending rows ``benches:taps`` and ``corners:montecarlo``.
+   * - 19
+     - The tap spread as first rewritten compared each stage with the
+       stages on the same edge. With 0.3 fF more on every odd tap that gives
+       0.08 %, while the deviation from the all-stage mean is 6.8 %, so an
+       odd and even load difference passes.
+     - serious
+     - Each stage's delay is the mean of its two edges, held against the
+       all-stage mean as the locked row is written. The per-edge figures are
+       printed beside it.
+     - Row bench on the extracted 32-stage row at the three corners of
+       ``signoff run signoff/primitives.toml``. It times all 32 stages on
+       both edges and reports ``row.tap_spread_pct`` against the locked row
+       ``row_tap_spread``, with the per-edge spread and the odd and even
+       ``edge_imbalance_pct`` printed beside it. A stand-in row whose odd
+       stages are slower on both edges tests the bench
+       (``tests/test_row_bench.py``).
+   * - 20
+     - With both edges starved and the bias cut, a pulse in the line stays.
+       One or two outputs sit at 0.36 to 0.90 V and the tap inverters draw
+       2.1 to 7.4 uA (tt, -40 to 125 C), against the 1 uA stretch row. An
+       operating-point bench starts at rest and never shows it.
+     - serious
+     - ``PD`` clears the flip-flops at once and cuts the bias only after the
+       line's drain time. ``powerdown`` is a transient with ``PD`` asserted
+       in the middle of a conversion at nine corners.
+     - ``powerdown`` bench at nine corners, with the TDC block, which is not
+       built yet. The sequence is given in Fine-stage TDC, section 5.
+       Pending row ``tdc:spec:powerdown_drain``.
+
+The same review gave twelve minor findings, each carried into the plan. The
+review named the change but not its failing case, so the case in each row
+below is stated from the change of the plan. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 21
+     - The node that rises at the start of a conversion was not named, so it
+       was not fixed that stage 17's output falls on the nfet-starved edge
+       that the fault on its starving nfet needs.
+     - minor
+     - Stage 1's input rises at the start of a conversion, so the odd
+       stages' outputs, stage 17's among them, fall on the nfet-starved
+       edge.
+     - Stage study, stage-17 fault with stage 17's output falling, run
+       stage-study-20261223-0217. The ``stage17_starver`` fault entry comes with
+       the TDC block, which is not built yet. Pending row
+       ``faults:stage17_starver``.
+   * - 22
+     - The rest time after the stop counted the 32 stages only, but the
+       trailing edge also passes the input delay, the replica stage and the
+       end load stage.
+     - minor
+     - The rest time counts all of them and is about 3.0 ns after the stop
+       at the slowest corner and code.
+     - Timing chain, checked at ss, with the TDC block, which is not built
+       yet. Pending row ``sizing:tdc``.
+   * - 23
+     - The clear was timed on one condition. The line comes to rest last at
+       ss, but the unstarved chain is quickest at ff, where the clear must
+       still come after the next ``CLK`` edge (2.0 ns).
+     - minor
+     - The clear must follow both the rest time at ss and the next ``CLK``
+       edge at ff. The chain is sized at ff and checked at ss.
+     - Timing chain, sized at ff and checked at ss, with the TDC block,
+       which is not built yet. Pending row ``sizing:tdc``.
+   * - 24
+     - The hold inequality did not name the trailing edge's path, which with
+       an inverting stage passes the replica, stage 1 on its rising output
+       and tap 1 on its falling output.
+     - minor
+     - The inequality names ``t_r``, ``t_1`` (stage 1's rising output) and
+       ``t_tap`` (tap 1's falling output) beside the input delay, the stop
+       distribution and the hold time.
+     - ``taps`` at nine corners, row ``hold_margin`` (Fine-stage TDC,
+       section 2), with the TDC block, which is not built yet. Pending row
+       ``tdc:spec:hold_margin``.
+   * - 25
+     - The row primitive in section 3 of the plan named only the starving
+       nfet, so the row could be drawn without the starving pfet on ``VBP``.
+     - minor
+     - The ``buffer_row`` entry names the starving pfet on ``VBP``, the
+       switch pfet, the switch nfet and the starving nfet on ``VBN``.
+     - ``buffer_row`` at 4, 16 and 32 stages with both starving devices,
+       DRC, LVS and extraction by ``signoff run signoff/primitives.toml``.
+   * - 26
+     - The starving length was fixed at the 0.3 um of the sixteen-stage
+       check, although it sets both the floor and the mismatch of the
+       starving current.
+     - minor
+     - The starving length comes from the stage study.
+     - Stage study at nine corners with the starving devices at 0.895 um as
+       drawn in the row, run stage-study-20261223-0217.
+   * - 27
+     - Only the starving nfet had a mismatch target, but with both edges
+       starved the starving pfet's current sets the delay of every even
+       stage in the same way.
+     - minor
+     - Both starving currents are held under 5 % mismatch (1 sigma).
+     - Sizing as code and ``mc``, with the TDC block, which is not built
+       yet. Pending rows ``sizing:tdc`` and ``corners:montecarlo``.
+   * - 28
+     - The line's area was estimated for three strips (the first row's 32
+       stages took 627 um2), but the inverting stage puts the starving pfets
+       on a fourth strip.
+     - minor
+     - The line is estimated at about 900 um2 for 34 stages on four strips.
+     - Area of the redrawn buffer row at each size, printed by ``make test``
+       beside the hand shared-diffusion estimate. The block's ``area`` and
+       ``area_small`` rows come with the TDC block layout, which is not
+       built yet. Pending row ``tdc:spec:*``.
+   * - 29
+     - With the bias diodes at a quarter of the starving width, the two bias
+       branches drew 30 uA in the sixteen-stage check and 51 to 81 uA in a
+       line balanced by the starving ratio alone, and no budget bounded
+       them.
+     - minor
+     - The diode ratio is chosen so that the two branches draw at most
+       40 uA at tt, 27 C.
+     - Stage study, 72 ps bias current and its corner spread, run
+       stage-study-20261223-0217. The ``power`` bench comes with the bias and the
+       TDC block, which are not built yet. Pending row ``benches:power``.
+   * - 30
+     - The decoupling of ``VBP`` was not stated. Decoupled to ``VSS`` like
+       ``VBN``, it would hold still while ``VDD`` steps, and the starving
+       pfets' current would follow the step.
+     - minor
+     - ``VBN`` is decoupled to ``VSS`` and ``VBP`` to ``VDD``, so a supply
+       step moves each starving gate with its own rail.
+     - ``supply_step`` at tt, with the bias and the TDC block, which are not
+       built yet. Pending row ``benches:supply_step``.
+   * - 31
+     - With ``PD`` low while ``VDD`` ramps or ``TRIM`` changes, a hit can be
+       accepted while ``VBN`` and ``VBP`` are still moving, and its code is
+       flagged by ``VALID``.
+     - minor
+     - ``PD`` must be high while ``VDD`` ramps and whenever ``TRIM``
+       changes, and the datasheet states both conditions (Fine-stage TDC,
+       section 4).
+     - ``startup`` bench, which ramps ``VDD`` with ``PD`` high, with the TDC
+       block, which is not built yet. Pending rows
+       ``tdc:spec:startup_settling`` and ``views:datasheet``.
+   * - 32
+     - The odd taps' samplers see rising data and the even taps' falling
+       data, but ``mc`` drew one aperture spread for every threshold.
+     - minor
+     - ``mc`` draws from the aperture spread of the data edge that each tap
+       carries (Fine-stage TDC, section 3).
+     - Sampler Monte Carlo and ``mc``, with the samplers and the TDC block,
+       which are not built yet. Pending row ``tdc:spec:linearity_yield``.
+
+The DC prediction of the trim code at ss, 125 C, where one code step is 2 to
+4 % of the line delay, was not changed in the plan and is left to the design
+of the trim. The ``taps`` bench confirms the predicted code with at most two
+transients.
+
+
+5 Delay line as built
+=====================
+
+The buffer row of the inverting stage was drawn and measured before its
+changes against the plan were reviewed, because three of them came from
+measurement: the lead and end stages, the bias balance at a starving ratio of
+1 and the sizes that the shared strips allow (Buffer row, sections 2 and 3).
+One reader who had no part in the change read the requirements, the plan and
+the change with its figures, and ran 17 short schematic simulations of the
+input path, the bias settling and the power-down leakage. Findings 33 to 36
+are the reader's. Findings 37 to 39 were found by the row bench and the stage
+study while the row was built, and findings 40 and 41 by the stage study.
+The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 33
+     - The three lead stages and the replica lie in the input path, which
+       is 5.7 to 5.9 stage delays from ``IN`` to tap 1 (402 to 417 ps at
+       each corner's 72 ps bias, at the balance of finding 38) against 2.2 to
+       2.6 with the replica alone.
+       That part scales with the LSB while the stop path is unstarved. With
+       the stop side constant over the corners and the calibrated LSB
+       anywhere in 62.5 to 76 ps, ``offset_code0`` needs a stop side of at
+       least 374 ps and at most 356 ps, so no stop delay meets the row at
+       all nine corners.
+     - serious
+     - The stop edge passes a starved delay of the same row type on the
+       same bias ahead of the stop tree, so that only unstarved parts set
+       the offset (Fine-stage TDC, section 2). The lead stages stay,
+       because with one replica the first intervals read up to 5 % long
+       (finding 37).
+     - Schematic run of the input path against the stop path at nine
+       corners and at the slowest and fastest trim codes before the block
+       is drawn, then ``offset_code0`` and ``hold_margin`` in ``taps``,
+       with the TDC block, which is not built yet. Pending rows
+       ``tdc:spec:offset_code0`` and ``tdc:spec:hold_margin``.
+   * - 34
+     - The extracted row costs about 22 core-seconds per simulated ns at a
+       2 ps step against the 12.2 of the plan's budget. The row bench came
+       to about 9 core-minutes against the 8 for the whole primitives
+       sign-off, and ``taps`` and ``mc`` of at least 2.4 ns a transient to
+       15.8 and 35.1 core-minutes against 12 and 25, which puts the run
+       over 100 core-minutes.
+     - serious
+     - The row bench takes a 4 ps step, measured on the extracted row at
+       tt, 27 C to move no printed figure by more than 0.03 ps or 0.015
+       points at 54 % of the cost. Every block transient ends at its last
+       tap plus 100 ps and runs at a step measured on the extracted
+       sub-block (Fine-stage TDC, section 6).
+     - Step comparison, run step-20261223 (Buffer row sign-off, section 5).
+       The cost table of the sub-block and the CI wall time come with the
+       TDC block, which is not built yet. Pending rows ``benches:taps`` and
+       ``corners:montecarlo``.
+   * - 35
+     - The 32-stage row takes 1,415 um2 against the plan's 900 um2, and the
+       block comes to about 6,450 um2 against the 6,000 um2 stretch row.
+     - minor
+     - None in this change. The binding row keeps 3,550 um2 of margin, and
+       the lead stages take the place of part of the input delay (Fine-stage
+       TDC, section 7).
+     - Area of each row size beside the shared-diffusion estimate in
+       ``make test``. The block's ``area`` and ``area_small`` rows come
+       with the TDC block layout, which is not built yet. Pending row
+       ``tdc:spec:*``.
+   * - 36
+     - With 38 stages of 2 x 6 um starving pfet gates, ``VBP`` settles to
+       1 % in 352 to 400 ns and ``VBN`` in 101 to 156 ns (8.54 uA, ratio 1,
+       three corners), against the 45 to 48 ns of finding 16. At 50 ns
+       ``VBP`` is still at 1.10 V of its final 0.55 V at ss, -40 C, so a hold
+       sized from finding 16 releases the block with the pfets off.
+     - minor
+     - The hold is sized on the new settling with the decoupling in place,
+       or ``VBP`` gets a start-up assist, and ``startup`` simulates the bias
+       pair apart from the line (Fine-stage TDC, section 4).
+     - ``startup`` bench at three corners and the slowest code, with the
+       bias and the TDC block, which are not built yet. Pending row
+       ``tdc:spec:startup_settling``.
+   * - 37
+     - With one replica and one end stage the first and the last tap
+       intervals of the extracted row read 4 to 8 % long (tap spread 5.2 %
+       at tt, 27 C against 2 %). The end stage's output drives nothing, and
+       the ideal input edge takes several stages to settle to the line's
+       own edge, slowest at ff, 125 C (1.7 % with one lead stage on the
+       schematic).
+     - serious
+     - Three lead stages ahead of the replica and two end stages behind the
+       last stage. An odd lead count keeps a rising ``IN`` the start of a
+       conversion.
+     - Row bench on the extracted 32-stage row at three corners, tap spread
+       0.28, 0.14 and 1.10 %, run primitives-20261223.
+   * - 38
+     - At the stage study's first balance (ratio 0.5, pmos finger 0.70 um)
+       the pfet edge is starved harder, the edge settles over about eight
+       stages at ff, 125 C, and the extracted row's tap spread was 2.33 %
+       there against 2 %.
+     - serious
+     - The balance is chosen at a starving ratio of at least 1, which gave
+       ratio 1 with a 0.775 um pmos finger, the taps 4.7 % and the stage
+       outputs 7.7 % apart on the schematic.
+     - Stage study, section 2 (edge settling), run stage-study-20261223-0217.
+       Row bench at three corners, run primitives-20261223.
+   * - 39
+     - The odd and even tap intervals of the extracted row differ by
+       13.8 % at tt, 27 C, against 4.7 % on the schematic at the same
+       balance. The wiring moves the balance, and a systematic DNL of about
+       0.07 LSB takes almost half of the block's own 0.15 LSB row.
+     - serious
+     - None in this change. A 1.0 um pmos finger brought the extracted
+       alternation to 1.4 % in a scratch build, but the taps' balance also
+       takes in the sampler's two apertures, so it is set again on the
+       extracted line with the samplers.
+     - Row bench, ``edge_imbalance_pct`` printed at three corners, run
+       primitives-20261223. Extracted variants at 0.9 and 1.0 um, run
+       tap-balance-20261223. Pending rows ``tdc:spec:*`` (``dnl_typical``)
+       and ``sizing:tdc``.
+   * - 40
+     - The starved nodes hold about as much charge as the stage output
+       (5.3 fF at x and 9.4 fF at y against 6.2 and 6.4 fF at the output on
+       the schematic). When the switch closes, sharing alone takes the
+       output near or past VDD/2, and the delay is set through the slow
+       input edge. The estimate F + C dV / I then misses the simulated
+       output delays by 1.9 and 2.2 times with C of the output, and by
+       0.82 and 0.57 times with the shared charge taken out, so it cannot
+       catch a factor of 2.
+     - minor
+     - None in this change. The stage would need starving devices with
+       less drain capacitance (fewer or narrower fingers at a higher
+       overdrive), which raises the floor. The stage delay is held by the
+       row bench on the extracted row instead.
+     - Stage study, section 9, run stage-study-20261223-0217. The test of
+       the recorded estimate within 1.5 times of the simulation fails on
+       both edges and stays in as a listed miss.
+   * - 41
+     - The bias current for a 72 ps stage spreads by 2.16 over the nine
+       corners (13.41 uA at ss, -40 C to 6.20 uA at ff, 125 C) against the
+       1.5 the change aimed at, because the floor is 33.7 to 54.6 ps and
+       the starved part must make up the rest.
+     - minor
+     - The trim covers it. With the extracted slow-down and the
+       reference's own spread of 1.37 the trim needs a current range of
+       about 2.6, which a 3-bit trim on a base of about 4.35 units gives
+       with adjacent delay ratios of at most 1.22 (the reader's
+       arithmetic).
+     - Stage study, section 5, run stage-study-20261223-0217. The trim
+       table at nine corners comes with the bias and trim, which are not
+       built yet. Pending row ``sizing:tdc``.
+
+The reader also raised two questions that this change does not answer and
+that stand with the parts they concern. Stage 17's starving nfet at three
+times its width cannot be drawn in a strip of one finger width at the stage
+pitch, so the fault patch must add its extra width beside the strip. Every
+tap strap leaves the row at its top edge, so the even taps' samplers below
+the line need a route over the row. Both come with the TDC block, under the
+pending rows ``faults:stage17_starver`` and ``layout:tdc``.

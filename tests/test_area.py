@@ -46,25 +46,28 @@ def test_no_strips_fails():
 # ---------------------------------------------------------------- hand check
 
 def test_estimate_of_four_stages_by_hand(tech):
-    # four stages, the replica and the end load: six units
+    # four stages with three lead stages, the replica and two end stages: ten units
     result = estimate(BufferRowParams(4), tech)
     by_name = {strip.name: strip for strip in result.strips}
-    assert by_name["pmos"].fingers == 31 and by_name["pmos"].isolations == 5
-    assert by_name["nmos"].fingers == 31 and by_name["nmos"].isolations == 11
-    assert by_name["starving"].fingers == 14 and by_name["starving"].isolations == 0
+    for name in ("nmos", "pmos"):
+        assert by_name[name].fingers == 52 and by_name[name].isolations == 0
+    for name in ("nstarving", "pstarving"):
+        assert by_name[name].fingers == 22 and by_name[name].isolations == 0
 
-    # 14 fingers at 1.275 um, 0.30 um of diffusion ends and 0.31 um of well each side
-    assert by_name["starving"].length == pytest.approx(14 * 1.275 + 0.30 + 0.62)
-    assert result.width == pytest.approx(18.77)
+    # 22 fingers at 1.275 um, 0.30 um of diffusion ends and 0.31 um of well each side
+    assert by_name["nstarving"].length == pytest.approx(22 * 1.275 + 0.30 + 0.62)
+    assert result.width == pytest.approx(28.97)
 
-    # 3.2 um of fingers, two 0.30 um ties, six 0.44 um tracks, 0.24 + 0.33 um of implant
-    assert result.height == pytest.approx(3.2 + 0.6 + 2.64 + 0.24 + 0.33)
+    # 10.075 um of fingers, two 0.30 um ties, four 0.44 um tracks, a 0.62 um gate
+    # band and 0.33 + 0.48 um of implant spacing
+    assert result.height == pytest.approx(10.075 + 0.6 + 1.76 + 0.62 + 0.81)
 
 
-def test_estimate_grows_with_stages(tech):
-    small = estimate(BufferRowParams(4), tech).area
-    large = estimate(BufferRowParams(32), tech).area
-    assert large > 4 * small
+def test_estimate_grows_by_one_stage_pitch_a_stage(tech):
+    small = estimate(BufferRowParams(4), tech)
+    large = estimate(BufferRowParams(32), tech)
+    assert large.width - small.width == pytest.approx(28 * 2.55)
+    assert large.area - small.area == pytest.approx(28 * 2.55 * small.height)
 
 
 # ---------------------------------------------------------------- inputs

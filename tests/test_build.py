@@ -56,7 +56,7 @@ def test_ports_are_labelled_on_metal(row4):
     for layer, datatype in ((8, 2), (10, 2)):
         index = layout.find_layer(layer, datatype)
         labels |= {shape.text_string for shape in cell.shapes(index).each() if shape.is_text()}
-    assert labels == {"IN", "VBN", "VDD", "VSS", "TAP1", "TAP2", "TAP3", "TAP4"}
+    assert labels == {"IN", "VBP", "VBN", "VDD", "VSS", "TAP0", "TAP1", "TAP2", "TAP3", "TAP4"}
 
 
 def test_every_tap_strap_is_one_shape(row4):
@@ -68,7 +68,8 @@ def test_every_tap_strap_is_one_shape(row4):
     boxes = [shape.dbbox() for shape in cell.shapes(index).each()]
     tallest = max(box.height() for box in boxes)
     straps = [box for box in boxes if abs(box.height() - tallest) < 1e-6]
-    assert len(straps) == 4 + 2
+    # three lead stages, the replica, four stages and two end stages
+    assert len(straps) == 4 + 6
     assert len({(round(box.width(), 4), round(box.height(), 4), round(box.top, 4)) for box in straps}) == 1
     pitches = sorted(round(box.left, 4) for box in straps)
     assert len({round(b - a, 4) for a, b in zip(pitches, pitches[1:])}) == 1

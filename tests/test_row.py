@@ -42,10 +42,26 @@ def test_empty_row_and_bad_finger_count_are_refused():
 
 def test_buffer_row_stage_pitch_is_common():
     params = BufferRowParams(4)
-    pmos, nmos, starving = devices(params)
-    counts = [len(sequence(listed, rail)[0]) for listed, rail in
-              ((pmos, "VDD"), (nmos, "VSS"), (starving, "VSS"))]
-    assert counts == [5 * 6 + 1, 5 * 6 + 1, 2 * 6 + 2]
+    rails = ("VSS", "VSS", "VDD", "VDD")
+    counts = [len(sequence(listed, rail)[0]) for listed, rail in zip(devices(params), rails)]
+    # four stages with three lead stages, the replica and two end stages: ten units
+    assert counts == [2 * 10 + 2, 5 * 10 + 2, 5 * 10 + 2, 2 * 10 + 2]
+
+
+def test_stage_needs_no_isolation_of_its_own():
+    # the isolation fingers are devices of the stage, so the strips share every diffusion
+    for listed, rail in zip(devices(BufferRowParams(3)), ("VSS", "VSS", "VDD", "VDD")):
+        fingers, _ = sequence(listed, rail)
+        assert not [finger for finger in fingers if finger.device == "isolation"]
+
+
+def test_switch_strips_share_the_stage_output_and_tap():
+    _, nmos, pmos, _ = devices(BufferRowParams(2))
+    # unit 3, after the three lead stages, is the replica with TAP0
+    for listed, rail, node in ((nmos, "VSS", "X3"), (pmos, "VDD", "Y3")):
+        _, nets = sequence(listed, rail)
+        stage = nets[16:22]
+        assert stage == [rail, node, "L3", node, "TAP0", rail]
 
 
 def test_starving_pair_fills_one_stage(tech):
@@ -93,6 +109,7 @@ def test_unknown_kit_in_parameters_is_refused():
 def test_cell_names_and_overrides():
     assert params_from("buffer_row_16").stages == 16
     assert params_from("buffer_row_4", "nmos_width=0.8").nmos_width == pytest.approx(0.8)
+    assert params_from("buffer_row_4", "pstarving_width=4").pstarving_width == pytest.approx(4.0)
     for name, text in (("buffer_row_x", ""), ("mirror_4", ""), ("buffer_row_4", "width=1"),
                        ("buffer_row_4", "nmos_width=wide"), ("buffer_row_4", "stages=8")):
         with pytest.raises(ParameterError):

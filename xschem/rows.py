@@ -6,8 +6,14 @@ import sys
 from pathlib import Path
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-PINS = {"IN": (-60, 0), "OUT": (60, -20), "TAP": (60, 20), "VBN": (-20, 80),
-        "VDD": (0, -80), "VSS": (20, 80), "LP": (-60, -40), "LN": (-60, 40)}
+PINS = {"IN": (-60, 0), "OUT": (60, -20), "TAP": (60, 20), "VBP": (-20, -80),
+        "VBN": (-20, 80), "VDD": (20, -80), "VSS": (20, 80)}
+
+# end dummies of the four strips: kind, width, length, rail
+DUMMIES = [("pmos", "6u", "0.895u", "VDD"), ("pmos", "6u", "0.895u", "VDD"),
+           ("pmos", "0.775u", "0.13u", "VDD"), ("pmos", "0.775u", "0.13u", "VDD"),
+           ("nmos", "0.3u", "0.13u", "VSS"), ("nmos", "0.3u", "0.13u", "VSS"),
+           ("nmos", "3u", "0.895u", "VSS"), ("nmos", "3u", "0.895u", "VSS")]
 
 
 def label(x, y, net):
@@ -25,28 +31,28 @@ def fet(kind, name, x, y, width, length, drain, gate, source, bulk):
 
 def schematic(stages):
     lines = [f"T {{buffer_row_{stages}.sch : {stages} delay stages, written by rows.py}} 0 -300 0 0 0.4 0.4 {{}}",
-             "T {Stage 0 is the input replica and the last stage the end load.} 0 -260 0 0 0.25 0.25 {}"]
+             "T {Three lead stages, the replica with TAP0, the stages and two end stages.} 0 -260 0 0 0.25 0.25 {}"]
 
-    # stages
-    for unit in range(stages + 2):
+    # lead stage, replica, stages and end stages
+    names = [f"xl{number}" for number in (1, 2, 3)] + [f"x{number}" for number in range(stages + 1)]
+    names += ["xe1", "xe2"]
+    taps = [f"TAPL{number}" for number in (1, 2, 3)] + [f"TAP{number}" for number in range(stages + 1)]
+    taps += ["TAPE1", "TAPE2"]
+    for unit, (name, tap) in enumerate(zip(names, taps)):
         x = 200 * unit
-        tap = "TAP0" if unit == 0 else (f"TAP{unit}" if unit <= stages else "TAPE")
-        left = ("VDD", "VSS") if unit == 0 else (f"TAP{unit - 1}",) * 2
         nets = {"IN": "IN" if unit == 0 else f"L{unit - 1}", "OUT": f"L{unit}", "TAP": tap,
-                "VBN": "VBN", "VDD": "VDD", "VSS": "VSS", "LP": left[0], "LN": left[1]}
-        lines.append(f"C {{stage.sym}} {x} 0 0 0 {{name=x{unit}}}")
+                "VBP": "VBP", "VBN": "VBN", "VDD": "VDD", "VSS": "VSS"}
+        lines.append(f"C {{stage.sym}} {x} 0 0 0 {{name={name}}}")
         lines += [label(x + dx, dy, nets[pin]) for pin, (dx, dy) in PINS.items()]
 
-    # end dummies of the strips
-    x = 200 * (stages + 2)
-    lines += fet("pmos", "MPR", x, -200, "0.6u", "0.13u", "TAPE", "VDD", "VDD", "VDD")
-    lines += fet("nmos", "MNR", x, 0, "0.6u", "0.13u", "TAPE", "VSS", "VSS", "VSS")
-    lines += fet("nmos", "MBL", x + 200, 200, "2.0u", "0.895u", "VSS", "VSS", "VSS", "VSS")
-    lines += fet("nmos", "MBR", x + 400, 200, "2.0u", "0.895u", "VSS", "VSS", "VSS", "VSS")
+    # end dummies of the strips, gate and diffusions on their rail
+    x = 200 * len(names)
+    for number, (kind, width, length, rail) in enumerate(DUMMIES):
+        lines += fet(kind, f"MD{number}", x + 200 * number, 200, width, length, rail, rail, rail, rail)
 
     # ports
-    ports = [("ipin", "IN"), ("ipin", "VBN"), ("iopin", "VDD"), ("iopin", "VSS")]
-    ports += [("opin", f"TAP{number}") for number in range(1, stages + 1)]
+    ports = [("ipin", "IN"), ("ipin", "VBP"), ("ipin", "VBN"), ("iopin", "VDD"), ("iopin", "VSS")]
+    ports += [("opin", f"TAP{number}") for number in range(stages + 1)]
     for number, (kind, net) in enumerate(ports):
         lines.append(f"C {{{kind}.sym}} -300 {40 * number} 0 0 {{name=p{number} lab={net}}}")
     return HEADER + "\n".join(lines) + "\n"

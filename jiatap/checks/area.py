@@ -53,27 +53,28 @@ def strip_length(tech, fingers, pitch, well=0.0):
 
 
 def row_height(tech, params):
-    """Finger widths plus the tie rows, contact tracks and implant spacings between strips."""
+    """Finger widths plus the tie rows, contact tracks, gate band and implant spacings."""
     tie = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
     track = tech.rule("Cnt_a") + 2 * tech.rule("M1_c1") + tech.rule("M1_b")
-    widths = params.pmos_width + params.nmos_width + params.starving_width
-    # bias line, nfet gate ties, two gate bands, pmos gate ties, pmos implant to well tie
-    tracks = 6
-    return (widths + 2 * tie + tracks * track + tech.rule("NW_e")
-            + tech.rule("pSD_j") + tech.rule("pSD_c1"))
+    widths = params.pmos_width + params.nmos_width + params.pstarving_width + params.nstarving_width
+    # two bias lines and two rows of gate ties to the rails
+    tracks = 4
+    band = tech.rule("NW_d") + tech.rule("NW_c")
+    implants = (tech.rule("pSD_j") + tech.rule("pSD_c1")) + (tech.rule("pSD_e") + tech.rule("pSD_d"))
+    return widths + 2 * tie + tracks * track + band + implants
 
 
 def estimate(params, tech):
     params.check(tech)
     well = tech.rule("NW_c")
-    lists = dict(zip(("pmos", "nmos", "starving"), devices(params)))
-    rails = {"pmos": "VDD", "nmos": "VSS", "starving": "VSS"}
-    lengths = {"pmos": params.length, "nmos": params.length,
-               "starving": starving_length(tech, params.length)}
+    names = ("nstarving", "nmos", "pmos", "pstarving")
+    rails = ("VSS", "VSS", "VDD", "VDD")
+    starving = starving_length(tech, params.length)
+    lengths = (starving, params.length, params.length, starving)
     strips = []
-    for name, listed in lists.items():
-        fingers, _ = sequence(listed, rails[name])
-        pitch = gate_pitch(tech, lengths[name])
+    for name, listed, rail, length in zip(names, devices(params), rails, lengths):
+        fingers, _ = sequence(listed, rail)
+        pitch = gate_pitch(tech, length)
         isolations = sum(1 for finger in fingers if finger.device == "isolation")
         strips.append(StripEstimate(name, len(fingers), isolations, pitch,
                                     strip_length(tech, len(fingers), pitch, well)))

@@ -1,5 +1,5 @@
 # ============================================================================
-# buffer_row.py : current-starved delay stages on three shared strips
+# buffer_row.py : inverting current-starved delay stages on four strips
 # ============================================================================
 from dataclasses import dataclass, fields
 
@@ -12,9 +12,10 @@ from .row import Device, gate_pitch, row
 @dataclass
 class BufferRowParams:
     stages: int
-    pmos_width: float = 0.6        # finger width of every pmos
-    nmos_width: float = 0.6        # finger width of the switch, restoring and tap nfets
-    starving_width: float = 2.0    # finger width of the two starving fingers
+    pmos_width: float = 0.775           # finger width of the switch, isolation and tap pfets
+    nmos_width: float = 0.3             # finger width of the switch, isolation and tap nfets
+    pstarving_width: float = 6.0        # finger width of the two starving pfet fingers
+    nstarving_width: float = 3.0        # finger width of the two starving nfet fingers
     length: float = 0.13
     kit: str = "ihp-sg13g2"
 
@@ -24,11 +25,13 @@ class BufferRowParams:
             raise ParameterError(f"stage count {self.stages!r} must be a whole number of at least 1")
         check_mos(tech, self.pmos_width, self.length, 1, "pmos")
         check_mos(tech, self.nmos_width, self.length, 1)
-        check_mos(tech, self.starving_width, starving_length(tech, self.length), 1)
+        starving = starving_length(tech, self.length)
+        check_mos(tech, self.pstarving_width, starving, 1, "pmos")
+        check_mos(tech, self.nstarving_width, starving, 1)
 
 
 def params_from(name, text=""):
-    """Parameters of a cell named buffer_row_N, with overrides such as 'nmos_width=0.8'."""
+    """Parameters of a cell named buffer_row_N, with overrides such as 'nmos_width=0.4'."""
     prefix, _, count = name.rpartition("_")
     if prefix != "buffer_row" or not count.lstrip("-").isdigit():
         raise ParameterError(f"unknown cell '{name}' (expected buffer_row_N)")
@@ -45,15 +48,28 @@ def params_from(name, text=""):
     return BufferRowParams(int(count), **values)
 
 
-# Fingers of one stage on the 0.13 um strips, and of the starving strip.
+# Fingers of one stage on the 0.13 um strips, and on each starving strip.
 UNIT_FINGERS = 5
 STARVING_FINGERS = 2
 
-# rail ends, tie insets, band half width and pin length (um)
+# Lead stages ahead of the replica and two end stages keep the ideal input
+# and the unloaded line end away from the timed stages. The edge takes
+# several stages to settle to its own shape, slowest at ff, 125 C, where one
+# lead stage left the first tap interval 1.7 % long on the schematic and
+# three left 0.6 %. An odd count keeps a rising input the start of a
+# conversion.
+LEAD_STAGES = 3
+END_STAGES = 2
+
+# rail ends, tie insets, pin length and the half width of the gate band (um)
 OVERHANG = 0.3
 INSET = 0.1
-BAND = 0.1
 PIN = 0.4
+BAND = 0.105
+
+# Metal1 width that brings a contacted strip of a narrow finger over the
+# kit's minimum area (M1.d) and still clears its widened neighbours.
+WIDE_STRIP = 0.32
 
 
 def starving_length(tech, length):
@@ -65,60 +81,111 @@ def starving_length(tech, length):
     return round(starving, 4)
 
 
-def stage_nets(unit, stages):
-    """Net names of one stage; stage 0 is the input replica and stage N+1 the end load."""
-    def tap(number):
-        if number == 0:
-            return "TAP0"
-        return f"TAP{number}" if number <= stages else "TAPE"
+def units_of(stages):
+    return LEAD_STAGES + stages + 1 + END_STAGES
 
+
+def stage_nets(unit, stages):
+    """Net names of one stage; unit 0 is the lead stage, then the replica with TAP0."""
+    number = unit - LEAD_STAGES
+    if number < 0:
+        tap = f"TAPL{unit + 1}"
+    elif number <= stages:
+        tap = f"TAP{number}"
+    else:
+        tap = f"TAPE{number - stages}"
     return {
         "in": "IN" if unit == 0 else f"L{unit - 1}",
         "out": f"L{unit}",
-        "outn": f"S{unit}",
         "x": f"X{unit}",
-        "tap": tap(unit),
+        "y": f"Y{unit}",
+        "tap": tap,
     }
 
 
 # ---------------------------------------------------------------- strips
 
 def devices(params):
-    """Devices of the pmos, 0.13 um nfet and starving strips, left to right."""
-    pmos, nmos, starving = [], [], []
-    for unit in range(params.stages + 2):
+    """Devices of the four strips, bottom to top, each left to right."""
+    nstarving, nmos, pmos, pstarving = [], [], [], []
+    for unit in range(units_of(params.stages)):
         net = stage_nets(unit, params.stages)
-        pmos += [
-            Device(f"P1_{unit}", net["in"], net["outn"], "VDD"),
-            Device(f"P2_{unit}", net["outn"], "VDD", net["out"], 2),
-            Device(f"P3_{unit}", net["out"], "VDD", net["tap"]),
-        ]
+        nstarving.append(Device(f"MNB_{unit}", "VBN", "VSS", net["x"], 2))
         nmos += [
-            Device(f"NS_{unit}", net["in"], net["outn"], net["x"]),
-            Device(f"N2_{unit}", net["outn"], net["out"], "VSS"),
-            Device(f"N3_{unit}", net["out"], "VSS", net["tap"]),
+            Device(f"MNL_{unit}", "VSS", "VSS", net["x"]),
+            Device(f"MNS_{unit}", net["in"], net["x"], net["out"], 2),
+            Device(f"MNI_{unit}", "VSS", net["x"], net["tap"]),
+            Device(f"MN3_{unit}", net["out"], net["tap"], "VSS"),
         ]
-        starving.append(Device(f"NB_{unit}", "VBN", "VSS", net["x"], 2))
-    return pmos, nmos, starving
+        pmos += [
+            Device(f"MPL_{unit}", "VDD", "VDD", net["y"]),
+            Device(f"MPS_{unit}", net["in"], net["y"], net["out"], 2),
+            Device(f"MPI_{unit}", "VDD", net["y"], net["tap"]),
+            Device(f"MP3_{unit}", net["out"], net["tap"], "VDD"),
+        ]
+        pstarving.append(Device(f"MPB_{unit}", "VBP", "VDD", net["y"], 2))
+    return nstarving, nmos, pmos, pstarving
 
 
 def strips(layout, tech, params):
-    units = params.stages + 2
-    pmos, nmos, starving = devices(params)
-    top = row(layout, tech, "pmos", params.pmos_width, params.length, "VDD", pmos)
-    middle = row(layout, tech, "nmos", params.nmos_width, params.length, "VSS", nmos)
-    bottom = row(layout, tech, "nmos", params.starving_width,
-                 starving_length(tech, params.length), "VSS", starving)
-    expected = UNIT_FINGERS * units + 1
-    if len(top.fingers) != expected or len(middle.fingers) != expected:
-        raise ParameterError("the pmos and nmos strips lost their common stage pitch")
-    return top, middle, bottom
+    units = units_of(params.stages)
+    nstarving, nmos, pmos, pstarving = devices(params)
+    starving = starving_length(tech, params.length)
+    built = (
+        row(layout, tech, "nmos", params.nstarving_width, starving, "VSS", nstarving),
+        row(layout, tech, "nmos", params.nmos_width, params.length, "VSS", nmos),
+        row(layout, tech, "pmos", params.pmos_width, params.length, "VDD", pmos),
+        row(layout, tech, "pmos", params.pstarving_width, starving, "VDD", pstarving),
+    )
+    if any(len(strip.fingers) != UNIT_FINGERS * units + 2 for strip in built[1:3]):
+        raise ParameterError("the 0.13 um strips lost their common stage pitch")
+    if any(len(strip.fingers) != STARVING_FINGERS * units + 2 for strip in (built[0], built[3])):
+        raise ParameterError("the starving strips lost their stage pitch")
+    return built
 
 
 # ---------------------------------------------------------------- layout
 
+class Stack:
+    """Heights of the strips, rails and bands from the kit's rules, bottom to top."""
+
+    def __init__(self, tech, params, pmos_implant):
+        rule, snap = tech.rule, tech.snap
+        space = rule("M1_b")
+        self.landing = rule("Cnt_a") / 2 + rule("M1_c1")
+        self.poly_pad = rule("Cnt_a") / 2 + rule("Cnt_d")
+        tie = rule("Cnt_a") + 2 * rule("Cnt_c")
+        to_active = rule("Gat_d")
+
+        # bias line, starving nfets, substrate tie, ground rail
+        self.vbn = 0.0
+        self.s0 = snap(self.vbn + self.landing + space)
+        self.s1 = self.s0 + params.nstarving_width
+        self.t0 = snap(max(self.s1 + rule("Gat_c") + to_active, self.s1 + rule("pSD_j") + rule("pSD_c1")))
+        self.t1 = self.t0 + tie
+        self.vss = snap(self.t1 + to_active + self.poly_pad)
+
+        # switch strips and the gate band between them
+        self.n0 = snap(max(self.vss + self.landing + space, self.vss + rule("Cnt_a") / 2 + rule("Cnt_e")))
+        self.n1 = self.n0 + params.nmos_width
+        self.band = snap(self.n1 + space + BAND + (rule("NW_d") + rule("NW_c") - 2 * (space + BAND)) / 2)
+        self.p0 = snap(max(self.band + BAND + space, self.n1 + rule("NW_d") + rule("NW_c"),
+                           self.n1 + pmos_implant + rule("pSD_d")))
+        self.p1 = self.p0 + params.pmos_width
+
+        # supply rail, n-well tie, starving pfets, bias line
+        self.vdd = snap(self.p1 + space + self.landing)
+        self.w0 = snap(max(self.vdd + self.poly_pad + to_active, self.p1 + pmos_implant + rule("pSD_d")))
+        self.w1 = self.w0 + tie
+        self.q0 = snap(max(self.w1 + rule("Gat_c") + to_active, self.w1 + pmos_implant + rule("pSD_d")))
+        self.q1 = self.q0 + params.pstarving_width
+        self.vbp = snap(self.q1 + space + self.landing)
+        self.well = snap(max(self.q1 + rule("NW_c"), self.vbp + self.landing))
+        self.top = self.well
+
+
 def buffer_row(layout, params, tech=None, name=None):
-    """N stages with an input replica and an end load; returns cell, ports and strips."""
+    """N stages with the lead, replica and end stages; returns cell, ports and strips."""
     tech = tech or Tech(params.kit)
     params.check(tech)
     import pya
@@ -126,177 +193,171 @@ def buffer_row(layout, params, tech=None, name=None):
     cell = layout.create_cell(name or f"buffer_row_{params.stages}")
     route = Router(layout, cell, tech)
     rule = tech.rule
-    top, middle, bottom = strips(layout, tech, params)
-    units = params.stages + 2
+    built = strips(layout, tech, params)
+    nstarving, nmos, pmos, pstarving = built
+    units = units_of(params.stages)
     pitch = UNIT_FINGERS * gate_pitch(tech, params.length)
-
-    # vertical stack
-    m1_space = rule("M1_b")
-    landing = rule("Cnt_a") / 2 + rule("M1_c1")
-    via_half = rule("V1_a") / 2 + rule("V1_c")
-    band_half = max(via_half, landing)
-    poly_pad = rule("Cnt_a") / 2 + rule("Cnt_d")
-    poly_to_active = rule("Gat_d")
-    contact_to_active = rule("Cnt_e")
-    tie = rule("Cnt_a") + 2 * rule("Cnt_c")
-    endcap = rule("Gat_c")
+    at = Stack(tech, params, pmos.geometry.implant[1] - pmos.geometry.active[3])
+    half_strip = rule("Cnt_a") / 2
+    half_gate = params.length / 2
     overlap = 2 * tech.grid
-    snap = tech.snap
-    pmos_implant = top.geometry.implant[1] - top.geometry.active[3]
 
-    y_vbn = 0.0
-    y_s0 = snap(y_vbn + landing + m1_space)
-    y_s1 = y_s0 + params.starving_width
-    y_t0 = snap(max(y_s1 + endcap + poly_to_active, y_s1 + rule("pSD_j") + rule("pSD_c1")))
-    y_t1 = y_t0 + tie
-    y_iso = snap(y_t1 + poly_to_active + poly_pad)
-    y_n0 = snap(max(y_iso + landing + m1_space, y_iso + rule("Cnt_a") / 2 + contact_to_active))
-    y_n1 = y_n0 + params.nmos_width
-    y_a = snap(y_n1 + m1_space + band_half)
-    y_b = snap(y_a + 2 * band_half + m1_space)
-    y_p0 = snap(y_b + band_half + m1_space)
-    y_p1 = y_p0 + params.pmos_width
-    y_vdd = snap(y_p1 + m1_space + landing)
-    y_w0 = snap(max(y_vdd + poly_pad + poly_to_active, y_p1 + pmos_implant + rule("pSD_d")))
-    y_w1 = y_w0 + tie
-    nwell_top = snap(y_w1 + rule("NW_e"))
-
-    # strip placement, stage 0 output node at x = 0
-    def place(strip, x_ref, y0):
-        dx = x_ref - strip.diffusion_x[1 if strip is not bottom else 2]
+    # strips placed with stage 0's rail diffusion at x = 0
+    for strip, y0 in zip(built, (at.s0, at.n0, at.p0, at.q0)):
+        dx = -strip.diffusion_x[1]
         dy = y0 - strip.geometry.active[1]
         cell.insert(pya.DCellInstArray(strip.geometry.cell.cell_index(), pya.DTrans(dx, dy)))
         strip.diffusion_x = [round(x + dx, 4) for x in strip.diffusion_x]
         for finger in strip.fingers:
             finger.x = round(finger.x + dx, 4)
 
-    x_of = middle.diffusion_x
-    place(top, 0.0, y_p0)
-    place(middle, 0.0, y_n0)
-    place(bottom, round(x_of[2] - x_of[1], 4), y_s0)
+    left = min(strip.diffusion_x[0] for strip in built) - OVERHANG
+    right = max(strip.diffusion_x[-1] for strip in built) + OVERHANG
 
-    half_gate = params.length / 2
-    half_strip = rule("Cnt_a") / 2
-    left = min(bottom.diffusion_x[0], middle.diffusion_x[0]) - OVERHANG
-    right = max(bottom.diffusion_x[-1], middle.diffusion_x[-1]) + OVERHANG
+    # rails, ties and well
+    vss = route.rect("Metal1", left, at.t0 + rule("Cnt_c"), right, at.vss + at.landing)
+    vdd = route.rect("Metal1", left, at.p1 + rule("M1_b"), right, at.w1 - rule("Cnt_c"))
+    ties(route, tech, nstarving, at.t0, at.t1, implant=True)
+    ties(route, tech, pstarving, at.w0, at.w1, implant=False)
+    route.rect("NWell", left - 2 * INSET, at.p0 - rule("NW_c"), right + 2 * INSET, at.well)
 
-    # rails, ties and wells
-    vdd = route.rect("Metal1", left, y_p1 + m1_space, right, y_w1)
-    vss = route.rect("Metal1", left, y_t0 + rule("Cnt_c"), right, y_iso + landing)
-    route.rect("Activ", left + INSET, y_w0, right - INSET, y_w1)
-    route.contact_row(left + INSET + rule("Cnt_c"), right - INSET - rule("Cnt_c"), (y_w0 + y_w1) / 2)
-    route.rect("NWell", left - 2 * INSET, y_p0 - rule("NW_c"), right + 2 * INSET, nwell_top)
-
-    starving_dummies = [finger for finger in bottom.fingers if finger.device == "dummy"]
-    tie_left = starving_dummies[0].x + bottom.length / 2 + poly_to_active + INSET
-    tie_right = starving_dummies[-1].x - bottom.length / 2 - poly_to_active - INSET
-    route.rect("Activ", tie_left, y_t0, tie_right, y_t1)
-    route.rect("pSD", tie_left - rule("pSD_c1"), y_t0 - rule("pSD_c1"),
-               tie_right + rule("pSD_c1"), y_t1 + rule("pSD_c1"))
-    route.contact_row(tie_left + rule("Cnt_c"), tie_right - rule("Cnt_c"), (y_t0 + y_t1) / 2)
-
-    # diffusion straps to rails
-    for x, net in zip(top.diffusion_x, top.diffusions):
-        if net == "VDD":
-            route.rect("Metal1", x - half_strip, y_p0, x + half_strip, y_p1 + m1_space)
-    for x, net in zip(middle.diffusion_x, middle.diffusions):
+    # diffusion straps to the rails
+    for x, net in zip(nstarving.diffusion_x, nstarving.diffusions):
         if net == "VSS":
-            route.rect("Metal1", x - half_strip, y_iso, x + half_strip, y_n1)
-    for x, net in zip(bottom.diffusion_x, bottom.diffusions):
+            route.rect("Metal1", x - half_strip, at.s0, x + half_strip, at.t0 + rule("Cnt_c") + overlap)
+    for x, net in zip(nmos.diffusion_x, nmos.diffusions):
         if net == "VSS":
-            route.rect("Metal1", x - half_strip, y_s0, x + half_strip, y_t0 + rule("Cnt_c") + overlap)
-
-    # gates tied to the rails
-    for finger in top.fingers:
-        if finger.gate == "VDD":
-            route.rect("GatPoly", finger.x - half_gate, y_p1, finger.x + half_gate, y_vdd)
-            route.poly_contact(finger.x, y_vdd)
-    for finger in middle.fingers:
-        if finger.gate == "VSS":
-            route.rect("GatPoly", finger.x - half_gate, y_iso, finger.x + half_gate, y_n0)
-            route.poly_contact(finger.x, y_iso)
-    tied = [finger.x for finger in middle.fingers if finger.gate == "VSS"]
-    for finger in starving_dummies:
-        half = bottom.length / 2
-        route.rect("GatPoly", finger.x - half, y_s1, finger.x + half, y_iso - poly_pad + rule("Gat_a"))
-        near = [x for x in tied if abs(x - finger.x) < half + 2 * poly_pad + rule("Gat_b")]
-        if near:
-            # too close for a contact of its own, so it shares the nfet dummy's
-            x0 = min(near) - poly_pad
-            x1 = max(max(near) + poly_pad, finger.x + half)
-            route.rect("GatPoly", x0, y_iso - poly_pad, x1, y_iso + poly_pad)
+            route.rect("Metal1", x - half_strip, at.vss, x + half_strip, at.n1)
         else:
-            route.poly_contact(finger.x, y_iso)
+            route.rect("Metal1", x - WIDE_STRIP / 2, at.n0, x + WIDE_STRIP / 2, at.n1)
+    for x, net in zip(pmos.diffusion_x, pmos.diffusions):
+        if net == "VDD":
+            route.rect("Metal1", x - half_strip, at.p0, x + half_strip, at.p1 + rule("M1_b") + overlap)
+    for x, net in zip(pstarving.diffusion_x, pstarving.diffusions):
+        if net == "VDD":
+            route.rect("Metal1", x - half_strip, at.w1 - rule("Cnt_c") - overlap, x + half_strip, at.q1)
 
-    # bias line
-    bias = [finger for finger in bottom.fingers if finger.gate == "VBN"]
-    for finger in bias:
-        half = bottom.length / 2
-        route.rect("GatPoly", finger.x - half, y_vbn, finger.x + half, y_s0)
-        route.poly_contact(finger.x, y_vbn)
-    vbn = route.rect("Metal1", bias[0].x - landing - PIN, y_vbn - landing,
-                     bias[-1].x + landing, y_vbn + landing)
+    # gates on the rails
+    tie_gates(route, tech, nmos, nstarving, at.vss, at.n0, at.s1, rail="VSS")
+    tie_gates(route, tech, pmos, pstarving, at.vdd, at.p1, at.q0, rail="VDD")
+
+    # bias lines
+    vbn = bias_line(route, tech, nstarving, "VBN", at.vbn, at.s0)
+    vbp = bias_line(route, tech, pstarving, "VBP", at.vbp, at.q1)
 
     # stages
-    y_pm = (y_p0 + y_p1) / 2
-    y_nm = (y_n0 + y_n1) / 2
-    y_sm = (y_s0 + y_s1) / 2
+    y_n = (at.n0 + at.n1) / 2
+    y_p = (at.p0 + at.p1) / 2
+    # starved nodes land near the switch side of the starving strips, which
+    # keeps their Metal2 short and their charge sharing small
+    near = rule("V1_a") / 2 + rule("V1_c1") + INSET
+    y_s = at.s1 - near
+    y_q = at.q0 + near
+    gate = gate_pitch(tech, params.length)
     taps = {}
     for unit in range(units):
         origin = unit * pitch
-        column = [origin + (number + 0.5) * gate_pitch(tech, params.length) for number in range(5)]
-        node = [origin + number * gate_pitch(tech, params.length) for number in range(5)]
-        c1, c2, c3, c4, _ = column
-        n0, n1, n2, _, n4 = node
+        c1, c2, c3, c4, c5 = (origin + (number + 0.5) * gate for number in range(5))
+        n1, n2, n3, n4 = (origin + number * gate for number in range(1, 5))
+        middle = origin + pitch / 2
 
-        # shared gates between pmos and nmos
-        for x in (c1, c3, c4):
-            route.rect("GatPoly", x - half_gate, y_n1, x + half_gate, y_p0)
-        route.rect("GatPoly", c2 - half_gate, y_p1 + poly_to_active, c3 + half_gate,
-                   y_p1 + poly_to_active + rule("Gat_a"))
+        # gates shared by the switch strips, the switch pair joined by poly
+        for x in (c2, c3, c5):
+            route.rect("GatPoly", x - half_gate, at.n1, x + half_gate, at.p0)
+        route.rect("GatPoly", c2 - half_gate, at.band - rule("Gat_a") / 2, c3 + half_gate, at.band + rule("Gat_a") / 2)
 
-        # inverted node: nmos drain up to band A, pmos drain by Metal2
-        route.rect("Metal1", n0 - half_strip, y_n1 - overlap, n0 + half_strip, y_a)
-        route.poly_contact(c3, y_a, vertical=False)
-        route.rect("Metal1", n0 - via_half, y_a - BAND, c3 + landing, y_a + BAND)
-        route.via1(n0, y_a, vertical=False)
-        route.via1(n0, y_pm)
-        route.vwire("Metal2", n0, y_a, y_pm, rule("Mn_a"))
-
-        # stage output: pmos drain down to band B, nmos drain by Metal2
-        route.rect("Metal1", n2 - half_strip, y_b, n2 + half_strip, y_p0 + overlap)
-        route.poly_contact(c4, y_b, vertical=False)
-        far = c1 + pitch if unit < units - 1 else c4
-        route.rect("Metal1", n2 - via_half - rule("V1_c1"), y_b - BAND, far + landing, y_b + BAND)
-        route.via1(n2, y_b, vertical=False)
-        route.via1(n2, y_nm)
-        route.vwire("Metal2", n2, y_nm, y_b, rule("Mn_a"))
+        # stage output: both drains by Metal2, landed on the band beside the switch pair
+        route.via1(n2, y_n)
+        route.via1(n2, y_p)
+        route.vwire("Metal2", n2, y_n, y_p, rule("Mn_a"))
+        route.rect("Metal2", n2 - rule("Mn_a") / 2, at.band - rule("Mn_a") / 2, c3, at.band + rule("Mn_a") / 2)
+        pad = route.via1(c3, at.band, vertical=False)
+        route.poly_contact(c5, at.band, vertical=False)
+        far = c2 + pitch if unit < units - 1 else c5
+        route.rect("Metal1", pad.x0, at.band - BAND, far + at.landing, at.band + BAND)
         if unit < units - 1:
-            route.poly_contact(c1 + pitch, y_b, vertical=False)
+            route.poly_contact(c2 + pitch, at.band, vertical=False)
 
-        # starved node to the starving pair
-        route.via1(n1, y_nm)
-        route.via1(n1, y_sm)
-        route.vwire("Metal2", n1, y_sm, y_nm, rule("Mn_a"))
+        # starved nodes to the starving pairs
+        for y_switch, y_starving in ((y_n, y_s), (y_p, y_q)):
+            for x in (n1, n3):
+                route.via1(x, y_switch)
+                route.vwire("Metal2", x, y_starving, y_switch, rule("Mn_a"))
+            route.rect("Metal2", n1 - rule("Mn_a") / 2, y_starving - rule("Mn_a") / 2,
+                       n3 + rule("Mn_a") / 2, y_starving + rule("Mn_a") / 2)
+            route.via1(middle, y_starving, vertical=False)
 
         # tap strap, one shape for every stage
-        route.via1(n4, y_nm)
-        route.via1(n4, y_pm)
-        taps[stage_nets(unit, params.stages)["tap"]] = route.vwire("Metal2", n4, y_nm, nwell_top, rule("Mn_a"))
+        route.via1(n4, y_n)
+        route.via1(n4, y_p)
+        taps[stage_nets(unit, params.stages)["tap"]] = route.vwire("Metal2", n4, y_n, at.top, rule("Mn_a"))
 
     # input of the replica stage
-    first = top.fingers[1].x
-    stub = route.rect("Metal1", left + INSET, y_b - BAND, first + landing, y_b + BAND)
-    route.poly_contact(first, y_b, vertical=False)
+    first = pmos.fingers[0].x + 2 * gate
+    stub = route.rect("Metal1", left + INSET, at.band - BAND, first + at.landing, at.band + BAND)
+    route.poly_contact(first, at.band, vertical=False)
 
     # ports
     route.label("Metal1", "IN", route.rect("Metal1", stub.x0, stub.y0, stub.x0 + PIN, stub.y1))
+    route.label("Metal1", "VBP", route.rect("Metal1", vbp.x0, vbp.y0, vbp.x0 + PIN, vbp.y1))
     route.label("Metal1", "VBN", route.rect("Metal1", vbn.x0, vbn.y0, vbn.x0 + PIN, vbn.y1))
     route.label("Metal1", "VDD", route.rect("Metal1", vdd.x0, vdd.y0, vdd.x0 + PIN, vdd.y1))
     route.label("Metal1", "VSS", route.rect("Metal1", vss.x0, vss.y0, vss.x0 + PIN, vss.y1))
-    for number in range(1, params.stages + 1):
+    for number in range(params.stages + 1):
         box = taps[f"TAP{number}"]
         route.label("Metal2", f"TAP{number}", route.rect("Metal2", box.x0, box.y1 - PIN, box.x1, box.y1))
 
-    ports = ["IN"] + [f"TAP{number}" for number in range(1, params.stages + 1)] + ["VBN", "VDD", "VSS"]
-    return cell, ports, (top, middle, bottom)
+    ports = ["IN", "VBP", "VBN", "VDD", "VSS"] + [f"TAP{number}" for number in range(params.stages + 1)]
+    return cell, ports, built
+
+
+# ---------------------------------------------------------------- helpers
+
+def ties(route, tech, starving, y0, y1, implant):
+    """Substrate or well tie between the dummy gates of a starving strip."""
+    rule = tech.rule
+    dummies = [finger for finger in starving.fingers if finger.device == "dummy"]
+    reach = starving.length / 2 + rule("Gat_d") + INSET
+    x0, x1 = dummies[0].x + reach, dummies[-1].x - reach
+    route.rect("Activ", x0, y0, x1, y1)
+    if implant:
+        route.rect("pSD", x0 - rule("pSD_c1"), y0 - rule("pSD_c1"), x1 + rule("pSD_c1"), y1 + rule("pSD_c1"))
+    route.contact_row(x0 + rule("Cnt_c"), x1 - rule("Cnt_c"), (y0 + y1) / 2)
+
+
+def tie_gates(route, tech, switch, starving, y_contact, y_switch, y_starving, rail):
+    """Isolation and dummy gates to the rail through one row of poly contacts."""
+    rule = tech.rule
+    pad = rule("Cnt_a") / 2 + rule("Cnt_d")
+    half = switch.length / 2
+    tied = [finger.x for finger in switch.fingers if finger.gate == rail]
+    for x in tied:
+        route.rect("GatPoly", x - half, min(y_contact, y_switch), x + half, max(y_contact, y_switch))
+        route.poly_contact(x, y_contact)
+    long_half = starving.length / 2
+    reach = y_contact + (pad - rule("Gat_a") if y_starving < y_contact else rule("Gat_a") - pad)
+    for finger in starving.fingers:
+        if finger.device != "dummy":
+            continue
+        route.rect("GatPoly", finger.x - long_half, min(y_starving, reach), finger.x + long_half,
+                   max(y_starving, reach))
+        near = [x for x in tied if abs(x - finger.x) < long_half + 2 * pad + rule("Gat_b")]
+        if near:
+            # too close for a contact of its own, so it shares the switch strip's
+            x0 = min(min(near) - pad, finger.x - long_half)
+            x1 = max(max(near) + pad, finger.x + long_half)
+            route.rect("GatPoly", x0, y_contact - pad, x1, y_contact + pad)
+        else:
+            route.poly_contact(finger.x, y_contact)
+
+
+def bias_line(route, tech, starving, net, y_line, y_edge):
+    """Metal1 line under or over a starving strip with a contact on every gate."""
+    landing = tech.rule("Cnt_a") / 2 + tech.rule("M1_c1")
+    fingers = [finger for finger in starving.fingers if finger.gate == net]
+    half = starving.length / 2
+    for finger in fingers:
+        route.rect("GatPoly", finger.x - half, min(y_line, y_edge), finger.x + half, max(y_line, y_edge))
+        route.poly_contact(finger.x, y_line)
+    return route.rect("Metal1", fingers[0].x - landing - PIN, y_line - landing,
+                      fingers[-1].x + landing, y_line + landing)

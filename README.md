@@ -3,10 +3,10 @@
 Jiatap is a Python library of layout primitives for the IHP SG13G2 process and the
 blocks built from them. Every transistor is an instance of the kit's SG13_dev PCells,
 placed on shared-diffusion strips, and every wire is drawn by the library's own track
-router in `klayout.db`. The first primitive is `buffer_row`, a row of current-starved
-delay stages with identical tap straps, built at 4, 16 and 32 stages. It is the delay
-line of the fine stage of a coarse-fine time-based ADC (a 5-bit delay-line TDC), which
-comes later.
+router in `klayout.db`. The first primitive is `buffer_row`, a row of inverting
+current-starved delay stages, starved on both edges, with identical tap straps, built at
+4, 16 and 32 stages. It is the delay line of the fine stage of a coarse-fine time-based
+ADC (a 5-bit delay-line TDC), which comes later.
 
 ## 1 Set-up and use
 
@@ -45,7 +45,7 @@ in `signoff/pending`, the list of what is not met or not built yet.
 | `jiatap/primitives/` | `row.py` (shared-diffusion strip), `buffer_row.py` |
 | `jiatap/checks/` | `area.py` (shared-diffusion area estimate) |
 | `xschem/` | stage schematic and symbol, buffer row schematics (written by `rows.py`) |
-| `benches/` | ngspice decks and the stage study driver |
+| `benches/` | ngspice decks, the row bench and the stage study driver with its decks |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests, `cases/` (inputs written here) |
 | `doc/`, `runs/` | design review, block description and summaries of long runs |

@@ -1,83 +1,93 @@
 <!-- ==========================================================================
-     primitives_signoff.md : buffer row build and sign-off, run primitives-20261222
+     primitives_signoff.md : buffer row build and sign-off, run primitives-20261223
      ========================================================================== -->
-# Buffer row sign-off, run primitives-20261222
+# Buffer row sign-off, run primitives-20261223
 
-This run built the three buffer rows from a clean `build/` folder and signed them off
-with `signoff run signoff/primitives.toml` (signoff 1.6c, RC extraction) at commit
-664d712, on the 8-core development machine. The commands were `make -j8 all` and the
-sign-off command, each under `/usr/bin/time`.
+This run built the three buffer rows of the inverting stage (pmos finger 0.775 um, nmos
+finger 0.3 um, starving fingers 2 x 6 um and 2 x 3 um at L = 0.895 um, three lead
+stages and two end stages) and signed them off with `signoff run signoff/primitives.toml`
+(signoff 1.6c, RC extraction) on the 8-core development machine, with the row bench at
+`ibias` = 8.20 uA, `ratio` = 1.0 and a 4 ps maximum step (stage study, run
+stage-study-20261223-0217). Nothing else ran on the machine during the sign-off.
 
 ## 1 Time
 
 The table below gives the wall time of each step.
 
-| Step                          | Wall time | CPU time (user) | Limit of the issue |
-|-------------------------------|-----------|-----------------|--------------------|
-| `make -j8 all` (three layouts, three netlists) | 2.0 s | not recorded | 60 s |
-| `signoff run` (DRC, LVS, extraction, row bench at three corners) | 54.4 s | 157.9 s | 5 min on 8 cores |
+| Step | Wall time | CPU time (user) |
+|---|---|---|
+| `make all` (three layouts, three netlists) | about 4 s | not recorded |
+| `signoff run` (DRC, LVS, extraction, row bench at three corners) | 99 s | 274 s |
 
-A whole `.ci/run` on a clean clone of commit ec6ca94, with a copy of the shared folder
-beside it and an empty home folder, took 74 s of wall time and 169 s of user CPU time
-(run ci-20261222). That includes the apt step, the Python environment, the 132 tests,
-the sign-off with RC extraction and the area check.
+The row bench's three corners ran side by side in 98.5 s. One transient of the extracted
+row of an earlier layout of this change (one lead stage, 7.8 ns, 2 ps step), run alone
+with `signoff sim signoff/primitives.toml row --corner tt_27`, took 171 s of wall time
+and 171 s of user CPU time, which is about 22 core-seconds per simulated ns against 12.2
+for the old two-inverter row (run stage-study-20261222). Section 5 gives the cost at the
+4 ps step.
 
 ## 2 Layout
 
 The table below gives the figures that signoff reported for each size.
 
-| Cell          | DRC | LVS                       | Area (um2) | Wiring (fF) |
-|---------------|-----|---------------------------|------------|-------------|
-| buffer_row_4  | clean | 64 devices, 8 ports     | 131.01     | 27.35       |
-| buffer_row_16 | clean | 184 devices, 20 ports   | 343.68     | 81.01       |
-| buffer_row_32 | clean | 344 devices, 36 ports   | 627.24     | 152.55      |
+| Cell          | DRC   | LVS                      | Area (um2) | Wiring (fF) |
+|---------------|-------|--------------------------|------------|-------------|
+| buffer_row_4  | clean | 108 devices, 10 ports    | 409.2      | 83.6        |
+| buffer_row_16 | clean | 228 devices, 22 ports    | 840.2      | 183.4       |
+| buffer_row_32 | clean | 388 devices, 38 ports    | 1414.8     | 316.5       |
 
 ## 3 Row bench
 
-The row bench drives the extracted 32-stage row with `VBN` at 0.9 V and 2 fF on every
-tap, and times the starved edge from tap 1 to tap 32. The table below gives what it
-printed at the three corners of the primitives configuration.
+The row bench drives the extracted 32-stage row with a rising and then a falling input,
+biases it from a diode pair fed by `ibias` and puts 2 fF on every tap from `TAP0` to
+`TAP32`. The table below gives what it printed at the three corners of the primitives
+configuration.
 
-| Corner  | Mean stage delay (ps) | `tap_spread_pct` | Limit of the specification |
-|---------|-----------------------|------------------|----------------------------|
-| tt_27   | 73.46                 | 0.056            | 2 %                        |
-| ss_m40  | 87.29                 | 0.049            | 2 %                        |
-| ff_125  | 61.31                 | 0.062            | 2 %                        |
+| Corner | Stage (ps) | `tap_spread_pct` | `edge_spread_pct` | `edge_imbalance_pct` | Limit of the tap spread |
+|--------|-----------:|-----------------:|------------------:|---------------------:|------------------------:|
+| tt_27  | 76.04      | 0.277            | 6.98              | 13.80                | 2 %                     |
+| ss_m40 | 94.63      | 0.137            | 4.80              | 9.44                 | 2 %                     |
+| ff_125 | 60.47      | 1.102            | 2.37              | 3.07                 | 2 %                     |
 
-The time step was relaxed from a 1 ps to a 2 ps maximum and the stop time from 5 ns to
-3.6 ns after a comparison at tt_27 on the same extracted netlist (run step-20261222, the
-bench's deck and netlist from `signoff sim` run by hand with ngspice at both settings
-at the same time, with each crossing printed). Over the 32 taps the
-crossings moved by at most 0.24 ps, the mean stage delay by 0.008 ps and the spread by
-0.0002 percentage points, and the transient took 40 CPU seconds instead of 93.
+The stage takes 76.0 ps at tt, 27 C on the extracted row against 71.8 ps on the schematic
+at the same bias, and the odd and even tap intervals differ by 13.8 % against 4.7 % on
+the schematic (run tap-balance-20261223 gives the extracted balance at other pmos finger
+widths). The tap spread is the mean of both edges, so it cancels that alternation, and
+the three figures stay under the 2 % limit. The slowest stage, 94.6 ps at ss, -40 C, is
+inside the 110 ps that the bench's window allows.
 
-With C-only extraction (run primitives-c-20261222, `signoff run` on the same layouts
-with the 1 ps step and 5 ns stop time) the spread was 0.010 % to
-0.020 % and the bench took 24 s of wall time. RC extraction is kept because the bias
-line and the rails are long straps whose resistance C-only extraction cannot show.
+The area check printed the shared-diffusion estimate at 401.7, 825.9 and 1391.6 um2,
+1.6 to 1.8 % under signoff's area.
 
-## 4 Crossing outside the configuration
+## 4 Earlier layouts of this change
 
-The row bench was run once more outside CI (run crossings-20261222) with
-`signoff sim signoff/primitives.toml row --at vdd=1.08`
-at ff, 125 C with a 1.08 V supply, the fast and hot crossing at low supply. The row
-has no passives, so the crossings of passives against transistors do not apply. The
-table below gives the result, together with one run at ss, -40 C and 1.08 V, which
-lies outside the specification's range and was run only to see the bench's margin.
+The table below gives the sign-off runs of the same change before its final form, which
+led to the lead and end stages and to the bias of section 3. Each used a 2 ps step.
 
-| Corner            | Mean stage delay (ps) | `tap_spread_pct` | Result |
-|-------------------|-----------------------|------------------|--------|
-| ff_125, 1.08 V    | 73.2                  | 0.059            | met    |
-| ss_m40, 1.08 V    | not measured          | not measured     | tap 32 had not fallen at 3.6 ns, so the run was void |
+| Layout | Bias | tt_27 | ss_m40 | ff_125 |
+|---|---|---|---|---|
+| one replica, one end stage | 10 uA, ratio 1.0, pmos finger 0.75 um | 5.2 % (scratch ngspice deck on the netlist of `signoff extract`, not recorded) | not run | not run |
+| three lead stages, two end stages | 10 uA, ratio 1.0, pmos finger 0.75 um | 0.239 % | 0.089 % | 0.893 % |
+| three lead stages, two end stages | 8.26 uA, ratio 0.5, pmos finger 0.70 um | 1.085 % | 0.743 % | 2.331 % (missed) |
+| three lead stages, two end stages | 8.54 uA, ratio 1.0, pmos finger 0.80 um | 0.256 % | 0.142 % | 1.044 % |
 
-The second line shows that the 3.6 ns window holds stages up to about 100 ps only. A
-slower corner added to the configuration needs a longer stop time.
+With one replica and one end stage the first and last tap intervals read 4 to 8 % long.
+At ratio 0.5 the pfet edge is starved harder, and at ff, 125 C the first eight intervals
+were still settling to the line's own edge, so the balance was held at a ratio of 1.0 or
+more (stage study, section 2.1).
 
-## 5 Hand calculation
+## 5 Time step of the row bench
 
-The stage study (run stage-study-20261222, section 5) estimates the stage at tt, 27 C
-and `VBN` = 0.9 V as T_hand = F + C (VDD - V_M) / I_s = 71.60 + 11.84 = 83.44 ps. The row
-bench of this run gave a mean stage delay of 73.46 ps on the extracted row at the same
-corner and bias, so the estimate is 1.14 times the bench figure. The comparison holds
-to within a factor of 2, which is what it is for, and the estimate runs high for the
-reasons given in the study.
+The row bench's deck and extracted netlist of the 0.80 um sign-off at tt_27 were run again with
+ngspice alone at a 2, 4 and 6 ps maximum step, one after another on an otherwise
+shared machine (run step-20261223). The table below gives what each printed.
+
+| Maximum step | User CPU (s) | `stage_ps` | `tap_spread_pct` | `edge_spread_pct` | `edge_imbalance_pct` |
+|---|---:|---:|---:|---:|---:|
+| 2 ps | 144.7 | 75.6391 | 0.2564 | 5.4901 | 10.8314 |
+| 4 ps | 78.7  | 75.6668 | 0.2718 | 5.4709 | 10.7885 |
+| 6 ps | 55.3  | 75.6792 | 0.2777 | 5.4475 | 10.7367 |
+
+The bench takes the 4 ps step, which moves the mean stage by 0.03 ps and the tap spread
+by 0.015 points. At 8.2 ns that is about 9.6 core-seconds per simulated ns on this row.
+
