@@ -10,8 +10,10 @@ KLAYOUT  ?= klayout
 XSCHEM   ?= xschem
 SIGNOFF  ?= signoff
 
-SIZES    := 4 16 32
-ROWS     := $(SIZES:%=buffer_row_%)
+ROWS     := buffer_row_4 buffer_row_16 buffer_row_32
+MIRRORS  :=
+RINGS    :=
+CELLS    := $(ROWS) $(MIRRORS) $(RINGS)
 CONFIGS  := primitives
 SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py)
 
@@ -23,7 +25,7 @@ all: gds netlists
 
 # ---------------------------------------------------------------- layouts
 
-gds: $(ROWS:%=build/gds/%.gds)
+gds: $(CELLS:%=build/gds/%.gds)
 
 # The kit's PCell loader writes its preprocessed modules into the temporary
 # folder under fixed names, so every KLayout run gets a folder of its own.
@@ -34,17 +36,17 @@ build/gds/%.gds: $(SOURCES)
 
 # ---------------------------------------------------------------- schematics
 
-netlists: $(ROWS:%=build/xschem/%.spice)
+netlists: $(CELLS:%=build/xschem/%.spice)
 
 xschem/buffer_row_%.sch: xschem/rows.py
 	python3 xschem/rows.py $*
 
 # xschem exits without a netlist where HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch xschem/stage.sch xschem/stage.sym
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/stage.sch)
 	@mkdir -p build/xschem "$(or $(HOME),/tmp)/.xschem"
 	cd xschem && $(XSCHEM) -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	  --tcl 'set top_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $*.sch
-	@grep -q '^\.subckt stage' $@
+	@grep -q '^\*\*\.subckt $* ' $@
 
 # ---------------------------------------------------------------- checks
 
@@ -63,7 +65,7 @@ pytest: all $(VENV)/bin/python
 signoff: all $(VENV)/bin/python
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run signoff/$$config.toml || status=1; done; \
-	$(PYTHON) -m jiatap.checks.area --report build/signoff/primitives/report.json $(ROWS) || status=1; \
+	$(PYTHON) -m jiatap.checks.area --report build/signoff/primitives/report.json $(CELLS) || status=1; \
 	exit $$status
 
 clean:

@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..pcell import ParameterError
-from ..primitives.buffer_row import devices, params_from, starving_length
+from .. import cells as library
+from ..primitives.buffer_row import devices, starving_length
 from ..primitives.row import gate_pitch, sequence
 from ..tech import KitError, Tech
 
@@ -141,10 +142,10 @@ def check(cells, report, gds_folder, extra="", kit=None):
     print(header)
     for cell in cells:
         try:
-            params = params_from(cell, extra)
+            params = library.params_from(cell, extra)
             if kit:
                 params.kit = kit
-            expected = estimate(params, Tech(params.kit))
+            expected = library.estimate(cell, params, Tech(params.kit))
             drawn = gds_area(Path(gds_folder) / f"{cell}.gds", cell)
             signed = reported_area(report, cell)
         except (AreaError, ParameterError, KitError) as error:
