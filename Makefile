@@ -11,15 +11,15 @@ XSCHEM   ?= xschem
 SIGNOFF  ?= signoff
 
 ROWS     := buffer_row_4 buffer_row_16 buffer_row_32
-MIRRORS  :=
-RINGS    :=
+MIRRORS  := mirror_1x1 mirror_1x4 mirror_trim
+RINGS    := ring_psub_4 ring_psub_8 ring_psub_16 ring_nwell_4 ring_nwell_8 ring_nwell_16
 CELLS    := $(ROWS) $(MIRRORS) $(RINGS)
 CONFIGS  := primitives
 SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py)
 
 export PDK_ROOT PDK
 
-.PHONY: all gds netlists test pytest signoff clean
+.PHONY: all gds netlists test pytest ringcheck signoff clean
 
 all: gds netlists
 
@@ -41,6 +41,12 @@ netlists: $(CELLS:%=build/xschem/%.spice)
 xschem/buffer_row_%.sch: xschem/rows.py
 	python3 xschem/rows.py $*
 
+xschem/mirror_%.sch: xschem/mirrors.py jiatap/primitives/mirror.py
+	python3 xschem/mirrors.py $*
+
+xschem/ring_%.sch: xschem/rings.py
+	python3 xschem/rings.py $*
+
 # xschem exits without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/stage.sch)
 	@mkdir -p build/xschem "$(or $(HOME),/tmp)/.xschem"
@@ -50,7 +56,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/stage.sch)
 
 # ---------------------------------------------------------------- checks
 
-test: pytest signoff
+test: pytest ringcheck signoff
 
 $(VENV)/bin/python: pyproject.toml
 	python3 -m venv $(VENV)
@@ -60,6 +66,10 @@ $(VENV)/bin/python: pyproject.toml
 
 pytest: all $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
+
+# every ring of every built cell against the annulus its generator promised
+ringcheck: gds
+	$(PYTHON) -m jiatap.checks.ringcheck build/gds $(CELLS)
 
 # every configuration runs whole, then the area estimate is set beside its figures
 signoff: all $(VENV)/bin/python

@@ -1,0 +1,268 @@
+.. ============================================================================
+.. mirror.rst : datasheet of the common-centroid current mirror
+.. ============================================================================
+
+==============
+Current mirror
+==============
+
+``mirror`` is a common-centroid current mirror for the bias of the fine-stage
+TDC. A diode device on ``IN`` and one or more output devices are built from
+identical unit transistors on shared-diffusion strips, each strip one
+multi-finger SG13_dev PCell. Every unit of weight is drawn as two units placed
+symmetrically about the centre of the array, so the diode and every output
+share one centroid. Each strip ends in a dummy unit on either side, and every
+unit's drain reaches its port bus through the same shape of metal. A substrate
+ring (nmos) or an n-well ring (pmos) closes the cell.
+
+Three cells are built. ``mirror_1x1`` and ``mirror_1x4`` are the nmos mirrors
+of the bias diode and its legs. ``mirror_trim`` is the pmos trim mirror, with
+a reference device and output groups of weight 1, 2 and 4, whose drains are
+separate ports because the trim switches lie outside the cell. The weights are
+parameters of the generator (``reference`` and ``outputs``), so the trim study
+can change them.
+
+
+1 Ports
+=======
+
+The ports are labelled on metal in the top cell, as listed in the table below.
+The bulk of every device is the source rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 58
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - ``IN``
+     - input
+     - Metal3
+     - drain of the diode device and every gate
+   * - ``OUT``
+     - output
+     - Metal3
+     - drain of the output device (``mirror_1x1``, ``mirror_1x4``)
+   * - ``OUT1``, ``OUT2``, ``OUT4``
+     - output
+     - Metal3
+     - drains of the trim groups of weight 1, 2 and 4 (``mirror_trim``)
+   * - ``VSS``
+     - supply
+     - Metal1
+     - source and bulk rail of the nmos cells, joined to the p+ ring
+   * - ``VDD``
+     - supply
+     - Metal1
+     - source and bulk rail of ``mirror_trim``, joined to the n-well ring
+
+An output port is named ``OUTn`` after its weight when the cell has more than
+one output, so the weights of a cell must differ.
+
+
+2 Devices and pattern
+=====================
+
+2.1 Unit
+--------
+
+A unit is one transistor of two fingers with its drain in the middle and its
+sources shared with the neighbouring units. The table below gives the default
+units (``UNITS`` in the generator). The unit current is half the current of a
+device of weight 1, which is 5 uA for a 10 uA reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 14 14 14 14 14
+
+   * - Kind
+     - Finger (um)
+     - L (um)
+     - W/L
+     - V_GS at 5 uA
+     - gm/I_D (1/V)
+     - Current sigma
+   * - nmos
+     - 2 x 1.0
+     - 2.0
+     - 1
+     - 0.401 V
+     - 10.3
+     - 2.0 %
+   * - pmos
+     - 2 x 2.0
+     - 1.0
+     - 4
+     - 0.511 V
+     - 10.5
+     - 1.2 %
+
+The unit is sized for an overdrive near 0.2 V at 5 uA, where gm/I_D is about
+10 /V. The pmos has about a quarter of the nmos gain, so it takes four times
+the W/L. The gate voltages and gm/I_D come from a DC operating point of one
+unit on the kit's tt model at 27 C (run mirror-unit-20261223).
+
+The gate length is 1 um or more because of matching. The kit's mismatch
+models give a threshold sigma of 3.9 mV um / sqrt(W L) for sg13_lv_nmos and
+2.2 mV um / sqrt(W L) for sg13_lv_pmos, and a mobility sigma of 0.5 % and
+0.33 % um / sqrt(W L) (Notes on the kit and the sign-off command, note 10).
+Both units have W L = 4 um2, so the threshold sigma is 1.95 mV (nmos) and
+1.10 mV (pmos), and with gm/I_D the current sigma of one unit is 2.0 % and
+1.2 %. An nmos unit of the same W/L at L = 0.13 um would have a threshold sigma
+of 30 mV. For a ratio of n_in units to n_out units the sigma is the unit's
+times sqrt(1/n_in + 1/n_out), which gives 2.0 % for ``mirror_1x1``, 1.6 % for
+``mirror_1x4``, and 1.2 % (``OUT1``) to 0.9 % (``OUT4``) for the trim groups
+against the reference. These figures are worked from the kit's coefficients.
+No mismatch Monte Carlo of the mirror has been run.
+
+2.2 Pattern
+-----------
+
+The generator first spreads the devices over one half of the array in
+proportion to their weights, each placed where it lags its share most. One row
+is that half followed by its mirror image, which gives ABBA for 1:1. Two rows
+hold the half and its reverse, so every unit has a partner reflected through
+the centre. Either way every device has two units for each unit of weight and
+its centroid is the centre of the array. Ratios above 1:2 take two rows. The
+table below gives the rows of the three cells, left to right (``A`` is the
+diode, ``B`` the output, ``1``, ``2`` and ``4`` the trim groups, ``D`` a dummy
+unit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Cell
+     - Units
+     - Rows
+   * - ``mirror_1x1``
+     - 2 + 2
+     - D A B B A D
+   * - ``mirror_1x4``
+     - 2 + 8
+     - D B B A B B D, and the same row above it
+   * - ``mirror_trim``
+     - 2 + 2 + 4 + 8
+     - D 4 2 4 A 1 4 2 4 D, and D 4 2 4 1 A 4 2 4 D above it
+
+Every strip also ends in one dummy finger at each end, as every ``row`` strip
+does. The dummy units and fingers have gate, source and drain on the rail.
+The schematics (``xschem/mirror_*.sch``, written by ``xschem/mirrors.py``
+from the generator's pattern) hold one instance per unit and every dummy, and
+LVS matches them device for device after the shorted dummies are dropped.
+
+
+3 Layout
+========
+
+From the bottom, a row holds the tie under the source rail, the contacts of
+the dummy gates inside the rail, the strip and the gate line. The second row
+is the first mirrored about the gate line, which the two rows share, so every
+unit gate is one poly finger through both strips with a contact on the line.
+Sources are strapped to the rail on Metal1.
+
+Every drain carries a Metal2 strip over its whole finger width, with a column
+of Via1 along it and one Via2 onto the Metal3 bus of its own net. Each row has
+its own set of buses over its strip, spread over the finger width. Over the
+left dummy unit ``IN`` drops to the gate line by Metal2, and in a two-row cell
+the buses of each net are joined there and the two rails are joined by Metal2
+at both ends. The drain metal of the upper row is the mirror image of the
+lower row's. The finger width must hold one bus per port, which is 1.52 um for
+the trim mirror's four buses and 0.70 um for two. The rails are joined to the
+ring at both sides.
+
+The nmos cells are closed by a p+ ring at 0.31 um from the outline, which keeps
+the ring's implant and diffusion clear of the ties and the n+ strips. The pmos
+cell's n-well grows to the n-well ring's clear box, so the two wells are one.
+The ring is a parameter (``ring``), on by default, and its promise is written
+beside the layout for the ring check.
+
+The table below gives the size of each cell and the shared-diffusion estimate
+that ``make test`` prints beside signoff's area (run mirror-20261223). The
+estimate sums the contacted gate pitch of every finger (2.38 um at L = 2 um,
+1.38 um at L = 1 um), the diffusion ends and the implant or well margin, takes
+the row height from the contact, metal and well rules, and adds the ring at
+the contact pitch of each side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+     - Estimate (um2)
+   * - mirror_1x1
+     - 35.04
+     - 3.76
+     - 131.8
+     - 131.8
+   * - mirror_1x4
+     - 39.80
+     - 5.80
+     - 230.8
+     - 230.8
+   * - mirror_trim
+     - 33.08
+     - 8.60
+     - 284.5
+     - 284.5
+
+The estimate meets the drawn outline because both follow the same rules. The
+test of the estimate works the 1:4 cell by hand.
+
+All three cells are clean in DRC, LVS and extraction in the whole sign-off run
+(run mirror-20261223). Seven further parameter sets were built once outside
+CI and were clean in DRC and LVS, with their rings passing the ring check
+(run mirror-variants-20261223): pmos cells of 1:1, 1:2 and 1:3, the 1:4 and
+trim cells without rings, an nmos trim mirror at a 1.6 um finger, and a 1:2
+cell of four-finger units at L = 1 um.
+
+
+4 Figures
+=========
+
+The mirror bench feeds ``IN`` of the extracted ``mirror_1x4`` (RC extraction)
+with 10 uA and holds ``OUT`` at the voltage of ``IN`` through an ideal
+follower, so both drains are equal at the ports. The source is taken at the
+``VSS`` port, so the resistance of the rails and buses counts. The figure is
+the magnitude of the error of I_OUT / I_IN against 4. The table below gives
+the figures at the three corners of the primitives configuration (run
+mirror-20261223).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - I_OUT / I_IN
+     - Error (%)
+     - V(IN) = V(OUT) (V)
+     - Limit (%)
+   * - tt, 27 C
+     - 4.00016
+     - 0.0040
+     - 0.4011
+     - 1
+   * - ss, -40 C
+     - 4.00024
+     - 0.0060
+     - 0.4629
+     - 1
+   * - ff, 125 C
+     - 4.00003
+     - 0.0007
+     - 0.3316
+     - 1
+
+A square law with channel-length modulation for one nmos unit was fitted to a
+DC sweep of the unit on the kit's tt model at 27 C (run mirror-unit-20261223),
+giving V_T = 0.2055 V, a gain of 114.8 uA/V2 and lambda = 0.36 /V. From the
+unit counts (2 and 8) and the drain and source voltages that the bench prints
+at tt, 27 C, the hand calculation (``benches/mirror_hand.py``) gives a ratio of
+4.0000 against the simulated 4.00016, well inside its 25 % window, which a
+ratio of 2, 8 or 0.25 would leave. The same law gives 10.05 uA for the diode at
+the simulated 0.4011 V against the 10 uA that the bench feeds.

@@ -1,0 +1,237 @@
+.. ============================================================================
+.. rings.rst : datasheet of the substrate and n-well rings
+.. ============================================================================
+
+=====
+Rings
+=====
+
+``ring_psub`` is a closed p+ substrate ring and ``ring_nwell`` a closed n+
+ring inside an n-well ring. Each is drawn as one annulus per layer around a
+clear box, with a single row of contacts on the centre line of the diffusion.
+The p+ ring is the usual tie of an nfet group to ``VSS``, and the n-well ring
+ties a well to ``VDD``. Every side is filled with contacts at the kit's contact
+pitch, so no two neighbouring contacts are further apart than 0.34 um and the
+ring has no spot far from a contact. The generator places the ring around any
+clear box that a caller gives, and the cells ``ring_psub_N`` and
+``ring_nwell_N`` draw it around a square of N um.
+
+Each ring is returned with a promise, which records the annulus of every layer
+and the band of contacts of every side. The build writes the promises of a cell
+beside its layout, and the ring check compares every ring of every built cell
+with its own promise, because extraction cannot see whether a ring is closed.
+
+
+1 Ports
+=======
+
+A ring cell has one port, as given in the table below. The label is placed on
+the ring's Metal1 at the lower left of the bottom side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 52
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - ``VSS``
+     - supply
+     - Metal1
+     - ``ring_psub_N``, the p+ tie of the substrate
+   * - ``VDD``
+     - supply
+     - Metal1
+     - ``ring_nwell_N``, the n+ tie of the n-well
+
+A ring drawn inside another primitive is not labelled by the generator. The
+primitive joins it to its own rail and labels the net.
+
+
+2 Layers and rules
+==================
+
+The widths are taken from the kit's rule values and are given in the table
+below. The diffusion holds one contact with the contact enclosure on both
+sides, and Metal1 lies exactly over the diffusion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 20 40
+
+   * - Layer
+     - Ring
+     - Width (um)
+     - Rule
+   * - Activ
+     - both
+     - 0.30
+     - contact 0.16 (Cnt.a) with 0.07 of Activ around it (Cnt.c)
+   * - Cont
+     - both
+     - 0.16 square
+     - one row at a pitch of 0.34 (Cnt.a plus the 0.18 spacing of Cnt.b)
+   * - Metal1
+     - both
+     - 0.30
+     - over the Activ ring, which covers the contact enclosure of M1.c and M1.c1
+   * - pSD
+     - ``psub``
+     - 0.36
+     - 0.03 around the p+ tie (pSD.c1)
+   * - NWell
+     - ``nwell``
+     - 0.78
+     - 0.24 around the n+ tie (NW.e)
+
+The ring is 0.36 um wide for ``psub`` and 0.78 um wide for ``nwell``, measured
+from the clear box to the outer edge of pSD or NWell. The contacts sit on a
+track along the middle of the diffusion. Each corner holds one contact, which
+counts to the bottom or the top side, and every side runs a whole number of
+pitches from corner to corner. The contact pitch is exactly the least that
+Cnt.b allows, so a side whose length is not a multiple of 0.34 um cannot be
+filled. The generator therefore grows the clear box in each direction to the
+next whole number of pitches, by less than 0.34 um, and splits the growth
+between the two sides on the 5 nm grid. The clear box must be at least as wide
+as the spacing rule of the outer layer (0.31 um for pSD and 0.62 um for NWell).
+
+
+3 Sizes
+=======
+
+The ring cells are built at clear sizes of 4, 8 and 16 um. The table below
+gives the clear box after growth, the outer size and the area, which signoff
+reported in run rings-20261223 and which equals the estimate that
+``make test`` prints beside it. The estimate counts the pitches of one side
+from the requested size and the rules, as shown for ``ring_psub_4``. The side
+needs (4 + 2 x 0.03 + 0.30) / 0.34 = 12.8, so 13 pitches, and the outer size is
+13 x 0.34 + 0.30 + 2 x 0.03 = 4.78 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 18 16 16 12
+
+   * - Cell
+     - Clear box (um)
+     - Outer size (um)
+     - Area, signoff (um2)
+     - Estimate (um2)
+     - Contacts
+   * - ring_psub_4
+     - 4.06
+     - 4.78
+     - 22.848
+     - 22.848
+     - 52
+   * - ring_psub_8
+     - 8.14
+     - 8.86
+     - 78.5
+     - 78.500
+     - 100
+   * - ring_psub_16
+     - 16.30
+     - 17.02
+     - 289.68
+     - 289.680
+     - 196
+   * - ring_nwell_4
+     - 4.32
+     - 5.88
+     - 34.574
+     - 34.574
+     - 60
+   * - ring_nwell_8
+     - 8.06
+     - 9.62
+     - 92.544
+     - 92.544
+     - 104
+   * - ring_nwell_16
+     - 16.22
+     - 17.78
+     - 316.13
+     - 316.128
+     - 200
+
+Every ring cell is clean on the kit's DRC deck and gives an extracted netlist
+in the same run.
+
+
+4 Use in other primitives
+=========================
+
+A primitive draws a ring with ``ring(route, tech, kind, inner, net, name)``,
+where ``inner`` is the clear box that its devices need. The functions of the
+generator are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Function
+     - Result
+   * - ``ring(route, tech, kind, inner, net, name)``
+     - draws the ring of kind ``psub`` or ``nwell`` into ``route.cell`` and
+       returns its promise (``name``, ``kind``, ``net``, ``inner``,
+       ``outer`` and ``as_dict()``)
+   * - ``outer(tech, kind, inner)``
+     - the outer box that ``ring`` will draw, for placement before drawing
+   * - ``fit(tech, kind, inner)``
+     - the clear box after growth to whole pitches
+   * - ``width(tech, kind)``
+     - the ring's width, or the wider of the two kinds when no kind is given
+
+The primitive returns the promise in its details (``{"rings": [promise]}``),
+so the build writes it for the ring check. Two rings may share a wall, in
+which case each promise holds the shared wall and the contacts on it.
+
+
+5 Ring check
+============
+
+The ring check (``python -m jiatap.checks.ringcheck build/gds CELL ...``, run
+by ``make test`` as ``make ringcheck``) reads every cell's layout and
+promises. It proves for every promised ring that:
+
+* every promised layer covers its annulus, with nothing missing
+* the layer within the annulus is one closed loop with exactly one hole
+* nothing else of the layer lies within the layer's spacing rule of the
+  annulus, except a wire that joins the ring and leaves that margin (a strap
+  to a device, or a well drawn over the clear box)
+* every contact on the track is a 0.16 um square on the centre line
+* neighbouring contacts along the track, corners included, are at most one
+  pitch apart.
+
+Each ring is compared with its own annulus, so a wall shared by two abutted
+rings cannot go missing unseen, although the two rings without it still form
+one closed loop (Design review, section 1, finding 13). A cell named as a ring
+cell that promises no ring fails, and so does a missing or unreadable layout
+or promise. Every fault is printed on a line of its own, and the last line
+says ``ring check passed for N rings in M cells`` or names the cells that
+failed.
+
+The tests draw rings apart from the generator. A contact gap of 0.345 um on a
+side or around a corner fails and a gap of exactly the pitch passes. A missing
+side, a missing corner contact, two abutted rings without their shared wall, a
+stray shape beside the ring, a missing or garbled layout and a garbled or
+incomplete promise all fail. Every ring cell, and a ring around an uneven
+clear box, passes.
+
+The planted fault ``ring_segment`` leaves the left side of ``ring_psub_8``
+out of the drawing and keeps its promise whole. Signoff applies it to a copy
+of the project, rebuilds the layouts and runs ``make ringcheck``, which must
+fail with ``ring_psub_8: Metal1 of ring ring_psub_8 is not one closed loop``.
+It did in run rings-20261223.
+
+
+6 LVS
+=====
+
+The tie of a ring is a wire for the kit's LVS, so a ring cell's schematic
+holds only its port. Signoff refuses such a schematic with "the schematic
+holds no device", also when a ``ptap1`` is added, which it drops as a wire.
+The LVS item of every ring cell is therefore listed as open, under a row
+whose reason starts with ``tool:``, and the ring check stands in for it. A
+test checks that the ring net is labelled on the ring's own Metal1.

@@ -1,0 +1,264 @@
+# ============================================================================
+# rings.py : p+ substrate and n-well rings with their promises
+# ============================================================================
+import math
+from dataclasses import dataclass, field
+
+from ..pcell import ParameterError
+from ..route import Box, Router
+from ..tech import Tech
+
+KINDS = ("psub", "nwell")
+NETS = {"psub": "VSS", "nwell": "VDD"}
+SIDES = ("bottom", "right", "top", "left")
+
+# length of the port label on the bottom side (um)
+PIN = 0.4
+
+
+# ---------------------------------------------------------------- promise
+
+@dataclass
+class Ring:
+    """What a ring generator drew: every layer's annulus and the contact track."""
+    name: str
+    kind: str
+    net: str
+    inner: tuple                # clear box, after growing it to the contact pitch
+    outer: tuple
+    layers: dict                # layer name: (gds pair, outer box, inner box, space rule)
+    contact_layer: tuple
+    contact_size: float
+    pitch: float
+    track: tuple                # centre line of the contacts, corner to corner
+    bands: dict = field(default_factory=dict)     # side: box its contacts lie in
+
+    def as_dict(self):
+        return {
+            "name": self.name,
+            "kind": self.kind,
+            "net": self.net,
+            "inner": list(self.inner),
+            "outer": list(self.outer),
+            "layers": {
+                layer: {"gds": list(gds), "outer": list(outer), "inner": list(inner), "space": space}
+                for layer, (gds, outer, inner, space) in self.layers.items()
+            },
+            "contacts": {
+                "gds": list(self.contact_layer),
+                "size": self.contact_size,
+                "pitch": self.pitch,
+                "track": list(self.track),
+                "sides": {side: list(box) for side, box in self.bands.items()},
+            },
+        }
+
+
+# ---------------------------------------------------------------- rules
+
+def check_kind(kind):
+    if kind not in KINDS:
+        raise ParameterError(f"unknown ring kind '{kind}' (known: {', '.join(KINDS)})")
+
+
+def diffusion_width(tech):
+    """Tie diffusion that holds one contact with the kit's enclosure on both sides."""
+    return round(max(tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"), tech.rule("Act_a")), 4)
+
+
+def enclosure(tech, kind):
+    """pSD around the p+ tie, or NWell around the n+ tie."""
+    check_kind(kind)
+    return tech.rule("pSD_c1") if kind == "psub" else tech.rule("NW_e")
+
+
+def pitch(tech):
+    return round(tech.rule("Cnt_a") + tech.rule("Cnt_b"), 4)
+
+
+def width(tech, kind=None):
+    """Ring width from its clear box to its outer edge; the wider kind when none is named."""
+    kinds = [kind] if kind else KINDS
+    return max(round(diffusion_width(tech) + 2 * enclosure(tech, name), 4) for name in kinds)
+
+
+def clearance(tech, kind):
+    """Least clear size, so the opposite walls of every layer keep their spacing."""
+    outer_layer = "pSD_b" if kind == "psub" else "NW_b"
+    return max(tech.rule(outer_layer), tech.rule("Act_b"), tech.rule("M1_b"))
+
+
+# ---------------------------------------------------------------- geometry
+
+def fit(tech, kind, inner):
+    """Clear box grown so that every side's contact run is a whole number of pitches."""
+    check_kind(kind)
+    x0, y0, x1, y1 = (float(value) for value in inner)
+    least = clearance(tech, kind)
+    if x1 - x0 < least - 1e-9 or y1 - y0 < least - 1e-9:
+        raise ParameterError(f"clear box {x1 - x0:g} x {y1 - y0:g} um is under the {least:g} um "
+                             f"a {kind} ring needs")
+    grid = tech.grid
+    x0, y0 = (math.floor(round(value / grid, 6)) * grid for value in (x0, y0))
+    x1, y1 = (math.ceil(round(value / grid, 6)) * grid for value in (x1, y1))
+    step = pitch(tech)
+    offset = 2 * enclosure(tech, kind) + diffusion_width(tech)
+
+    def grow(low, high):
+        run = high - low + offset
+        extra = math.ceil(round(run / step, 6)) * step - run
+        below = math.floor(round(extra / 2 / grid, 6)) * grid
+        return round(low - below, 4), round(high + extra - below, 4)
+
+    (x0, x1), (y0, y1) = grow(x0, x1), grow(y0, y1)
+    return x0, y0, x1, y1
+
+
+def outer(tech, kind, inner):
+    """Outer box of the ring that ring() would draw around the clear box."""
+    x0, y0, x1, y1 = fit(tech, kind, inner)
+    size = width(tech, kind)
+    return round(x0 - size, 4), round(y0 - size, 4), round(x1 + size, 4), round(y1 + size, 4)
+
+
+def grown(box, by):
+    x0, y0, x1, y1 = box
+    return round(x0 - by, 4), round(y0 - by, 4), round(x1 + by, 4), round(y1 + by, 4)
+
+
+def walls(outer_box, inner_box):
+    """The four sides of an annulus; bottom and top run the full width."""
+    ox0, oy0, ox1, oy1 = outer_box
+    ix0, iy0, ix1, iy1 = inner_box
+    return {
+        "bottom": (ox0, oy0, ox1, iy0),
+        "right": (ix1, iy0, ox1, iy1),
+        "top": (ox0, iy1, ox1, oy1),
+        "left": (ox0, iy0, ix0, iy1),
+    }
+
+
+def contact_centres(track, step):
+    """Contact centres of every side; the corners belong to the bottom and top sides."""
+    x0, y0, x1, y1 = track
+    across = round((x1 - x0) / step)
+    up = round((y1 - y0) / step)
+    xs = [round(x0 + number * step, 4) for number in range(across + 1)]
+    ys = [round(y0 + number * step, 4) for number in range(1, up)]
+    return {
+        "bottom": [(x, y0) for x in xs],
+        "right": [(x1, y) for y in ys],
+        "top": [(x, y1) for x in xs],
+        "left": [(x0, y) for y in ys],
+    }
+
+
+def promise(tech, kind, inner, net, name):
+    """Annuli and contact track of a ring, before anything is drawn."""
+    clear = fit(tech, kind, inner)
+    rim = enclosure(tech, kind)
+    diffusion = diffusion_width(tech)
+    size = tech.rule("Cnt_a")
+    outside = outer(tech, kind, inner)
+    active_outer, active_inner = grown(outside, -rim), grown(clear, rim)
+    layers = {
+        "Activ": (tech.layer("Activ"), active_outer, active_inner, tech.rule("Act_b")),
+        "Metal1": (tech.layer("Metal1"), active_outer, active_inner, tech.rule("M1_b")),
+    }
+    if kind == "psub":
+        layers["pSD"] = (tech.layer("pSD"), outside, clear, tech.rule("pSD_b"))
+    else:
+        layers["NWell"] = (tech.layer("NWell"), outside, clear, tech.rule("NW_b"))
+    track = grown(clear, rim + diffusion / 2)
+    half = size / 2
+    x0, y0, x1, y1 = track
+    bands = {
+        "bottom": grown((x0, y0, x1, y0), half),
+        "right": grown((x1, y0, x1, y1), half),
+        "top": grown((x0, y1, x1, y1), half),
+        "left": grown((x0, y0, x0, y1), half),
+    }
+    return Ring(name, kind, net, clear, outside, layers, tech.layer("Cont"), size, pitch(tech),
+                track, bands)
+
+
+# ---------------------------------------------------------------- drawing
+
+def ring(route, tech, kind, inner, net, name):
+    """Draw a closed ring around the clear box into route.cell; the caller labels the net."""
+    promised = promise(tech, kind, inner, net, name)
+    layer_walls = {layer: walls(box_outer, box_inner)
+                   for layer, (_, box_outer, box_inner, _) in promised.layers.items()}
+    centres = contact_centres(promised.track, promised.pitch)
+    half = promised.contact_size / 2
+
+    for side in SIDES:
+        for layer, sides in layer_walls.items():
+            route.rect(layer, *sides[side])
+        for x, y in centres[side]:
+            route.rect("Cont", x - half, y - half, x + half, y + half)
+    return promised
+
+
+# ---------------------------------------------------------------- ring cells
+
+@dataclass
+class RingParams:
+    kind: str
+    size: float
+    kit: str = "ihp-sg13g2"
+
+    def check(self, tech):
+        check_kind(self.kind)
+        if isinstance(self.size, bool) or not isinstance(self.size, (int, float)):
+            raise ParameterError(f"ring size {self.size!r} is not a number")
+        least = clearance(tech, self.kind)
+        if self.size < least - 1e-9:
+            raise ParameterError(f"ring size {self.size:g} um is under the {least:g} um "
+                                 f"a {self.kind} ring needs")
+
+
+def params_from(name, text=""):
+    """Parameters of a cell named ring_psub_N or ring_nwell_N, N the clear size in um."""
+    prefix, _, size = name.rpartition("_")
+    kind = prefix.removeprefix("ring_")
+    if not prefix.startswith("ring_") or kind not in KINDS or not size.isdigit():
+        raise ParameterError(f"unknown cell '{name}' (expected ring_psub_N or ring_nwell_N)")
+    values = {}
+    for item in filter(None, text.split(",")):
+        key, _, value = item.partition("=")
+        if key != "kit":
+            raise ParameterError(f"unknown ring parameter '{key}'")
+        values[key] = value
+    return RingParams(kind, int(size), **values)
+
+
+def draw(layout, params, tech=None, name=None):
+    """A ring cell around a clear square; its one port is the ring net on Metal1."""
+    tech = tech or Tech(params.kit)
+    params.check(tech)
+    cell = layout.create_cell(name or f"ring_{params.kind}_{params.size}")
+    route = Router(layout, cell, tech)
+    net = NETS[params.kind]
+    promised = ring(route, tech, params.kind, (0.0, 0.0, params.size, params.size), net, cell.name)
+
+    x0, y0, _, _ = promised.layers["Metal1"][1]
+    _, inner_y0, _, _ = promised.layers["Metal1"][2]
+    route.label("Metal1", net, Box(x0, y0, x0 + PIN, inner_y0))
+    return cell, [net], {"rings": [promised]}
+
+
+def estimate(params, tech):
+    """Outer box from the contact count of each side, as worked by hand from the rules."""
+    from ..checks.area import Estimate, StripEstimate
+    params.check(tech)
+    step = pitch(tech)
+    diffusion = diffusion_width(tech)
+    rim = enclosure(tech, params.kind)
+    intervals = math.ceil(round((params.size + 2 * rim + diffusion) / step, 6))
+    side = intervals * step + diffusion + 2 * rim
+    strips = [
+        StripEstimate("bottom and top", intervals + 1, 0, step, side),
+        StripEstimate("left and right", intervals - 1, 0, step, side),
+    ]
+    return Estimate(strips, side, side)

@@ -1,0 +1,196 @@
+# ============================================================================
+# test_rings.py : ring generator, its promises and the built ring cells
+# ============================================================================
+import json
+import os
+import subprocess
+
+import pytest
+
+from jiatap import cells as library
+from jiatap.checks import area, ringcheck
+from jiatap.pcell import ParameterError
+from jiatap.primitives import rings
+from jiatap.route import Router
+from jiatap.tech import KitError, Tech
+
+from .conftest import KIT, ROOT, need
+
+CELLS = ["ring_psub_4", "ring_psub_8", "ring_psub_16", "ring_nwell_4", "ring_nwell_8", "ring_nwell_16"]
+
+
+def drawn(folder, name, tech):
+    """Draw one ring cell outside KLayout and write it as build.py would."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    params = library.params_from(name)
+    cell, ports, details = library.draw(layout, params, tech, name)
+    layout.write(str(folder / f"{name}.gds"))
+    promised = {"cell": name, "rings": [ring.as_dict() for ring in library.rings_of(details)]}
+    (folder / f"{name}.rings.json").write_text(json.dumps(promised))
+    return layout, cell, ports, details
+
+
+# ---------------------------------------------------------------- rules
+
+def test_widths_from_the_rules(tech):
+    # 0.16 um contact, 0.07 um diffusion around it, then 0.03 um of pSD or 0.24 um of NWell
+    assert rings.diffusion_width(tech) == pytest.approx(0.30)
+    assert rings.width(tech, "psub") == pytest.approx(0.36)
+    assert rings.width(tech, "nwell") == pytest.approx(0.78)
+    assert rings.width(tech) == pytest.approx(0.78)
+    assert rings.pitch(tech) == pytest.approx(0.34)
+
+
+@pytest.mark.parametrize("order", [("psub", "nwell"), ("nwell", "psub")])
+@pytest.mark.parametrize("wider", ["psub", "nwell"])
+def test_width_without_a_kind_is_the_wider(tech, monkeypatch, order, wider):
+    monkeypatch.setattr(rings, "KINDS", order)
+    monkeypatch.setattr(rings, "enclosure", lambda tech, kind: 0.5 if kind == wider else 0.1)
+    assert rings.width(tech) == pytest.approx(rings.width(tech, wider)) == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("kind", rings.KINDS)
+@pytest.mark.parametrize("inner", [(0, 0, 4, 4), (1.003, 2.0, 7.5, 5.2), (-3.0, -1.0, 9.0, 0.0)])
+def test_clear_box_grows_to_whole_pitches(tech, kind, inner):
+    x0, y0, x1, y1 = rings.fit(tech, kind, inner)
+    assert x0 <= inner[0] and y0 <= inner[1] and x1 >= inner[2] and y1 >= inner[3]
+    offset = rings.diffusion_width(tech) + 2 * rings.enclosure(tech, kind)
+    for low, high, wanted in ((x0, x1, inner[2] - inner[0]), (y0, y1, inner[3] - inner[1])):
+        run = (high - low + offset) / rings.pitch(tech)
+        assert run == pytest.approx(round(run))
+        assert high - low - wanted < rings.pitch(tech) + tech.grid
+        for value in (low, high):
+            assert value / tech.grid == pytest.approx(round(value / tech.grid))
+
+
+@pytest.mark.parametrize("inner", [(0, 0, 0.3, 4), (0, 0, 4, 0.3)])
+def test_clear_box_under_the_spacing_is_refused(tech, inner):
+    with pytest.raises(ParameterError, match="clear box"):
+        rings.fit(tech, "psub", inner)
+
+
+def test_unknown_kind_is_refused(tech):
+    with pytest.raises(ParameterError, match="unknown ring kind"):
+        rings.width(tech, "ntap")
+
+
+# ---------------------------------------------------------------- names
+
+def test_names_give_kind_and_size():
+    params = library.params_from("ring_nwell_16")
+    assert (params.kind, params.size, params.kit) == ("nwell", 16, "ihp-sg13g2")
+    assert library.params_from("ring_psub_4").kind == "psub"
+
+
+@pytest.mark.parametrize("name, text", [
+    ("ring_psub_x", ""),
+    ("ring_ntap_4", ""),
+    ("ring_psub_4", "size=8"),
+    ("ring_psub_4", "net=VDD"),
+])
+def test_bad_names_are_refused(name, text):
+    with pytest.raises(ParameterError):
+        library.params_from(name, text)
+
+
+def test_wrong_kit_is_refused():
+    params = library.params_from("ring_psub_4", "kit=nokit")
+    with pytest.raises(KitError, match="nokit"):
+        Tech(params.kit)
+
+
+def test_too_small_a_ring_cell_is_refused(tech):
+    with pytest.raises(ParameterError, match="under"):
+        rings.RingParams("nwell", 0).check(tech)
+
+
+# ---------------------------------------------------------------- drawn rings
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_ring_cell_keeps_its_promise(tmp_path, tech, name):
+    drawn(tmp_path, name, tech)
+    assert ringcheck.check_cell(tmp_path, name) == (1, [])
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ring_cell_is_labelled_on_its_metal(tmp_path, tech, name):
+    layout, cell, ports, details = drawn(tmp_path, name, tech)
+    ring = details["rings"][0]
+    assert ports == [ring.net] == [rings.NETS[ring.kind]]
+    index = layout.find_layer(*tech.layer("Metal1.pin"))
+    texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+    assert [text.text_string for text in texts] == [ring.net]
+    import klayout.db as db
+    metal = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.layer("Metal1"))))
+    spot = texts[0].text_pos
+    assert metal.interacting(db.Region(db.Box(spot, spot).enlarged(1, 1))).count() == 1
+
+
+@pytest.mark.parametrize("kind", rings.KINDS)
+def test_ring_around_a_callers_box(tmp_path, tech, kind):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("host")
+    inner = (1.003, 2.0, 7.5, 5.2)
+    promised = rings.ring(Router(layout, cell, tech), tech, kind, inner, "BULK", "guard")
+    assert (promised.name, promised.kind, promised.net) == ("guard", kind, "BULK")
+    assert promised.outer == rings.outer(tech, kind, inner)
+    assert cell.dbbox().left == pytest.approx(promised.outer[0])
+    assert cell.dbbox().top == pytest.approx(promised.outer[3])
+    layout.write(str(tmp_path / "host.gds"))
+    (tmp_path / "host.rings.json").write_text(json.dumps({"cell": "host", "rings": [promised.as_dict()]}))
+    assert ringcheck.check_cell(tmp_path, "host") == (1, [])
+
+
+def test_promise_lists_every_layer(tech):
+    promised = rings.promise(tech, "nwell", (0, 0, 4, 4), "VDD", "guard").as_dict()
+    assert sorted(promised["layers"]) == ["Activ", "Metal1", "NWell"]
+    assert promised["layers"]["NWell"]["gds"] == list(tech.layer("NWell"))
+    assert promised["contacts"]["pitch"] == pytest.approx(0.34)
+    assert sorted(promised["contacts"]["sides"]) == sorted(rings.SIDES)
+    assert json.loads(json.dumps(promised)) == promised
+
+
+# ---------------------------------------------------------------- area
+
+def test_estimate_of_ring_psub_4_by_hand(tech):
+    # (4 + 2 x 0.03 + 0.30) / 0.34 = 12.8, so 13 pitches of 0.34 um a side;
+    # 13 x 0.34 + 0.30 + 2 x 0.03 = 4.78 um, and 4.78 x 4.78 = 22.848 um2
+    estimate = rings.estimate(library.params_from("ring_psub_4"), tech)
+    assert estimate.width == pytest.approx(4.78)
+    assert estimate.area == pytest.approx(22.8484)
+
+
+def test_estimate_of_ring_nwell_8_by_hand(tech):
+    # (8 + 2 x 0.24 + 0.30) / 0.34 = 25.8, so 26 pitches; 26 x 0.34 + 0.30 + 0.48 = 9.62 um
+    estimate = rings.estimate(library.params_from("ring_nwell_8"), tech)
+    assert estimate.area == pytest.approx(9.62 ** 2)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_estimate_is_the_drawn_box(tmp_path, tech, name):
+    drawn(tmp_path, name, tech)
+    expected = library.estimate(name, library.params_from(name), tech)
+    assert area.gds_area(tmp_path / f"{name}.gds", name) == pytest.approx(expected.area, rel=1e-6)
+
+
+# ---------------------------------------------------------------- build under KLayout
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rings")
+    klayout = need("klayout")
+    env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"), TMPDIR=str(folder))
+    command = [klayout, "-zz", "-r", str(ROOT / "jiatap" / "build.py"), "-rd", f"root={ROOT}",
+               "-rd", f"out={folder / 'gds'}", "-rd", f"cells={','.join(CELLS)}"]
+    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "gds"
+
+
+def test_built_ring_cells_pass_the_check(built, capsys):
+    assert ringcheck.main([str(built)] + CELLS) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "ring check passed for 6 rings in 6 cells"
