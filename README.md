@@ -15,7 +15,7 @@ with a geometric check that every ring is closed and contacted as its generator 
 Two commands build and check everything on a fresh machine:
 
     make          # every layout (build/gds) and schematic netlist (build/xschem)
-    make test     # the tests, then `signoff run` on every configuration
+    make test     # the tests, the ring check, then `signoff run` on every configuration
 
 `make test` makes its own Python environment in `build/venv` (numpy, scipy, klayout and
 pytest from PyPI). CI runs `.ci/run`, which installs the Debian packages, calls
