@@ -13,7 +13,9 @@ SIGNOFF  ?= signoff
 ROWS     := buffer_row_4 buffer_row_16 buffer_row_32
 MIRRORS  := mirror_1x1 mirror_1x4 mirror_trim
 RINGS    := ring_psub_4 ring_psub_8 ring_psub_16 ring_nwell_4 ring_nwell_8 ring_nwell_16
-CELLS    := $(ROWS) $(MIRRORS) $(RINGS)
+PAIRS    := diffpair_2 diffpair_4 diffpair_8
+NPNS     := npn_pair_1 npn_pair_2 npn_pair_4
+CELLS    := $(ROWS) $(MIRRORS) $(RINGS) $(PAIRS) $(NPNS)
 CONFIGS  := primitives
 SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py)
 
@@ -46,6 +48,12 @@ xschem/mirror_%.sch: xschem/mirrors.py jiatap/primitives/mirror.py
 
 xschem/ring_%.sch: xschem/rings.py
 	python3 xschem/rings.py $*
+
+xschem/diffpair_%.sch: xschem/diffpairs.py xschem/mirrors.py jiatap/primitives/diffpair.py
+	python3 xschem/diffpairs.py $*
+
+xschem/npn_pair_%.sch: xschem/npn_pairs.py jiatap/primitives/npn_pair.py
+	python3 xschem/npn_pairs.py $*
 
 # xschem exits without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/stage.sch)

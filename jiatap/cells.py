@@ -26,6 +26,8 @@ FAMILIES = [
     Family("ring_nwell", "jiatap.primitives.rings"),
     Family("ring_psub", "jiatap.primitives.rings"),
     Family("mirror", "jiatap.primitives.mirror"),
+    Family("diffpair", "jiatap.primitives.diffpair"),
+    Family("npn_pair", "jiatap.primitives.npn_pair"),
 ]
 
 

@@ -7,8 +7,10 @@ router in `klayout.db`. The first primitive is `buffer_row`, a row of inverting
 current-starved delay stages, starved on both edges, with identical tap straps, built at
 4, 16 and 32 stages. It is the delay line of the fine stage of a coarse-fine time-based
 ADC (a 5-bit delay-line TDC), which comes later. Beside it stand a common-centroid current
-mirror (1:1, 1:4 and the trim mirror) and p+ substrate and n-well rings at three sizes,
-with a geometric check that every ring is closed and contacted as its generator promised.
+mirror (1:1, 1:4 and the trim mirror), an interdigitated differential pair (2, 4 and 8
+fingers a side), an npn13G2 matched pair (Nx = 1, 2 and 4) and p+ substrate and n-well
+rings at three sizes, with a geometric check that every ring is closed and contacted as
+its generator promised.
 
 ## 1 Set-up and use
 
@@ -44,9 +46,9 @@ in `signoff/pending`, the list of what is not met or not built yet.
 | Folder | Contents |
 |---|---|
 | `jiatap/` | `tech.py` (kit layers and rules), `pcell.py`, `route.py`, `cells.py` (cell families), `build.py` |
-| `jiatap/primitives/` | `row.py` (shared-diffusion strip), `buffer_row.py`, `mirror.py`, `rings.py` |
+| `jiatap/primitives/` | `row.py` (shared-diffusion strip), `buffer_row.py`, `mirror.py`, `diffpair.py`, `npn_pair.py`, `rings.py` |
 | `jiatap/checks/` | `area.py` (shared-diffusion area estimate), `ringcheck.py` (ring closure and contacts) |
-| `xschem/` | stage schematic and symbol; row, mirror and ring schematics written by `rows.py`, `mirrors.py` and `rings.py` |
+| `xschem/` | stage schematic and symbol; the other schematics written by `rows.py`, `mirrors.py`, `diffpairs.py`, `npn_pairs.py` and `rings.py` |
 | `benches/` | ngspice decks, the row bench and the stage study driver with its decks |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests, `cases/` (inputs written here), `faults/` (planted patches) |
