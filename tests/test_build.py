@@ -1,25 +1,13 @@
 # ============================================================================
 # test_build.py : generator runs under KLayout with the kit's PCells
 # ============================================================================
-import os
-import subprocess
 
 import pytest
 
 from jiatap.checks import area
 from jiatap.primitives.buffer_row import BufferRowParams
 
-from .conftest import KIT, ROOT, need
-
-
-def build(folder, cells, params=""):
-    klayout = need("klayout")
-    env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"), TMPDIR=str(folder))
-    command = [klayout, "-zz", "-r", str(ROOT / "jiatap" / "build.py"), "-rd", f"root={ROOT}",
-               "-rd", f"out={folder / 'gds'}", "-rd", f"cells={cells}"]
-    if params:
-        command += ["-rd", f"params={params}"]
-    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+from .conftest import klayout_build as build
 
 
 @pytest.fixture(scope="module")

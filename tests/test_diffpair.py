@@ -2,9 +2,7 @@
 # test_diffpair.py : pair pattern, parameters, estimate and drawn cells
 # ============================================================================
 import json
-import os
 import re
-import subprocess
 import sys
 from fractions import Fraction
 
@@ -18,7 +16,7 @@ from jiatap.primitives.diffpair import (BUSES, PairParams, Stack, devices, estim
 from jiatap.primitives.row import sequence
 from jiatap.tech import KitError, Tech
 
-from .conftest import KIT, ROOT, need
+from .conftest import ROOT, klayout_build as build, read_cell as read
 
 CELLS = ("diffpair_2", "diffpair_4", "diffpair_8")
 
@@ -180,29 +178,12 @@ def test_pmos_estimate_takes_the_well_margins(tech):
 
 # ---------------------------------------------------------------- drawn cells
 
-def build(folder, cells, params=""):
-    klayout = need("klayout")
-    env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"), TMPDIR=str(folder))
-    command = [klayout, "-zz", "-r", str(ROOT / "jiatap" / "build.py"), "-rd", f"root={ROOT}",
-               "-rd", f"out={folder / 'gds'}", "-rd", f"cells={cells}"]
-    if params:
-        command += ["-rd", f"params={params}"]
-    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
-
-
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pairs")
     result = build(folder, ",".join(CELLS))
     assert result.returncode == 0, result.stdout + result.stderr
     return folder / "gds"
-
-
-def read(folder, name):
-    import klayout.db as db
-    layout = db.Layout()
-    layout.read(str(folder / f"{name}.gds"))
-    return layout, layout.cell(name)
 
 
 def boxes(layout, cell, layer, datatype=0):

@@ -2,9 +2,7 @@
 # test_mirror.py : mirror pattern, parameters, estimate and drawn cells
 # ============================================================================
 import json
-import os
 import re
-import subprocess
 import sys
 from fractions import Fraction
 
@@ -18,7 +16,7 @@ from jiatap.primitives.mirror import (MirrorParams, bus_span, devices, estimate,
 from jiatap.primitives.row import sequence
 from jiatap.tech import KitError, Tech
 
-from .conftest import KIT, ROOT, need
+from .conftest import ROOT, klayout_build as build, read_cell as read
 
 CELLS = ("mirror_1x1", "mirror_1x4", "mirror_trim")
 
@@ -198,29 +196,12 @@ def test_estimate_grows_by_the_pitch_of_two_units(tech):
 
 # ---------------------------------------------------------------- drawn cells
 
-def build(folder, cells, params=""):
-    klayout = need("klayout")
-    env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"), TMPDIR=str(folder))
-    command = [klayout, "-zz", "-r", str(ROOT / "jiatap" / "build.py"), "-rd", f"root={ROOT}",
-               "-rd", f"out={folder / 'gds'}", "-rd", f"cells={cells}"]
-    if params:
-        command += ["-rd", f"params={params}"]
-    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
-
-
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mirrors")
     result = build(folder, ",".join(CELLS))
     assert result.returncode == 0, result.stdout + result.stderr
     return folder / "gds"
-
-
-def read(folder, name):
-    import klayout.db as db
-    layout = db.Layout()
-    layout.read(str(folder / f"{name}.gds"))
-    return layout, layout.cell(name)
 
 
 def boxes(layout, cell, layer, datatype=0):

@@ -1,9 +1,7 @@
 # ============================================================================
 # test_mirror_bench.py : mirror bench on stand-ins, and its hand check
 # ============================================================================
-import os
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -11,7 +9,7 @@ import pytest
 
 from jiatap.primitives.mirror import params_from, port_names
 
-from .conftest import CASES, ROOT, need
+from .conftest import CASES, ROOT, need, run_deck
 
 sys.path.insert(0, str(ROOT / "benches"))
 import mirror_hand as hand  # noqa: E402
@@ -42,14 +40,7 @@ def stand_in(ratio, ports="IN OUT VSS"):
 
 
 def run(tmp_path, mirror):
-    need("ngspice")
-    title, body = BENCH.read_text().split("\n", 1)
-    deck = "\n".join([title, f".param vdd={VDD}", mirror, body])
-    (tmp_path / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=60, env=dict(os.environ, HOME=str(tmp_path)))
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
-    return {name: float(value) for name, value in figures.items()}, result
+    return run_deck(tmp_path, BENCH, f".param vdd={VDD}", mirror)
 
 
 def passes(figures, result):

@@ -1,9 +1,7 @@
 # ============================================================================
 # test_npn_bench.py : npn bench on stand-ins, and the summed wiring
 # ============================================================================
-import os
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -11,7 +9,7 @@ import pytest
 
 from jiatap.primitives.npn_pair import BVCEO_MIN, PORTS
 
-from .conftest import CASES, ROOT, need
+from .conftest import CASES, ROOT, run_deck
 
 sys.path.insert(0, str(ROOT / "benches"))
 import npn_caps as caps  # noqa: E402
@@ -56,13 +54,7 @@ def imbalanced(percent):
 
 
 def run(tmp_path, *stand_ins, deck=None):
-    need("ngspice")
-    title, body = (deck or BENCH.read_text()).split("\n", 1)
-    (tmp_path / "run.sp").write_text("\n".join([title, *stand_ins, body]))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=60, env=dict(os.environ, HOME=str(tmp_path)))
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
-    return {name: float(value) for name, value in figures.items()}, result
+    return run_deck(tmp_path, BENCH, *stand_ins, deck=deck)
 
 
 def passes(figures, result):

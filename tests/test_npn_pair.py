@@ -2,9 +2,7 @@
 # test_npn_pair.py : npn pair parameters, estimate and drawn cells
 # ============================================================================
 import json
-import os
 import re
-import subprocess
 import sys
 
 import pytest
@@ -16,7 +14,7 @@ from jiatap.primitives import npn_pair
 from jiatap.primitives.npn_pair import NpnPairParams, estimate, params_from, read_npn
 from jiatap.tech import KitError, Tech
 
-from .conftest import KIT, ROOT, need
+from .conftest import ROOT, klayout_build as build, read_cell as read
 
 CELLS = ("npn_pair_1", "npn_pair_2", "npn_pair_4")
 
@@ -136,29 +134,12 @@ def test_schematic_holds_two_devices_without_a_multiplier():
 
 # ---------------------------------------------------------------- drawn cells
 
-def build(folder, cells, params=""):
-    klayout = need("klayout")
-    env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"), TMPDIR=str(folder))
-    command = [klayout, "-zz", "-r", str(ROOT / "jiatap" / "build.py"), "-rd", f"root={ROOT}",
-               "-rd", f"out={folder / 'gds'}", "-rd", f"cells={cells}"]
-    if params:
-        command += ["-rd", f"params={params}"]
-    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
-
-
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("npn_pairs")
     result = build(folder, ",".join(CELLS))
     assert result.returncode == 0, result.stdout + result.stderr
     return folder / "gds"
-
-
-def read(folder, name):
-    import klayout.db as db
-    layout = db.Layout()
-    layout.read(str(folder / f"{name}.gds"))
-    return layout, layout.cell(name)
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -1,9 +1,7 @@
 # ============================================================================
 # test_pair_bench.py : pair bench on stand-ins, and the summed second reading
 # ============================================================================
-import os
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -11,7 +9,7 @@ import pytest
 
 from jiatap.primitives.diffpair import params_from, port_names
 
-from .conftest import CASES, ROOT, need
+from .conftest import CASES, ROOT, need, run_deck
 
 sys.path.insert(0, str(ROOT / "benches"))
 import pair_caps as caps  # noqa: E402
@@ -46,14 +44,7 @@ def stand_in(cap_a, cap_b, ports="INP INN DA DB S VSS", extra=()):
 
 
 def run(tmp_path, pair):
-    need("ngspice")
-    title, body = BENCH.read_text().split("\n", 1)
-    deck = "\n".join([title, f".param vdd={VDD}", pair, body])
-    (tmp_path / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=60, env=dict(os.environ, HOME=str(tmp_path)))
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
-    return {name: float(value) for name, value in figures.items()}, result
+    return run_deck(tmp_path, BENCH, f".param vdd={VDD}", pair)
 
 
 def passes(figures, result):

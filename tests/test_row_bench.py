@@ -1,14 +1,12 @@
 # ============================================================================
 # test_row_bench.py : the row bench's figures on known tap times
 # ============================================================================
-import os
 import re
-import subprocess
 import tomllib
 
 import pytest
 
-from .conftest import CASES, ROOT, need
+from .conftest import CASES, ROOT, run_deck
 
 BENCH = ROOT / "benches" / "row.sp"
 VDD = 1.2
@@ -66,15 +64,8 @@ def stand_in(rising, falling, faults=None):
 
 
 def run(tmp_path, row):
-    need("ngspice")
-    title, body = BENCH.read_text().split("\n", 1)
     devices = (CASES / "row_bench_devices.sp").read_text()
-    deck = "\n".join([title, f".param vdd={VDD}", devices, row, body])
-    (tmp_path / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120, env=dict(os.environ, HOME=str(tmp_path)))
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
-    return {name: float(value) for name, value in figures.items()}, result
+    return run_deck(tmp_path, BENCH, f".param vdd={VDD}", devices, row)
 
 
 def measure(tmp_path, rising, falling=None, faults=None):
