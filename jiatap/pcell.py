@@ -93,3 +93,32 @@ def read_mos(layout, tech, cell):
     implants = boxes("pSD")
     implant = (min(box[1] for box in implants), max(box[3] for box in implants)) if implants else None
     return MosGeometry(cell, gates, strips, active, implant)
+
+
+def overrides(text, params, family, fixed=()):
+    """Parameter overrides such as 'nmos_width=0.4,ring=0' read by the field types
+    of a parameter dataclass; fields named in fixed come from the cell's name."""
+    from dataclasses import fields
+    kinds = {field.name: field.type for field in fields(params)}
+    values = {}
+    for item in filter(None, text.split(",")):
+        key, _, value = item.partition("=")
+        if key not in kinds or key in fixed:
+            raise ParameterError(f"unknown {family} parameter '{key}'")
+        kind = kinds[key]
+        try:
+            if kind in (str, "str"):
+                values[key] = value
+            elif kind in (bool, "bool"):
+                if value not in ("0", "1", "true", "false"):
+                    raise ValueError(value)
+                values[key] = value in ("1", "true")
+            elif kind in (int, "int"):
+                values[key] = int(value)
+            elif kind in (tuple, "tuple"):
+                values[key] = tuple(int(part) for part in value.split("/"))
+            else:
+                values[key] = float(value)
+        except ValueError:
+            raise ParameterError(f"{family} parameter {key} = '{value}' cannot be read") from None
+    return values

@@ -114,3 +114,25 @@ def test_cell_names_and_overrides():
                        ("buffer_row_4", "nmos_width=wide"), ("buffer_row_4", "stages=8")):
         with pytest.raises(ParameterError):
             params_from(name, text)
+
+
+# ---------------------------------------------------------------- overrides
+
+def test_overrides_read_each_field_type():
+    from dataclasses import dataclass
+
+    from jiatap.pcell import overrides
+
+    @dataclass
+    class Sample:
+        count: int
+        width: float = 1.0
+        ring: bool = True
+        weights: tuple = (1,)
+        kit: str = "ihp-sg13g2"
+
+    values = overrides("width=0.4,ring=0,weights=1/2/4,kit=nokit", Sample, "sample", fixed=("count",))
+    assert values == {"width": 0.4, "ring": False, "weights": (1, 2, 4), "kit": "nokit"}
+    for text in ("count=3", "depth=1", "width=wide", "ring=yes", "weights=1/x"):
+        with pytest.raises(ParameterError):
+            overrides(text, Sample, "sample", fixed=("count",))

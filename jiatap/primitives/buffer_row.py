@@ -1,9 +1,9 @@
 # ============================================================================
 # buffer_row.py : inverting current-starved delay stages on four strips
 # ============================================================================
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
-from ..pcell import ParameterError, check_mos
+from ..pcell import ParameterError, check_mos, overrides
 from ..route import Router
 from ..tech import Tech
 from .row import Device, gate_pitch, row
@@ -35,16 +35,7 @@ def params_from(name, text=""):
     prefix, _, count = name.rpartition("_")
     if prefix != "buffer_row" or not count.lstrip("-").isdigit():
         raise ParameterError(f"unknown cell '{name}' (expected buffer_row_N)")
-    kinds = {field.name: field.type for field in fields(BufferRowParams)}
-    values = {}
-    for item in filter(None, text.split(",")):
-        key, _, value = item.partition("=")
-        if key not in kinds or key == "stages":
-            raise ParameterError(f"unknown buffer row parameter '{key}'")
-        try:
-            values[key] = value if kinds[key] in (str, "str") else float(value)
-        except ValueError:
-            raise ParameterError(f"buffer row parameter {key} = '{value}' is not a number") from None
+    values = overrides(text, BufferRowParams, "buffer row", fixed=("stages",))
     return BufferRowParams(int(count), **values)
 
 

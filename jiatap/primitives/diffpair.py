@@ -1,9 +1,9 @@
 # ============================================================================
 # diffpair.py : interdigitated differential pair on one strip
 # ============================================================================
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
-from ..pcell import MOS_KINDS, ParameterError, check_mos
+from ..pcell import MOS_KINDS, ParameterError, check_mos, overrides
 from ..route import Router
 from ..tech import Tech
 from .mirror import PIN, bus_inset, bus_span, guard, ringed, via2
@@ -61,27 +61,8 @@ def params_from(name, text=""):
     prefix, _, count = name.rpartition("_")
     if prefix != "diffpair" or not count.isdigit():
         raise ParameterError(f"unknown cell '{name}' (expected diffpair_N)")
-    kinds = {field.name: field.type for field in fields(PairParams)}
-    values = {}
-    for item in filter(None, text.split(",")):
-        key, _, value = item.partition("=")
-        if key not in kinds or key == "fingers":
-            raise ParameterError(f"unknown pair parameter '{key}'")
-        values[key] = parse(key, kinds[key], value)
+    values = overrides(text, PairParams, "pair", fixed=("fingers",))
     return PairParams(int(count), **values)
-
-
-def parse(key, kind, value):
-    try:
-        if kind in (str, "str"):
-            return value
-        if kind in (bool, "bool"):
-            if value not in ("0", "1", "true", "false"):
-                raise ValueError(value)
-            return value in ("1", "true")
-        return float(value)
-    except ValueError:
-        raise ParameterError(f"pair parameter {key} = '{value}' cannot be read") from None
 
 
 # ---------------------------------------------------------------- pattern

@@ -2,10 +2,10 @@
 # mirror.py : common-centroid current mirror on shared-diffusion strips
 # ============================================================================
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 from fractions import Fraction
 
-from ..pcell import MOS_KINDS, ParameterError, check_mos
+from ..pcell import MOS_KINDS, ParameterError, check_mos, overrides
 from ..route import Router
 from ..tech import Tech
 from .row import Device, gate_pitch, row
@@ -93,30 +93,8 @@ def params_from(name, text=""):
             raise ParameterError(f"unknown cell '{name}' (expected mirror_1xN or mirror_trim)")
         kind, reference, outputs = "nmos", 1, (int(ratio),)
     values = {"kind": kind, "reference": reference, "outputs": outputs}
-    kinds = {field.name: field.type for field in fields(MirrorParams)}
-    for item in filter(None, text.split(",")):
-        key, _, value = item.partition("=")
-        if key not in kinds:
-            raise ParameterError(f"unknown mirror parameter '{key}'")
-        values[key] = parse(key, kinds[key], value)
+    values.update(overrides(text, MirrorParams, "mirror"))
     return MirrorParams(**values)
-
-
-def parse(key, kind, value):
-    try:
-        if kind in (str, "str"):
-            return value
-        if kind in (bool, "bool"):
-            if value not in ("0", "1", "true", "false"):
-                raise ValueError(value)
-            return value in ("1", "true")
-        if kind in (int, "int"):
-            return int(value)
-        if kind in (tuple, "tuple"):
-            return tuple(int(part) for part in value.split("/"))
-        return float(value)
-    except ValueError:
-        raise ParameterError(f"mirror parameter {key} = '{value}' cannot be read") from None
 
 
 # ---------------------------------------------------------------- pattern

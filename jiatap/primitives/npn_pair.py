@@ -4,7 +4,7 @@
 import math
 from dataclasses import dataclass
 
-from ..pcell import ParameterError, library
+from ..pcell import ParameterError, library, overrides
 from ..route import Box, Router
 from ..tech import KitError, Tech
 from .mirror import ring_margin as mirror_margin
@@ -40,17 +40,16 @@ class NpnPairParams:
                                  f"from {low} to {high}")
 
 
+# the emitter count comes from the cell name
+FIXED = ("nx",)
+
+
 def params_from(name, text=""):
     """Parameters of a cell named npn_pair_N, N the emitter count of each device."""
     prefix, _, count = name.rpartition("_")
     if prefix != "npn_pair" or not count.isdigit():
         raise ParameterError(f"unknown cell '{name}' (expected npn_pair_N)")
-    values = {}
-    for item in filter(None, text.split(",")):
-        key, _, value = item.partition("=")
-        if key != "kit":
-            raise ParameterError(f"unknown npn pair parameter '{key}'")
-        values[key] = value
+    values = overrides(text, NpnPairParams, "npn pair", fixed=FIXED)
     return NpnPairParams(int(count), **values)
 
 

@@ -4,7 +4,7 @@
 import math
 from dataclasses import dataclass, field
 
-from ..pcell import ParameterError
+from ..pcell import ParameterError, overrides
 from ..route import Box, Router
 from ..tech import Tech
 
@@ -218,18 +218,17 @@ class RingParams:
                                  f"a {self.kind} ring needs")
 
 
+# kind and size come from the cell name
+FIXED = ("kind", "size")
+
+
 def params_from(name, text=""):
     """Parameters of a cell named ring_psub_N or ring_nwell_N, N the clear size in um."""
     prefix, _, size = name.rpartition("_")
     kind = prefix.removeprefix("ring_")
     if not prefix.startswith("ring_") or kind not in KINDS or not size.isdigit():
         raise ParameterError(f"unknown cell '{name}' (expected ring_psub_N or ring_nwell_N)")
-    values = {}
-    for item in filter(None, text.split(",")):
-        key, _, value = item.partition("=")
-        if key != "kit":
-            raise ParameterError(f"unknown ring parameter '{key}'")
-        values[key] = value
+    values = overrides(text, RingParams, "ring", fixed=FIXED)
     return RingParams(kind, int(size), **values)
 
 
