@@ -76,7 +76,7 @@ pytest: all $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
 # every ring of every built cell against the annulus its generator promised
-ringcheck: gds
+ringcheck: gds $(VENV)/bin/python
 	$(PYTHON) -m jiatap.checks.ringcheck build/gds $(CELLS)
 
 # every configuration runs whole, then the area estimate is set beside its figures
