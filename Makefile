@@ -2,7 +2,7 @@
 # Makefile : layouts, netlists, tests and sign-off
 # ============================================================================
 PDK_ROOT ?= /opt/pdk
-PDK      ?= ihp-sg13g2
+PDK      := ihp-sg13g2
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 VENV     := build/venv
 PYTHON   ?= $(VENV)/bin/python
@@ -46,7 +46,7 @@ xschem/buffer_row_%.sch: xschem/rows.py
 xschem/mirror_%.sch: xschem/mirrors.py jiatap/primitives/mirror.py
 	python3 xschem/mirrors.py $*
 
-xschem/ring_%.sch: xschem/rings.py
+xschem/ring_%.sch: xschem/rings.py xschem/mirrors.py jiatap/primitives/rings.py
 	python3 xschem/rings.py $*
 
 xschem/diffpair_%.sch: xschem/diffpairs.py xschem/mirrors.py jiatap/primitives/diffpair.py

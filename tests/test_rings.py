@@ -2,8 +2,6 @@
 # test_rings.py : ring generator, its promises and the built ring cells
 # ============================================================================
 import json
-import os
-import subprocess
 
 import pytest
 
@@ -14,22 +12,9 @@ from jiatap.primitives import rings
 from jiatap.route import Router
 from jiatap.tech import KitError, Tech
 
-from .conftest import KIT, ROOT, need
+from .conftest import ROOT, klayout_build, read_cell
 
 CELLS = ["ring_psub_4", "ring_psub_8", "ring_psub_16", "ring_nwell_4", "ring_nwell_8", "ring_nwell_16"]
-
-
-def drawn(folder, name, tech):
-    """Draw one ring cell outside KLayout and write it as build.py would."""
-    import klayout.db as db
-    layout = db.Layout()
-    layout.dbu = 0.001
-    params = library.params_from(name)
-    cell, ports, details = library.draw(layout, params, tech, name)
-    layout.write(str(folder / f"{name}.gds"))
-    promised = {"cell": name, "rings": [ring.as_dict() for ring in library.rings_of(details)]}
-    (folder / f"{name}.rings.json").write_text(json.dumps(promised))
-    return layout, cell, ports, details
 
 
 # ---------------------------------------------------------------- rules
@@ -106,26 +91,112 @@ def test_too_small_a_ring_cell_is_refused(tech):
         rings.RingParams("nwell", 0).check(tech)
 
 
-# ---------------------------------------------------------------- drawn rings
+# ---------------------------------------------------------------- built ring cells
 
-@pytest.mark.parametrize("name", CELLS)
-def test_every_ring_cell_keeps_its_promise(tmp_path, tech, name):
-    drawn(tmp_path, name, tech)
-    assert ringcheck.check_cell(tmp_path, name) == (1, [])
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rings")
+    result = klayout_build(folder, ",".join(CELLS))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "gds"
 
 
-@pytest.mark.parametrize("name", CELLS)
-def test_ring_cell_is_labelled_on_its_metal(tmp_path, tech, name):
-    layout, cell, ports, details = drawn(tmp_path, name, tech)
-    ring = details["rings"][0]
-    assert ports == [ring.net] == [rings.NETS[ring.kind]]
-    index = layout.find_layer(*tech.layer("Metal1.pin"))
-    texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
-    assert [text.text_string for text in texts] == [ring.net]
+def region(layout, cell, tech, name):
     import klayout.db as db
-    metal = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.layer("Metal1"))))
-    spot = texts[0].text_pos
-    assert metal.interacting(db.Region(db.Box(spot, spot).enlarged(1, 1))).count() == 1
+    index = layout.find_layer(*tech.layer(name))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def promise_of(folder, name):
+    return json.loads((folder / f"{name}.rings.json").read_text())["rings"][0]
+
+
+def clear_box(promised):
+    import klayout.db as db
+    x0, y0, x1, y1 = (round(value * 1000) for value in promised["inner"])
+    return db.Region(db.Box(x0, y0, x1, y1))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_ring_cell_keeps_its_promise(built, name):
+    assert ringcheck.check_cell(built, name) == (1, [])
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ring_cell_is_labelled_on_its_metal(built, tech, name):
+    import klayout.db as db
+    layout, cell = read_cell(built, name)
+    net = rings.NETS[library.params_from(name).kind]
+    index = layout.find_layer(*tech.layer("Metal1.pin"))
+    texts = {shape.text_string: shape.text_pos for shape in cell.shapes(index).each() if shape.is_text()}
+    assert sorted(texts) == sorted([net, *rings.TIED_PORTS])
+
+    # the gate and the drain are wires of their own, apart from the ring's metal
+    metal = region(layout, cell, tech, "Metal1")
+    def piece(label):
+        spot = texts[label]
+        return metal.interacting(db.Region(db.Box(spot, spot).enlarged(1, 1)))
+    assert piece(net).count() == 1
+    for port in rings.TIED_PORTS:
+        assert piece(port).count() == 1
+        assert not piece(port).interacting(piece(net))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_enclosed_strip_sits_in_the_clear_box(built, tech, name):
+    layout, cell = read_cell(built, name)
+    promised = promise_of(built, name)
+    kind = library.params_from(name).kind
+    device = rings.TIED[kind][0]
+    instances = [instance for instance in cell.each_inst() if instance.cell.basic_name() == device]
+    assert len(instances) == 1
+    box = instances[0].dbbox()
+    x0, y0, x1, y1 = promised["inner"]
+    assert x0 < box.left and box.right < x1 and y0 < box.bottom and box.top < y1
+
+    # the ring's outer edge is still the cell's outline
+    outline = cell.dbbox()
+    assert [round(value, 4) for value in (outline.left, outline.bottom, outline.right, outline.top)] \
+        == pytest.approx(promised["outer"])
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_enclosed_strip_has_no_tie_of_its_own(built, tech, name):
+    # a p+ tie in the p+ ring or an n+ tie in the n-well would tie the body past the ring
+    layout, cell = read_cell(built, name)
+    kind = library.params_from(name).kind
+    inside = region(layout, cell, tech, "Activ") & clear_box(promise_of(built, name))
+    implant = region(layout, cell, tech, "pSD")
+    ties = inside & implant if kind == "psub" else inside - implant
+    assert inside.area() > 0
+    assert ties.is_empty()
+
+
+def test_n_well_fills_the_clear_box(built, tech):
+    for name in CELLS:
+        if library.params_from(name).kind != "nwell":
+            continue
+        layout, cell = read_cell(built, name)
+        clear = clear_box(promise_of(built, name))
+        assert (clear - region(layout, cell, tech, "NWell")).is_empty()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_schematic_ties_the_body_to_the_ring_net(name):
+    netlist = ROOT / "build" / "xschem" / f"{name}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make netlists")
+    kind = library.params_from(name).kind
+    net = rings.NETS[kind]
+    device, finger_width, length = rings.TIED[kind]
+    lines = [line.split() for line in netlist.read_text().splitlines() if line.startswith("X")]
+    assert f"**.subckt {name} G D {net}" in netlist.read_text()
+    main = [line for line in lines if line[0] == "XM1"]
+    assert main == [["XM1", "D", "G", net, net, f"sg13_lv_{device}", "w=2u", "l=0.13u", "ng=2", "m=1"]]
+    dummies = [line for line in lines if line[0] != "XM1"]
+    assert len(dummies) == 2 and all(line[1:5] == [net] * 4 for line in dummies)
 
 
 @pytest.mark.parametrize("kind", rings.KINDS)
@@ -171,24 +242,9 @@ def test_estimate_of_ring_nwell_8_by_hand(tech):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_estimate_is_the_drawn_box(tmp_path, tech, name):
-    drawn(tmp_path, name, tech)
+def test_estimate_is_the_drawn_box(built, tech, name):
     expected = library.estimate(name, library.params_from(name), tech)
-    assert area.gds_area(tmp_path / f"{name}.gds", name) == pytest.approx(expected.area, rel=1e-6)
-
-
-# ---------------------------------------------------------------- build under KLayout
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rings")
-    klayout = need("klayout")
-    env = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"), TMPDIR=str(folder))
-    command = [klayout, "-zz", "-r", str(ROOT / "jiatap" / "build.py"), "-rd", f"root={ROOT}",
-               "-rd", f"out={folder / 'gds'}", "-rd", f"cells={','.join(CELLS)}"]
-    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder / "gds"
+    assert area.gds_area(built / f"{name}.gds", name) == pytest.approx(expected.area, rel=1e-6)
 
 
 def test_built_ring_cells_pass_the_check(built, capsys):

@@ -233,7 +233,7 @@ def params_from(name, text=""):
 
 
 def draw(layout, params, tech=None, name=None):
-    """A ring cell around a clear square; its one port is the ring net on Metal1."""
+    """A ring cell around a small strip whose body only the ring ties."""
     tech = tech or Tech(params.kit)
     params.check(tech)
     cell = layout.create_cell(name or f"ring_{params.kind}_{params.size}")
@@ -241,10 +241,84 @@ def draw(layout, params, tech=None, name=None):
     net = NETS[params.kind]
     promised = ring(route, tech, params.kind, (0.0, 0.0, params.size, params.size), net, cell.name)
 
+    # the well fills the clear box, so the pmos sits in the ring's own well
+    if params.kind == "nwell":
+        route.rect("NWell", *promised.inner)
+    strip, ports = enclosed(layout, route, tech, params.kind, promised)
+
     x0, y0, _, _ = promised.layers["Metal1"][1]
     _, inner_y0, _, _ = promised.layers["Metal1"][2]
     route.label("Metal1", net, Box(x0, y0, x0 + PIN, inner_y0))
-    return cell, [net], {"rings": [promised]}
+    return cell, ports + [net], {"rings": [promised], "strip": strip}
+
+
+# ---------------------------------------------------------------- enclosed device
+
+# device whose body each ring kind ties: kind, finger width and gate length (um)
+TIED = {"psub": ("nmos", 1.0, 0.13), "nwell": ("pmos", 1.0, 0.13)}
+TIED_FINGERS = 2
+TIED_PORTS = ("G", "D")
+
+
+def enclosed(layout, route, tech, kind, promised):
+    """One strip in the middle of the clear box, with no tie of its own.
+
+    The device's source, the dummies and their gates go to the ring's Metal1,
+    but its body reaches the ring net only through the well or substrate and
+    the ring's contacts, so LVS sees the tie or an open body.
+    """
+    import pya
+    from .row import Device, row
+
+    rule, snap = tech.rule, tech.snap
+    device_kind, finger_width, length = TIED[kind]
+    rail = NETS[kind]
+    strip = row(layout, tech, device_kind, finger_width, length, rail,
+                [Device("M1", TIED_PORTS[0], rail, TIED_PORTS[1], TIED_FINGERS)])
+    geometry = strip.geometry
+
+    # gate line above the strip and rail line below it, one gap each
+    half_line = rule("Cnt_a") / 2 + rule("M1_c")
+    pad = rule("Cnt_a") / 2 + rule("Cnt_d")
+    gap = snap(max(rule("M1_b") + half_line, rule("Gat_d") + pad, rule("Cnt_e") + rule("Cnt_a") / 2))
+    ax0, ay0, ax1, ay1 = geometry.active
+    cx0, cy0, cx1, cy1 = promised.inner
+    dx = snap((cx0 + cx1) / 2 - (ax0 + ax1) / 2)
+    dy = snap((cy0 + cy1) / 2 - (ay0 + ay1) / 2)
+    route.cell.insert(pya.DCellInstArray(geometry.cell.cell_index(), pya.DTrans(dx, dy)))
+    s0, s1 = round(ay0 + dy, 4), round(ay1 + dy, 4)
+    gate_y, rail_y = round(s1 + gap, 4), round(s0 - gap, 4)
+    xs = [round(x + dx, 4) for x in strip.diffusion_x]
+    for finger in strip.fingers:
+        finger.x = round(finger.x + dx, 4)
+
+    # gates of the device on one Metal1 line
+    half_gate = length / 2
+    used = [finger.x for finger in strip.fingers if finger.device != "dummy"]
+    for x in used:
+        route.rect("GatPoly", x - half_gate, s1, x + half_gate, gate_y)
+        route.poly_contact(x, gate_y, vertical=False)
+    reach = rule("Cnt_a") / 2 + rule("M1_c1")
+    gate_line = route.rect("Metal1", used[0] - reach, gate_y - half_line, used[-1] + reach,
+                           gate_y + half_line)
+
+    # dummy gates and rail diffusions to the rail line, and the line to the ring
+    for finger in strip.fingers:
+        if finger.device == "dummy":
+            route.rect("GatPoly", finger.x - half_gate, rail_y, finger.x + half_gate, s0)
+            route.poly_contact(finger.x, rail_y, vertical=False)
+    column = rule("Cnt_a") / 2 + rule("M1_c")
+    for x, net in zip(xs, strip.diffusions):
+        if net == rail:
+            route.rect("Metal1", x - column, rail_y, x + column, s0)
+    _, ring_y0, _, _ = promised.layers["Metal1"][2]
+    route.rect("Metal1", xs[0] - column, ring_y0, xs[-1] + column, rail_y + half_line)
+
+    # ports on the gate line and on the drain's own strip
+    drain = next(x for x, net in zip(xs, strip.diffusions) if net == TIED_PORTS[1])
+    route.label("Metal1", TIED_PORTS[0], Box(gate_line.x0, gate_line.y0, gate_line.x0 + PIN, gate_line.y1))
+    route.label("Metal1", TIED_PORTS[1], Box(drain - column, s0, drain + column, s1))
+    return strip, list(TIED_PORTS)
 
 
 def estimate(params, tech):
