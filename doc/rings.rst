@@ -16,6 +16,16 @@ ring has no spot far from a contact. The generator places the ring around any
 clear box that a caller gives, and the cells ``ring_psub_N`` and
 ``ring_nwell_N`` draw it around a square of N um.
 
+A ring cell also holds the device whose body it ties, so that LVS can judge
+the tie. ``ring_psub_N`` holds an nmos strip and ``ring_nwell_N`` a pmos strip
+in an n-well that fills the clear box. Each strip is drawn by the row
+primitive with one device of two fingers (1.0 um by 0.13 um) and a dummy
+finger at each end, centred in the clear box. Its source, dummies and dummy
+gates are wired to the ring's Metal1, and it has no tie of its own, so its body
+reaches the ring net only through the substrate or the well and the ring's
+contacts. The device lies wholly inside the clear box, and the ring's outer
+edge is still the cell's outline.
+
 Each ring is returned with a promise, which records the annulus of every layer
 and the band of contacts of every side. The build writes the promises of a cell
 beside its layout, and the ring check compares every ring of every built cell
@@ -25,8 +35,9 @@ with its own promise, because extraction cannot see whether a ring is closed.
 1 Ports
 =======
 
-A ring cell has one port, as given in the table below. The label is placed on
-the ring's Metal1 at the lower left of the bottom side.
+A ring cell has the ports given in the table below. The ring net is labelled
+on the ring's Metal1 at the lower left of the bottom side, the gate on the left
+end of the gate line above the strip and the drain on its own diffusion strip.
 
 .. list-table::
    :header-rows: 1
@@ -39,11 +50,19 @@ the ring's Metal1 at the lower left of the bottom side.
    * - ``VSS``
      - supply
      - Metal1
-     - ``ring_psub_N``, the p+ tie of the substrate
+     - ``ring_psub_N``, the p+ tie of the substrate and the nmos source
    * - ``VDD``
      - supply
      - Metal1
-     - ``ring_nwell_N``, the n+ tie of the n-well
+     - ``ring_nwell_N``, the n+ tie of the n-well and the pmos source
+   * - ``G``
+     - input
+     - Metal1
+     - gate of the enclosed device
+   * - ``D``
+     - inout
+     - Metal1
+     - drain of the enclosed device
 
 A ring drawn inside another primitive is not labelled by the generator. The
 primitive joins it to its own rail and labels the net.
@@ -229,9 +248,25 @@ It did in run rings-20261223.
 6 LVS
 =====
 
-The tie of a ring is a wire for the kit's LVS, so a ring cell's schematic
-holds only its port. Signoff refuses such a schematic with "the schematic
-holds no device", also when a ``ptap1`` is added, which it drops as a wire.
-The LVS item of every ring cell is therefore listed as open, under a row
-whose reason starts with ``tool:``, and the ring check stands in for it. A
-test checks that the ring net is labelled on the ring's own Metal1.
+The kit's LVS treats a ring's tie as a wire, so a ring can only be judged
+through the body of a device that it encloses. The schematic of a ring cell
+(written by ``xschem/rings.py``) holds the enclosed device with its body on the
+ring net, and the two end dummies with every terminal on the ring net. The
+extracted body then matches only if the ring's contacts join the substrate or
+the well to the ring's Metal1.
+
+All six ring cells passed DRC and LVS in run ring-cells-20261223
+(``signoff run signoff/primitives.toml`` on the tree of commit c0ae2c1,
+SIGNOFF PASS with 18 of 18 LVS items and both planted faults caught). In run ring-tie-probe-20261223 the same build was repeated in a
+scratch copy with every contact of the six ring cells left out, and LVS
+failed for each of them. The p+ rings gave "port VSS lacks 1 sg13_lv_nmos
+body" with the nmos body on a net named ``untied_substrate``, and the n-well
+rings gave "port VDD lacks 1 sg13_lv_pmos body" with the body on the well
+alone.
+
+The planted fault ``ring_untied`` keeps that case in the sign-off. It leaves
+out every contact of the ring of ``ring_psub_4`` and must fail the LVS item of
+that cell. The tests check that each ring cell's gate and drain are labelled
+on Metal1 apart from the ring net, that the strip lies inside the clear box,
+that no Activ inside the clear box is a tie of the ring's own type, and that
+the schematic puts the body on the ring net.
