@@ -18,10 +18,11 @@ NPNS     := npn_pair_1 npn_pair_2 npn_pair_4
 CELLS    := $(ROWS) $(MIRRORS) $(RINGS) $(PAIRS) $(NPNS)
 CONFIGS  := primitives
 SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py)
+SIGNED   := build/signoff/primitives
 
 export PDK_ROOT PDK
 
-.PHONY: all gds netlists test pytest ringcheck signoff clean
+.PHONY: all gds netlists test pytest ringcheck signoff secondcheck clean
 
 all: gds netlists
 
@@ -64,7 +65,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/stage.sch)
 
 # ---------------------------------------------------------------- checks
 
-test: pytest ringcheck signoff
+test: pytest ringcheck signoff secondcheck
 
 $(VENV)/bin/python: pyproject.toml
 	python3 -m venv $(VENV)
@@ -84,6 +85,18 @@ signoff: all $(VENV)/bin/python
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run signoff/$$config.toml || status=1; done; \
 	$(PYTHON) -m jiatap.checks.area --report build/signoff/primitives/report.json $(CELLS) || status=1; \
+	exit $$status
+
+# The hand ratio and the summed capacitances against the figures of the
+# sign-off run just made. Every script runs, and any one that disagrees or
+# cannot read its input fails the target.
+SECONDCHECKS := "mirror_hand.py check $(SIGNED)/spec/mirror/tt_27/run.log" \
+                "pair_caps.py check $(SIGNED)/netlists/diffpair_8.spice $(SIGNED)/spec/pair/tt_27/run.log" \
+                "npn_caps.py $(SIGNED)/netlists/npn_pair_4.spice $(SIGNED)/spec/npn/tt_27/run.log"
+
+secondcheck: signoff
+	@status=0; for check in $(SECONDCHECKS); do \
+	  echo "$(PYTHON) benches/$$check"; $(PYTHON) benches/$$check || status=1; done; \
 	exit $$status
 
 clean:

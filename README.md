@@ -17,11 +17,15 @@ its generator promised.
 Two commands build and check everything on a fresh machine:
 
     make          # every layout (build/gds) and schematic netlist (build/xschem)
-    make test     # the tests, the ring check, then `signoff run` on every configuration
+    make test     # the tests, the ring check, `signoff run` on every configuration, the second checks
 
 `make test` makes its own Python environment in `build/venv` (numpy, scipy, klayout and
-pytest from PyPI). CI runs `.ci/run`, which installs the Debian packages, calls
-`make test` and prints `signoff/pending`.
+pytest from PyPI). Its second checks (`make secondcheck`) run after the sign-off and read
+that run's logs and extracted netlists in `build/signoff/primitives`. The hand ratio of
+`mirror_1x4`, the summed drain capacitances of `diffpair_8` and the summed collector wiring
+of `npn_pair_4` must agree with the bench figures, and a missing log or netlist fails. CI
+runs `.ci/run`, which installs the Debian packages, calls `make test` and prints
+`signoff/pending`.
 
 The following tools must be on the machine. They are not Python packages.
 
