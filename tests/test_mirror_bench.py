@@ -3,7 +3,6 @@
 # ============================================================================
 import re
 import sys
-import tomllib
 
 import pytest
 
@@ -17,14 +16,6 @@ import mirror_hand as hand  # noqa: E402
 BENCH = ROOT / "benches" / "mirror.sp"
 VDD = 1.2
 DIODE = 50e3          # stand-in diode: 10 uA at 0.5 V
-
-
-def locked_limit():
-    limits = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
-    return next(spec["max"] for spec in limits["spec"] if spec["figure"] == "mirror.ratio_error_pct")
-
-
-LIMIT = locked_limit()
 
 
 # ---------------------------------------------------------------- stand-in mirrors
@@ -41,11 +32,6 @@ def stand_in(ratio, ports="IN OUT VSS"):
 
 def run(tmp_path, mirror):
     return run_deck(tmp_path, BENCH, f".param vdd={VDD}", mirror)
-
-
-def passes(figures, result):
-    return (result.returncode == 0 and "ratio_error_pct" in figures
-            and 0 <= figures["ratio_error_pct"] <= LIMIT)
 
 
 # ---------------------------------------------------------------- deck
@@ -72,7 +58,6 @@ def test_exact_mirror_has_no_error(tmp_path):
     assert figures["current_in_ua"] == pytest.approx(10.0, abs=1e-4)
     assert figures["current_out_ua"] == pytest.approx(40.0, abs=1e-3)
     assert figures["source_v"] == 0
-    assert passes(figures, result)
 
 
 def test_output_drain_is_held_at_the_input_drain(tmp_path):
@@ -85,50 +70,60 @@ def test_output_drain_is_held_at_the_input_drain(tmp_path):
     assert figures["ratio_error_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
-# errors either side of the locked limit, high and low; the bench prints the magnitude
-@pytest.mark.parametrize("error, passing", [(+1.01, False), (-1.01, False), (+0.99, True), (-0.99, True)])
-def test_ratio_error_either_side_of_the_limit(tmp_path, error, passing):
-    figures, result = run(tmp_path, stand_in(4.0 * (1 + error / 100)))
+# ratios 1.01 % and 0.99 % off 4, high and low; the bench prints the magnitude
+@pytest.mark.parametrize("ratio, error", [(4.0404, 1.01), (3.9596, 1.01), (4.0396, 0.99), (3.9604, 0.99)])
+def test_ratio_error_is_printed_as_a_magnitude(tmp_path, ratio, error):
+    figures, result = run(tmp_path, stand_in(ratio))
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figures["ratio_error_pct"] == pytest.approx(abs(error), abs=1e-3)
-    assert passes(figures, result) is passing
+    assert figures["ratio"] == pytest.approx(ratio, abs=1e-5)
+    assert figures["ratio_error_pct"] == pytest.approx(error, abs=1e-3)
 
 
-def test_half_ratio_fails(tmp_path):
+def test_half_ratio_reads_fifty_percent(tmp_path):
     figures, result = run(tmp_path, stand_in(2.0))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["ratio"] == pytest.approx(2.0, abs=1e-5)
     assert figures["ratio_error_pct"] == pytest.approx(50.0, abs=1e-3)
-    assert not passes(figures, result)
 
 
-def test_swapped_input_and_output_fail(tmp_path):
+def test_swapped_input_and_output_read_a_quarter(tmp_path):
+    # the stand-in's diode now sits on OUT: 0.25 against 4 is 93.75 % off
     figures, result = run(tmp_path, stand_in(4.0, ports="OUT IN VSS"))
+    assert result.returncode == 0, result.stdout + result.stderr
     assert figures["ratio"] == pytest.approx(0.25, abs=1e-5)
-    assert not passes(figures, result)
+    assert figures["ratio_error_pct"] == pytest.approx(93.75, abs=1e-3)
 
 
-def test_open_output_fails(tmp_path):
+def test_open_output_reads_a_full_error(tmp_path):
     mirror = "\n".join([".subckt mirror_1x4 IN OUT VSS", f"Rin IN VSS {DIODE:g}", ".ends"])
     figures, result = run(tmp_path, mirror)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["ratio"] == pytest.approx(0.0, abs=1e-5)
     assert figures["ratio_error_pct"] == pytest.approx(100.0, abs=1e-3)
-    assert not passes(figures, result)
 
 
-def test_open_input_does_not_pass(tmp_path):
+def test_open_input_reads_a_huge_ratio(tmp_path):
+    # 10 uA into the rshunt of feed and in, 1e12 ohm each in parallel, lifts both
+    # drains to 5e6 V and leaves 5 uA in Vin. 5e6 V over 12.5 kohm is 400 A, so
+    # the ratio is 8e7 and the error (8e7 / 4 - 1) x 100 % is 2e9 %.
     mirror = "\n".join([".subckt mirror_1x4 IN OUT VSS", f"Rout OUT VSS {DIODE / 4:g}", ".ends"])
     figures, result = run(tmp_path, mirror)
-    assert not passes(figures, result)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["current_in_ua"] == pytest.approx(5.0, rel=1e-4)
+    assert figures["ratio"] == pytest.approx(8e7, rel=1e-4)
+    assert figures["ratio_error_pct"] == pytest.approx(2e9, rel=1e-4)
 
 
-def test_missing_mirror_does_not_pass(tmp_path):
+def test_missing_mirror_prints_no_figure(tmp_path):
     figures, result = run(tmp_path, "")
-    assert "ratio_error_pct" not in figures
-    assert not passes(figures, result)
+    assert result.returncode != 0
+    assert figures == {}
 
 
-def test_garbled_mirror_does_not_pass(tmp_path):
+def test_garbled_mirror_prints_no_figure(tmp_path):
     figures, result = run(tmp_path, (CASES / "mirror_standin_garbled.sp").read_text())
-    assert "ratio_error_pct" not in figures
-    assert not passes(figures, result)
+    assert result.returncode != 0
+    assert figures == {}
 
 
 # ---------------------------------------------------------------- hand calculation

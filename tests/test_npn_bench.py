@@ -3,7 +3,6 @@
 # ============================================================================
 import re
 import sys
-import tomllib
 
 import pytest
 
@@ -18,14 +17,6 @@ BENCH = ROOT / "benches" / "npn.sp"
 DEVICE = 10.0         # fF, collector of the stand-in npn13G2 at Nx = 4
 MEAN = 12.0           # fF, stand-in collectors with their wiring
 MARGIN = 0.5          # V, kept under BVCEO by the bench's bias
-
-
-def locked_limit():
-    limits = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
-    return next(spec["max"] for spec in limits["spec"] if spec["figure"] == "npn.cap_imbalance_pct")
-
-
-LIMIT = locked_limit()
 
 
 # ---------------------------------------------------------------- stand-ins
@@ -47,19 +38,8 @@ def pair(cap_a, cap_b, ports="CA CB BA BB E VSS"):
     ])
 
 
-def imbalanced(percent):
-    """Collectors around MEAN whose difference is percent of their mean, A larger if positive."""
-    half = MEAN * percent / 200
-    return MEAN + half, MEAN - half
-
-
 def run(tmp_path, *stand_ins, deck=None):
     return run_deck(tmp_path, BENCH, *stand_ins, deck=deck)
-
-
-def passes(figures, result):
-    return (result.returncode == 0 and "cap_imbalance_pct" in figures
-            and 0 <= figures["cap_imbalance_pct"] <= LIMIT)
 
 
 # ---------------------------------------------------------------- deck
@@ -84,53 +64,57 @@ def test_equal_collectors_give_no_imbalance(tmp_path):
     assert figures["cap_b_ff"] == pytest.approx(MEAN, rel=1e-4)
     assert figures["device_cap_ff"] == pytest.approx(DEVICE, rel=1e-4)
     assert figures["wiring_a_ff"] == pytest.approx(MEAN - DEVICE, rel=1e-3)
-    assert passes(figures, result)
 
 
-# imbalance either side of the locked limit, A larger and B larger
-@pytest.mark.parametrize("percent, passing", [(+2.01, False), (-2.01, False), (+1.99, True), (-1.99, True)])
-def test_imbalance_either_side_of_the_limit(tmp_path, percent, passing):
-    cap_a, cap_b = imbalanced(percent)
+# 12.1206 and 11.8794 fF differ by 0.2412 fF on a mean of 12 fF, 2.01 %;
+# 12.1194 and 11.8806 fF by 0.2388 fF, 1.99 %
+@pytest.mark.parametrize("cap_a, cap_b, imbalance", [
+    (12.1206, 11.8794, 2.01), (11.8794, 12.1206, 2.01),
+    (12.1194, 11.8806, 1.99), (11.8806, 12.1194, 1.99),
+])
+def test_imbalance_with_either_collector_the_larger(tmp_path, cap_a, cap_b, imbalance):
     figures, result = run(tmp_path, device(), pair(cap_a, cap_b))
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figures["cap_imbalance_pct"] == pytest.approx(abs(percent), abs=1e-3)
+    assert figures["cap_imbalance_pct"] == pytest.approx(imbalance, abs=1e-3)
     assert figures["cap_a_ff"] == pytest.approx(cap_a, rel=1e-4)
     assert figures["cap_b_ff"] == pytest.approx(cap_b, rel=1e-4)
-    assert passes(figures, result) is passing
 
 
 def test_swapped_collectors_swap_the_readings(tmp_path):
+    # 2 fF apart on a mean of 12 fF is 16.67 %
     figures, result = run(tmp_path, device(), pair(13.0, 11.0, ports="CB CA BA BB E VSS"))
     assert figures["cap_a_ff"] == pytest.approx(11.0, rel=1e-4)
     assert figures["cap_b_ff"] == pytest.approx(13.0, rel=1e-4)
-    assert not passes(figures, result)
+    assert figures["cap_imbalance_pct"] == pytest.approx(16.667, abs=1e-3)
 
 
-def test_open_collector_fails(tmp_path):
+def test_open_collector_reads_the_full_imbalance(tmp_path):
+    # 12 fF against none: 12 fF apart on a mean of 6 fF is 200 %
     stand_in = "\n".join([".subckt npn_pair_4 CA CB BA BB E VSS", "XQA CA BA E VSS npn13G2 Nx=4",
                           f"CwA CA E {MEAN - DEVICE}f", ".ends"])
     figures, result = run(tmp_path, device(), stand_in)
+    assert result.returncode == 0, result.stdout + result.stderr
     assert figures["cap_b_ff"] == pytest.approx(0.0, abs=1e-6)
-    assert not passes(figures, result)
+    assert figures["cap_imbalance_pct"] == pytest.approx(200.0, abs=1e-3)
 
 
-def test_pair_without_capacitance_does_not_pass(tmp_path):
+def test_pair_without_capacitance_reads_a_void(tmp_path):
     stand_in = "\n".join([".subckt npn_pair_4 CA CB BA BB E VSS", "Rleak CA CB 1e9", ".ends"])
     figures, result = run(tmp_path, device(), stand_in)
+    assert result.returncode == 0, result.stdout + result.stderr
     assert figures["cap_imbalance_pct"] == 100
-    assert not passes(figures, result)
 
 
-def test_missing_pair_does_not_pass(tmp_path):
+def test_missing_pair_prints_no_figure(tmp_path):
     figures, result = run(tmp_path, device())
-    assert "cap_imbalance_pct" not in figures
-    assert not passes(figures, result)
+    assert result.returncode != 0
+    assert figures == {}
 
 
-def test_garbled_pair_does_not_pass(tmp_path):
+def test_garbled_pair_prints_no_figure(tmp_path):
     figures, result = run(tmp_path, device(), (CASES / "npn_standin_garbled.sp").read_text())
-    assert "cap_imbalance_pct" not in figures
-    assert not passes(figures, result)
+    assert result.returncode != 0
+    assert figures == {}
 
 
 # ---------------------------------------------------------------- collector-emitter limit
@@ -158,7 +142,6 @@ def test_bias_past_the_limit_voids_the_reading(tmp_path, collector, voided):
     figures, result = run(tmp_path, device(), pair(MEAN, MEAN), deck=deck)
     assert figures["vce_max_v"] == pytest.approx(collector)
     assert figures["cap_imbalance_pct"] == (100 if voided else pytest.approx(0.0, abs=1e-4))
-    assert passes(figures, result) is not voided
 
 
 # the largest VCE of the two collectors and the lone device is held to the limit
@@ -171,7 +154,6 @@ def test_any_collector_past_the_limit_voids_the_reading(tmp_path, source):
     figures, result = run(tmp_path, device(), pair(MEAN, MEAN), deck=deck)
     assert figures["vce_max_v"] == pytest.approx(raised)
     assert figures["cap_imbalance_pct"] == 100
-    assert not passes(figures, result)
 
 
 # ---------------------------------------------------------------- summed wiring

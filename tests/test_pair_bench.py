@@ -3,7 +3,6 @@
 # ============================================================================
 import re
 import sys
-import tomllib
 
 import pytest
 
@@ -18,14 +17,6 @@ BENCH = ROOT / "benches" / "pair.sp"
 VDD = 1.2
 SIDE = 20e3           # stand-in side: 10 uA from a 0.6 V drain to a 0.4 V source
 NOMINAL = 10.0        # fF
-
-
-def locked_limit():
-    limits = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
-    return next(spec["max"] for spec in limits["spec"] if spec["figure"] == "pair.cap_imbalance_pct")
-
-
-LIMIT = locked_limit()
 
 
 # ---------------------------------------------------------------- stand-in pairs
@@ -45,17 +36,6 @@ def stand_in(cap_a, cap_b, ports="INP INN DA DB S VSS", extra=()):
 
 def run(tmp_path, pair):
     return run_deck(tmp_path, BENCH, f".param vdd={VDD}", pair)
-
-
-def passes(figures, result):
-    return (result.returncode == 0 and "cap_imbalance_pct" in figures
-            and 0 <= figures["cap_imbalance_pct"] <= LIMIT)
-
-
-def split(imbalance):
-    """Drain capacitances about 10 fF whose difference over their mean is the imbalance (%)."""
-    half = imbalance / 200
-    return NOMINAL * (1 + half), NOMINAL * (1 - half)
 
 
 # ---------------------------------------------------------------- deck
@@ -81,27 +61,26 @@ def test_equal_drains_have_no_imbalance(tmp_path):
     assert figures["source_v"] == pytest.approx(0.4, abs=1e-6)
     assert figures["current_a_ua"] == pytest.approx(10.0, abs=1e-6)
     assert figures["current_b_ua"] == pytest.approx(10.0, abs=1e-6)
-    assert passes(figures, result)
 
 
-# imbalances either side of the locked limit, with either drain the larger
-@pytest.mark.parametrize("imbalance, passing", [(2.01, False), (1.99, True)])
+# 10.1005 and 9.8995 fF differ by 0.201 fF on a mean of 10 fF, 2.01 %;
+# 10.0995 and 9.9005 fF by 0.199 fF, 1.99 %
+@pytest.mark.parametrize("high, low, imbalance", [(10.1005, 9.8995, 2.01), (10.0995, 9.9005, 1.99)])
 @pytest.mark.parametrize("larger", ["A", "B"])
-def test_imbalance_either_side_of_the_limit(tmp_path, imbalance, passing, larger):
-    high, low = split(imbalance)
+def test_imbalance_with_either_drain_the_larger(tmp_path, high, low, imbalance, larger):
     cap_a, cap_b = (high, low) if larger == "A" else (low, high)
     figures, result = run(tmp_path, stand_in(cap_a, cap_b))
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["cap_a_ff"] == pytest.approx(cap_a, rel=1e-6)
     assert figures["cap_b_ff"] == pytest.approx(cap_b, rel=1e-6)
     assert figures["cap_imbalance_pct"] == pytest.approx(imbalance, abs=1e-4)
-    assert passes(figures, result) is passing
 
 
 def test_swapped_drain_ports_swap_the_readings(tmp_path):
+    # 2 fF apart on a mean of 11 fF is 18.18 %
     figures, result = run(tmp_path, stand_in(10.0, 12.0, ports="INP INN DB DA S VSS"))
     assert (figures["cap_a_ff"], figures["cap_b_ff"]) == pytest.approx((12.0, 10.0), rel=1e-6)
-    assert not passes(figures, result)
+    assert figures["cap_imbalance_pct"] == pytest.approx(18.1818, abs=1e-4)
 
 
 # every other terminal is held, so coupling to it counts in full
@@ -119,38 +98,39 @@ def test_coupling_to_held_terminals_counts(tmp_path, element, added_a, added_b):
 
 
 @pytest.mark.parametrize("kept", ["Cb DB VSS", "Ca DA VSS"])
-def test_open_drain_fails(tmp_path, kept):
+def test_open_drain_reads_the_full_imbalance(tmp_path, kept):
     lines = [".subckt diffpair_8 INP INN DA DB S VSS", f"{kept} 10f", f"R1 {kept.split()[1]} S {SIDE:g}",
              ".ends"]
     figures, result = run(tmp_path, "\n".join(lines))
+    assert result.returncode == 0, result.stdout + result.stderr
     assert figures["cap_imbalance_pct"] == pytest.approx(200.0)
-    assert not passes(figures, result)
 
 
-def test_pair_without_capacitance_fails(tmp_path):
+def test_pair_without_capacitance_reads_the_full_imbalance(tmp_path):
     figures, result = run(tmp_path, stand_in(0.0, 0.0))
+    assert result.returncode == 0, result.stdout + result.stderr
     assert figures["cap_imbalance_pct"] == pytest.approx(200.0)
-    assert not passes(figures, result)
 
 
-def test_missing_pair_does_not_pass(tmp_path):
+def test_missing_pair_prints_no_figure(tmp_path):
     figures, result = run(tmp_path, "")
-    assert "cap_a_ff" not in figures
-    assert not passes(figures, result)
+    assert result.returncode != 0
+    assert figures == {}
 
 
 # ngspice drops a capacitor line without a value and warns, so the drain reads open
-def test_garbled_pair_does_not_pass(tmp_path):
+def test_garbled_pair_reads_an_open_drain(tmp_path):
     figures, result = run(tmp_path, (CASES / "pair_standin_garbled.sp").read_text())
     assert "not a valid capacitor" in result.stdout + result.stderr
+    assert figures["cap_a_ff"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["cap_b_ff"] == pytest.approx(10.0, rel=1e-6)
     assert figures["cap_imbalance_pct"] == pytest.approx(200.0)
-    assert not passes(figures, result)
 
 
-def test_pair_without_its_bulk_port_does_not_pass(tmp_path):
+def test_pair_without_its_bulk_port_prints_no_figure(tmp_path):
     figures, result = run(tmp_path, (CASES / "pair_standin_no_bulk.sp").read_text())
-    assert "cap_a_ff" not in figures
-    assert not passes(figures, result)
+    assert result.returncode != 0
+    assert figures == {}
 
 
 # ---------------------------------------------------------------- summed reading

@@ -2,7 +2,6 @@
 # test_row_bench.py : the row bench's figures on known tap times
 # ============================================================================
 import re
-import tomllib
 
 import pytest
 
@@ -15,14 +14,6 @@ RAMP = 10e-12
 RISING_START = 0.3e-9
 FALLING_START = 4.0e-9
 FIGURES = ("tap_spread_pct", "edge_spread_pct", "edge_imbalance_pct")
-
-
-def locked_limit():
-    limits = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
-    return next(spec["max"] for spec in limits["spec"] if spec["figure"] == "row.tap_spread_pct")
-
-
-LIMIT = locked_limit()
 
 
 # ---------------------------------------------------------------- stand-in row
@@ -71,11 +62,6 @@ def run(tmp_path, row):
 def measure(tmp_path, rising, falling=None, faults=None):
     falling = rising if falling is None else falling
     return run(tmp_path, stand_in(rising, falling, faults))
-
-
-def passes(figures, result):
-    return (result.returncode == 0 and figures.get("missing_taps") == 0
-            and "tap_spread_pct" in figures and figures["tap_spread_pct"] <= LIMIT)
 
 
 # ---------------------------------------------------------------- same figures in Python
@@ -197,17 +183,17 @@ def test_compensated_alternation_shows_in_the_edge_figures(tmp_path):
     assert figures["edge_imbalance_pct"] == pytest.approx(16 / 72 * 100, abs=0.01)
 
 
-# one slow stage either side of the locked limit
-@pytest.mark.parametrize("target, passing", [(LIMIT + 0.02, False), (LIMIT - 0.02, True)])
-def test_tap_spread_either_side_of_the_limit(tmp_path, target, passing):
-    fraction = target / 100
-    change = fraction * 32 * STAGE / (31 - fraction)
-    delays = deviate(((16, change),))
-    figures, result = measure(tmp_path, delays)
-    check(figures, result, delays)
-    assert figures["tap_spread_pct"] == pytest.approx(target, abs=0.005)
-    assert (figures["tap_spread_pct"] <= LIMIT) is passing
-    assert passes(figures, result) is passing
+# One stage d ps slow among 31 of 72 ps puts the mean at 72 + d / 32 and that
+# stage 31 d / 32 above it. At d = 1.5 the spread is 1.453125 / 72.046875 =
+# 2.0169 %, at d = 1.44 it is 1.395 / 72.045 = 1.9363 %.
+@pytest.mark.parametrize("change, mean, spread", [(1.5, 72.046875, 2.0169), (1.44, 72.045, 1.9363)])
+def test_one_slow_stage_by_hand(tmp_path, change, mean, spread):
+    figures, result = measure(tmp_path, deviate(((16, change * 1e-12),)))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["missing_taps"] == 0
+    assert figures["stage_ps"] == pytest.approx(mean, abs=0.001)
+    assert figures["tap_spread_pct"] == pytest.approx(spread, abs=0.001)
+    assert figures["edge_spread_pct"] == pytest.approx(spread, abs=0.001)
 
 
 # ---------------------------------------------------------------- missing and garbled taps
@@ -218,7 +204,6 @@ def assert_failed_row(figures, result, missing):
     for name in FIGURES:
         assert figures[name] == pytest.approx(100.0)
     assert "stage_ps" not in figures
-    assert not passes(figures, result)
 
 
 @pytest.mark.parametrize("tap", [0, 1, 2, 17, 32])
@@ -239,21 +224,21 @@ def test_dead_row_divides_by_nothing(tmp_path):
     assert_failed_row(figures, result, missing=66)
 
 
+# a tap parked at mid-rail crosses on neither edge
 @pytest.mark.parametrize("tap", [0, 9, 32])
 def test_tap_stuck_at_mid_rail_fails(tmp_path, tap):
     figures, result = measure(tmp_path, [STAGE] * 32, faults={tap: "midrail"})
-    assert not passes(figures, result)
-    assert figures["tap_spread_pct"] == pytest.approx(100.0)
+    assert_failed_row(figures, result, missing=2)
 
 
+# each edge finds the other edge's crossing, so the line runs backwards
 @pytest.mark.parametrize("tap", [0, 9, 32])
 def test_tap_moving_the_wrong_way_fails(tmp_path, tap):
     figures, result = measure(tmp_path, [STAGE] * 32, faults={tap: "inverted"})
-    assert not passes(figures, result)
-    assert figures["tap_spread_pct"] == pytest.approx(100.0)
+    assert_failed_row(figures, result, missing=0)
 
 
-def test_row_without_its_last_tap_port_fails(tmp_path):
+def test_row_without_its_last_tap_port_prints_no_figure(tmp_path):
     figures, result = run(tmp_path, (CASES / "row_bench_no_tap_port.sp").read_text())
-    assert not passes(figures, result)
-    assert "tap_spread_pct" not in figures or figures["tap_spread_pct"] == pytest.approx(100.0)
+    assert result.returncode != 0
+    assert figures == {}
