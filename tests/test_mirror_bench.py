@@ -136,12 +136,20 @@ def test_hand_ratio_at_equal_drains_is_the_unit_count_ratio():
     assert hand.ratio(UNIT, 2, 8, 0.40, 0.40, 0.0) == pytest.approx(4.0, abs=1e-12)
 
 
-@pytest.mark.parametrize("drain_in, drain_out", [(0.40, 0.45), (0.45, 0.40)])
-def test_higher_output_drain_raises_the_ratio(drain_in, drain_out):
-    expected = 4.0 * (1 + UNIT.modulation * drain_out) / (1 + UNIT.modulation * drain_in)
-    result = hand.ratio(UNIT, 2, 8, drain_in, drain_out, 0.0)
-    assert result == pytest.approx(expected, rel=1e-12)
-    assert (result > 4.0) is (drain_out > drain_in)
+# A round unit: Vt = 0.2 V, 1e-4 A/V2 and lambda = 0.5 /V. The gate-source
+# voltage cancels, so 4 x (1 + 0.5 x 0.45) / (1 + 0.5 x 0.40) = 4 x 1.225 / 1.2
+# = 4.083333 with the output drain higher, and 4 x 1.2 / 1.225 = 3.918367 lower.
+ROUND = hand.Unit(threshold=0.2, gain=1e-4, modulation=0.5)
+
+
+@pytest.mark.parametrize("drain_in, drain_out, expected", [(0.40, 0.45, 4.083333), (0.45, 0.40, 3.918367)])
+def test_higher_output_drain_raises_the_ratio(drain_in, drain_out, expected):
+    assert hand.ratio(ROUND, 2, 8, drain_in, drain_out, 0.0) == pytest.approx(expected, rel=1e-6)
+
+
+def test_unit_current_by_hand():
+    # 2 units x 1e-4 A/V2 x (0.4 - 0.2) V squared x (1 + 0.5 x 0.4) = 9.6 uA
+    assert hand.current(ROUND, 2, 0.4, 0.4) == pytest.approx(9.6e-6, rel=1e-9)
 
 
 def test_voltages_are_taken_from_the_source():

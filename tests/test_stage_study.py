@@ -1177,13 +1177,60 @@ def test_hand_calculation_uses_each_edge_current(report):
     assert rows["falling"][0] == "nfet" and rows["rising"][0] == "pfet"
 
 
-def test_goals_are_listed(report):
+def goal_results(targets, tap, output, chosen_tap, dnl_64, dnl_72, nfet, pfet):
+    return {"targets": targets, "own": {"tt_27": {"tap_imbalance": tap, "output_imbalance": output}},
+            "chosen": {"tap": chosen_tap}, "faults": {64.0: {"dnl_with": dnl_64}, 72.0: {"dnl_with": dnl_72}},
+            "forms": {"strip": {"nfet": nfet, "pfet": pfet}}}
+
+
+def test_goals_just_inside_each_bound():
+    # ibias 7.0 to 10.43 uA is a spread of 1.49, taps 4.99 % off at tt, 27 C and
+    # at the chosen point, fault DNL magnitudes 0.2001 and 0.2500 LSB, mismatch
+    # 4.99 % and 1.20 %
+    results = goal_results({"tt_27": 9.0, "ss_m40": 10.43, "ff_125": 7.0}, 0.0499, 0.0320, -0.0499,
+                           -0.2001, 0.25, 0.0499, 0.012)
+    assert study.goal_rows(results) == [
+        ["Spread of the 72 ps ibias under 1.5", "1.49", "met"],
+        ["Tap imbalance at tt, 27 C within 5 %", "+5.0 %", "met"],
+        ["Output imbalance at tt, 27 C as small as the grid allows", "+3.2 %", "smallest with the taps inside"],
+        ["Largest fault DNL at a 64 ps stage, at least 0.2 LSB in size", "0.200", "met"],
+        ["Largest fault DNL at a 72 ps stage, at least 0.2 LSB in size", "0.250", "met"],
+        ["Starving nfet mismatch (strip) under 5 %", "4.99 %", "met"],
+        ["Starving pfet mismatch (strip) under 5 %", "1.20 %", "met"],
+    ]
+
+
+def test_goals_just_past_each_bound():
+    # ibias 7.0 to 10.57 uA is a spread of 1.51, taps 5.01 % off, a chosen
+    # point 5.01 % off, fault DNL magnitudes 0.1999 and 0.1500 LSB, mismatch
+    # 5.01 % and exactly 5 %
+    results = goal_results({"tt_27": 9.0, "ss_m40": 10.57, "ff_125": 7.0}, -0.0501, 0.0620, 0.0501,
+                           0.1999, -0.15, 0.0501, 0.05)
+    assert study.goal_rows(results) == [
+        ["Spread of the 72 ps ibias under 1.5", "1.51", "not met"],
+        ["Tap imbalance at tt, 27 C within 5 %", "-5.0 %", "not met"],
+        ["Output imbalance at tt, 27 C as small as the grid allows", "+6.2 %", "not met"],
+        ["Largest fault DNL at a 64 ps stage, at least 0.2 LSB in size", "0.200", "not met"],
+        ["Largest fault DNL at a 72 ps stage, at least 0.2 LSB in size", "0.150", "not met"],
+        ["Starving nfet mismatch (strip) under 5 %", "5.01 %", "not met"],
+        ["Starving pfet mismatch (strip) under 5 %", "5.00 %", "not met"],
+    ]
+
+
+def test_goals_with_the_taps_inside_but_the_outputs_not():
+    # a chosen point 4.99 % off with 6.2 % between the outputs, and one corner
+    # that no bias of the sweep reached
+    results = goal_results({"tt_27": 9.0, "ss_m40": None, "ff_125": 7.0}, 0.0499, -0.0620, 0.0499,
+                           0.25, 0.25, 0.01, 0.01)
+    rows = study.goal_rows(results)
+    assert rows[0] == ["Spread of the 72 ps ibias under 1.5", "not every corner reached", "not met"]
+    assert rows[2] == ["Output imbalance at tt, 27 C as small as the grid allows", "-6.2 %",
+                       "smallest with the taps inside, not zero"]
+
+
+def test_goals_table_follows_the_rows(report):
     goals = tables(sections(report)["10 Goals"])[0]
-    assert goals["Tap imbalance at tt, 27 C within 5 %"][1] == "met"
-    assert goals["Starving nfet mismatch (strip) under 5 %"][1] == "met"
-    for delay in ("64", "72"):
-        figure, result = goals[f"Largest fault DNL at a {delay} ps stage, at least 0.2 LSB in size"]
-        assert result == ("met" if float(figure) >= 0.2 else "not met")
+    assert len(goals) == 7
     assert all(len(cells) == 2 for cells in goals.values())
 
 
