@@ -7,27 +7,33 @@ from importlib import import_module
 from .pcell import ParameterError
 
 
+# The estimates live apart from the generators, so that no estimate can
+# borrow the drawing arithmetic it is meant to check.
+ESTIMATES = "jiatap.checks.estimates"
+
+
 @dataclass(frozen=True)
 class Family:
     """How cells named PREFIX_SIZE are parsed, drawn and estimated."""
     prefix: str
     module: str
+    estimate: str
     params: str = "params_from"
     draw: str = "draw"
-    estimate: str = "estimate"
 
     def function(self, role):
-        return getattr(import_module(self.module), getattr(self, role))
+        module = ESTIMATES if role == "estimate" else self.module
+        return getattr(import_module(module), getattr(self, role))
 
 
 # Longer prefixes first, so ring_psub is not read as a ring of size psub.
 FAMILIES = [
-    Family("buffer_row", "jiatap.primitives.buffer_row", draw="buffer_row"),
-    Family("ring_nwell", "jiatap.primitives.rings"),
-    Family("ring_psub", "jiatap.primitives.rings"),
-    Family("mirror", "jiatap.primitives.mirror"),
-    Family("diffpair", "jiatap.primitives.diffpair"),
-    Family("npn_pair", "jiatap.primitives.npn_pair"),
+    Family("buffer_row", "jiatap.primitives.buffer_row", "buffer_row", draw="buffer_row"),
+    Family("ring_nwell", "jiatap.primitives.rings", "ring"),
+    Family("ring_psub", "jiatap.primitives.rings", "ring"),
+    Family("mirror", "jiatap.primitives.mirror", "mirror"),
+    Family("diffpair", "jiatap.primitives.diffpair", "diffpair"),
+    Family("npn_pair", "jiatap.primitives.npn_pair", "npn_pair"),
 ]
 
 

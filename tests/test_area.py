@@ -1,15 +1,18 @@
 # ============================================================================
 # test_area.py : shared-diffusion area estimate and its inputs
 # ============================================================================
+import ast
 import json
 
 import pytest
 
-from jiatap.checks import area
-from jiatap.checks.area import AreaError, StripEstimate, combine, estimate, within
+from jiatap import cells as library
+from jiatap.checks import area, estimates
+from jiatap.checks.area import within
+from jiatap.checks.estimates import AreaError, StripEstimate, combine
 from jiatap.primitives.buffer_row import BufferRowParams
 
-from .conftest import CASES
+from .conftest import CASES, ROOT
 
 
 # ---------------------------------------------------------------- tolerance
@@ -31,7 +34,7 @@ def test_expected_area_must_be_positive():
 @pytest.mark.parametrize("order", [("short", "long"), ("long", "short")])
 def test_width_is_the_longest_strip_in_either_order(order):
     lengths = {"short": 40.0, "long": 52.5}
-    strips = [StripEstimate(name, 1, 0, 1.0, lengths[name]) for name in order]
+    strips = [StripEstimate(name, lengths[name]) for name in order]
     result = combine(strips, 2.0)
     assert result.width == pytest.approx(52.5)
     assert result.longest.name == "long"
@@ -46,28 +49,89 @@ def test_no_strips_fails():
 # ---------------------------------------------------------------- hand check
 
 def test_estimate_of_four_stages_by_hand(tech):
-    # four stages with three lead stages, the replica and two end stages: ten units
-    result = estimate(BufferRowParams(4), tech)
+    # Kit rules (um): Cnt_a 0.16, Cnt_c 0.07, Cnt_f 0.11, M1_b 0.18, M1_c1 0.05,
+    # NW_c 0.31, NW_d 0.31, pSD_j 0.30, pSD_c1 0.03, pSD_e 0.30, pSD_d 0.18.
+    # Four stages and six lead, replica and end stages make ten. The 0.13 um
+    # strips hold 3 fingers and 2 isolations a stage and two dummies, 52
+    # pitches of 0.13 + 0.16 + 2 x 0.11 = 0.51 um. The starving strips hold
+    # 2 fingers a stage and two dummies, 22 pitches of 5 x 0.51 / 2 = 1.275 um.
+    result = estimates.buffer_row(BufferRowParams(4), tech)
     by_name = {strip.name: strip for strip in result.strips}
     for name in ("nmos", "pmos"):
-        assert by_name[name].fingers == 52 and by_name[name].isolations == 0
+        assert (by_name[name].fingers, by_name[name].isolations) == (32, 20)
+        assert by_name[name].length == pytest.approx(27.44)
     for name in ("nstarving", "pstarving"):
-        assert by_name[name].fingers == 22 and by_name[name].isolations == 0
+        assert (by_name[name].fingers, by_name[name].isolations) == (22, 0)
 
-    # 22 fingers at 1.275 um, 0.30 um of diffusion ends and 0.31 um of well each side
-    assert by_name["nstarving"].length == pytest.approx(22 * 1.275 + 0.30 + 0.62)
+    # 22 x 1.275 + 0.30 of diffusion ends + 2 x 0.31 of well = 28.97
+    assert result.longest.name in ("nstarving", "pstarving")
     assert result.width == pytest.approx(28.97)
 
-    # 10.075 um of fingers, two 0.30 um ties, four 0.44 um tracks, a 0.62 um gate
-    # band and 0.33 + 0.48 um of implant spacing
-    assert result.height == pytest.approx(10.075 + 0.6 + 1.76 + 0.62 + 0.81)
+    # 0.775 + 0.3 + 6 + 3 of fingers, two 0.30 ties, four 0.44 tracks, a 0.62 gate
+    # band and 0.33 + 0.48 of implant spacing
+    assert result.height == pytest.approx(13.865)
+    assert result.area == pytest.approx(401.669, abs=1e-3)
 
 
 def test_estimate_grows_by_one_stage_pitch_a_stage(tech):
-    small = estimate(BufferRowParams(4), tech)
-    large = estimate(BufferRowParams(32), tech)
+    small = estimates.buffer_row(BufferRowParams(4), tech)
+    large = estimates.buffer_row(BufferRowParams(32), tech)
     assert large.width - small.width == pytest.approx(28 * 2.55)
     assert large.area - small.area == pytest.approx(28 * 2.55 * small.height)
+
+
+def imported(source):
+    names = []
+    for node in ast.walk(ast.parse(source.read_text())):
+        if isinstance(node, ast.ImportFrom):
+            names.append(f"{'.' * node.level}{node.module or ''}")
+        elif isinstance(node, ast.Import):
+            names += [alias.name for alias in node.names]
+    return names
+
+
+def test_no_estimate_imports_a_generator():
+    for name in ("estimates.py", "area.py"):
+        modules = imported(ROOT / "jiatap" / "checks" / name)
+        assert not [module for module in modules if "primitives" in module], name
+    for source in (ROOT / "jiatap" / "primitives").glob("*.py"):
+        modules = imported(source)
+        assert not [module for module in modules if "checks" in module], source.name
+
+
+# ---------------------------------------------------------------- tolerance of the command
+
+# one cell of every family
+FAMILY_CELLS = ["buffer_row_4", "mirror_1x4", "diffpair_8", "npn_pair_4", "ring_psub_4", "ring_nwell_8"]
+
+
+def box_cell(folder, name, width, height):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, width, height))
+    layout.write(str(folder / f"{name}.gds"))
+    return area.gds_area(folder / f"{name}.gds", name)
+
+
+def run_check(folder, tech, name, scale, agreement=1.0):
+    expected = library.estimate(name, library.params_from(name), tech)
+    drawn = box_cell(folder, name, expected.width, expected.height * scale)
+    report = folder / "report.json"
+    report.write_text(json.dumps({"figures": {f"{name}.area_um2": drawn * agreement}}))
+    return area.check([name], report, folder)
+
+
+@pytest.mark.parametrize("name", FAMILY_CELLS)
+@pytest.mark.parametrize("scale, passes", [(1.098, True), (1.102, False), (0.902, True), (0.898, False)])
+def test_tolerance_on_each_side_of_every_family(tmp_path, tech, name, scale, passes):
+    assert run_check(tmp_path, tech, name, scale) == ([] if passes else [name])
+
+
+@pytest.mark.parametrize("agreement, passes", [(1.009, True), (1.011, False), (0.991, True), (0.989, False)])
+def test_gds_and_signoff_areas_agree_to_one_percent(tmp_path, tech, agreement, passes):
+    assert run_check(tmp_path, tech, "diffpair_4", 1.0, agreement) == ([] if passes else ["diffpair_4"])
 
 
 # ---------------------------------------------------------------- inputs
@@ -111,3 +175,14 @@ def test_missing_layout_fails_the_command(tmp_path):
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"figures": {"buffer_row_4.area_um2": 131.0}}))
     assert area.main(["buffer_row_4", "--report", str(report), "--gds", str(tmp_path)]) == 1
+
+
+# ---------------------------------------------------------------- registry
+
+@pytest.mark.parametrize("name, function", [
+    ("buffer_row_4", estimates.buffer_row), ("mirror_trim", estimates.mirror),
+    ("diffpair_2", estimates.diffpair), ("npn_pair_1", estimates.npn_pair),
+    ("ring_psub_8", estimates.ring), ("ring_nwell_16", estimates.ring),
+])
+def test_registry_finds_every_family_estimate(name, function):
+    assert library.family(name).function("estimate") is function

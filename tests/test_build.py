@@ -4,7 +4,7 @@
 
 import pytest
 
-from jiatap.checks import area
+from jiatap.checks import area, estimates
 from jiatap.primitives.buffer_row import BufferRowParams
 
 from .conftest import klayout_build as build
@@ -65,7 +65,7 @@ def test_every_tap_strap_is_one_shape(row4):
 
 def test_area_check_on_a_drawn_row(row4, tmp_path, tech):
     drawn = area.gds_area(row4, "buffer_row_4")
-    expected = area.estimate(BufferRowParams(4), tech).area
+    expected = estimates.buffer_row(BufferRowParams(4), tech).area
     report = tmp_path / "report.json"
 
     report.write_text('{"figures": {"buffer_row_4.area_um2": %r}}' % drawn)

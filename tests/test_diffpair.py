@@ -10,9 +10,10 @@ import pytest
 
 from jiatap import cells as library
 from jiatap.checks import area
+from jiatap.checks.estimates import diffpair as estimate
 from jiatap.pcell import ParameterError
-from jiatap.primitives.diffpair import (BUSES, PairParams, Stack, devices, estimate, params_from,
-                                        pattern, port_names)
+from jiatap.primitives.diffpair import (BUSES, PairParams, Stack, devices, params_from, pattern,
+                                        port_names)
 from jiatap.primitives.row import sequence
 from jiatap.tech import KitError, Tech
 
@@ -147,19 +148,22 @@ def test_schematic_repeats_every_unit_without_a_multiplier():
 # ---------------------------------------------------------------- estimate
 
 def test_estimate_of_the_eight_finger_pair_by_hand(tech):
+    # Kit rules (um): Cnt_a 0.16, Cnt_c 0.07, Cnt_f 0.11, M1_b 0.18, M1_c1 0.05,
+    # pSD_c1 0.03, pSD_b 0.31, pSD_j 0.30, Act_b 0.21.
+    # Sixteen fingers and two dummies at 0.5 + 0.16 + 2 x 0.11 = 0.88 um.
     result = estimate(params_from("diffpair_8", "ring=0"), tech)
-    # sixteen fingers and two dummies at the 0.88 um pitch of L = 0.5 um, 0.30 um of
-    # diffusion ends and 0.03 um of pSD each side
     assert result.strips[0].fingers == 18
-    assert result.width == pytest.approx(18 * 0.88 + 0.30 + 0.06)
-    # the 2 um finger, and on each side 0.26 um to the gate line, 0.26 um to the tie,
-    # the 0.30 um tie and 0.03 um of pSD
-    assert result.height == pytest.approx(2.0 + 2 * (0.26 + 0.26 + 0.30 + 0.03))
+    # 18 x 0.88 + 0.30 of diffusion ends + 2 x 0.03 of pSD
+    assert result.width == pytest.approx(16.20)
+    # the 2 um finger, and on each side a 0.44 gate line track, the 0.30 tie
+    # and 0.03 of pSD
+    assert result.height == pytest.approx(3.54)
 
-    # the psub ring keeps 0.31 um clear and takes 51 and 14 contact pitches of 0.34 um
+    # p+ ring 0.31 clear and 0.36 wide on every side, 1.34 um in all
     ringed = estimate(params_from("diffpair_8"), tech)
-    assert ringed.width == pytest.approx(51 * 0.34 + 0.30 + 0.06)
-    assert ringed.height == pytest.approx(14 * 0.34 + 0.30 + 0.06)
+    assert ringed.width == pytest.approx(17.54)
+    assert ringed.height == pytest.approx(4.88)
+    assert ringed.area == pytest.approx(85.5952)
 
 
 def test_estimate_grows_by_four_fingers_for_two_a_side(tech):

@@ -10,9 +10,10 @@ import pytest
 
 from jiatap import cells as library
 from jiatap.checks import area
+from jiatap.checks.estimates import mirror as estimate
 from jiatap.pcell import ParameterError
-from jiatap.primitives.mirror import (MirrorParams, bus_span, devices, estimate, params_from,
-                                      pattern, port_names, spread)
+from jiatap.primitives.mirror import (MirrorParams, bus_span, devices, params_from, pattern,
+                                      port_names, spread)
 from jiatap.primitives.row import sequence
 from jiatap.tech import KitError, Tech
 
@@ -172,19 +173,23 @@ def test_schematic_repeats_every_unit_without_a_multiplier():
 # ---------------------------------------------------------------- estimate
 
 def test_estimate_of_the_one_to_four_mirror_by_hand(tech):
+    # Kit rules (um): Cnt_a 0.16, Cnt_c 0.07, Cnt_f 0.11, M1_b 0.18, M1_c1 0.05,
+    # pSD_c1 0.03, pSD_b 0.31, pSD_j 0.30, Act_b 0.21.
+    # Two rows of five units, a dummy unit at both ends, two fingers a unit and
+    # two end fingers: 16 fingers a row at 2 + 0.16 + 2 x 0.11 = 2.38 um.
     result = estimate(params_from("mirror_1x4", "ring=0"), tech)
-    # five units and two dummy units of two fingers, and two end fingers, on each of two strips
     assert [strip.fingers for strip in result.strips] == [16, 16]
-    # 2.38 um pitch at L = 2 um, 0.30 um of diffusion ends, 0.03 um of pSD each side
-    assert result.width == pytest.approx(16 * 2.38 + 0.30 + 0.06)
-    # per row a 0.30 um tie, 0.22 um to the gate contacts, 0.31 um to the strip, the 1 um
-    # finger and 0.31 um to the shared gate line, and 0.03 um of pSD at top and bottom
-    assert result.height == pytest.approx(2 * (0.30 + 0.22 + 0.31 + 1.0 + 0.31) + 0.06)
+    # 16 x 2.38 + 0.30 of diffusion ends + 2 x 0.03 of pSD
+    assert result.width == pytest.approx(38.44)
+    # a row is the 1 um finger, the 0.30 tie, a 0.44 track of dummy gate
+    # contacts and 0.03 of pSD, and one 0.44 track of the gate line is shared
+    assert result.height == pytest.approx(3.98)
 
-    # the psub ring keeps 0.31 um clear and takes 116 and 16 contact pitches of 0.34 um
+    # p+ ring 0.31 clear and 0.36 wide on every side, 1.34 um in all
     ringed = estimate(params_from("mirror_1x4"), tech)
-    assert ringed.width == pytest.approx(116 * 0.34 + 0.30 + 0.06)
-    assert ringed.height == pytest.approx(16 * 0.34 + 0.30 + 0.06)
+    assert ringed.width == pytest.approx(39.78)
+    assert ringed.height == pytest.approx(5.32)
+    assert ringed.area == pytest.approx(211.6296)
 
 
 def test_estimate_grows_by_the_pitch_of_two_units(tech):

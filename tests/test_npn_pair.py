@@ -8,10 +8,11 @@ import sys
 import pytest
 
 from jiatap import cells as library
-from jiatap.checks import area, ringcheck
+from jiatap.checks import area, estimates, ringcheck
+from jiatap.checks.estimates import npn_pair as estimate
 from jiatap.pcell import ParameterError
 from jiatap.primitives import npn_pair
-from jiatap.primitives.npn_pair import NpnPairParams, estimate, params_from, read_npn
+from jiatap.primitives.npn_pair import NpnPairParams, params_from, read_npn
 from jiatap.tech import KitError, Tech
 
 from .conftest import ROOT, klayout_build as build, read_cell as read
@@ -95,21 +96,22 @@ def test_pcell_without_its_terminals_is_refused(tech, shapes):
 # ---------------------------------------------------------------- estimate
 
 def test_estimate_of_npn_pair_4_by_hand(tech):
+    # Kit rules (um): Cnt_a 0.16, Cnt_c 0.07, pSD_c1 0.03, pSD_b 0.31,
+    # pSD_j 0.30, Act_b 0.21, M1_b 0.18.
+    # Two outlines of 6.70 um and three emitter steps of 1.85 um, 24.50 um,
+    # then 0.31 um clear and a 0.36 um ring on each side
     result = estimate(params_from("npn_pair_4"), tech)
-    # two outlines of 6.70 um plus three emitter steps of 1.85 um, 0.31 um of pSD
-    # spacing each side, then 0.30 um of tie and 0.03 um of pSD around it, grown to
-    # whole contact pitches of 0.34 um: 24.50 + 0.62 + 0.36 = 25.48 um takes 75
-    assert result.width == pytest.approx(75 * 0.34 + 0.36)
-    # 7.11 um outline, 7.73 um clear, 8.09 um takes 24 pitches
-    assert result.height == pytest.approx(24 * 0.34 + 0.36)
-    assert result.area == pytest.approx(25.86 * 8.52)
+    assert result.width == pytest.approx(25.84)
+    # the 7.11 um outline and the same 1.34 um
+    assert result.height == pytest.approx(8.45)
+    assert result.area == pytest.approx(218.348)
     assert [strip.fingers for strip in result.strips] == [8]
 
 
 def test_estimate_grows_with_the_emitters(tech):
     small, large = (estimate(params_from(name), tech) for name in ("npn_pair_1", "npn_pair_2"))
-    # two more emitters add 3.70 um, rounded up to whole pitches
-    assert 3.70 <= large.width - small.width < 3.70 + 0.34
+    # one more emitter on each device
+    assert large.width - small.width == pytest.approx(3.70)
     assert large.height == pytest.approx(small.height)
 
 
@@ -178,8 +180,8 @@ def test_two_pcells_of_the_named_size(drawn, name):
     windows = list(children[0].shapes(layout.find_layer(33, 0)).each())
     assert len(windows) == nx
     box = children[0].dbbox()
-    width, height = npn_pair.OUTLINE
-    assert box.width() == pytest.approx(width + (nx - 1) * npn_pair.EMITTER_STEP)
+    width, height = estimates.NPN_OUTLINE
+    assert box.width() == pytest.approx(width + (nx - 1) * estimates.NPN_EMITTER_STEP)
     assert box.height() == pytest.approx(height)
 
 

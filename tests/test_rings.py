@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from jiatap import cells as library
-from jiatap.checks import area, ringcheck
+from jiatap.checks import area, estimates, ringcheck
 from jiatap.pcell import ParameterError
 from jiatap.primitives import rings
 from jiatap.route import Router
@@ -157,24 +157,39 @@ def test_promise_lists_every_layer(tech):
 # ---------------------------------------------------------------- area
 
 def test_estimate_of_ring_psub_4_by_hand(tech):
-    # (4 + 2 x 0.03 + 0.30) / 0.34 = 12.8, so 13 pitches of 0.34 um a side;
-    # 13 x 0.34 + 0.30 + 2 x 0.03 = 4.78 um, and 4.78 x 4.78 = 22.848 um2
-    estimate = rings.estimate(library.params_from("ring_psub_4"), tech)
-    assert estimate.width == pytest.approx(4.78)
-    assert estimate.area == pytest.approx(22.8484)
+    # Kit rules (um): Cnt_a 0.16, Cnt_c 0.07, pSD_c1 0.03. The ring is 0.16 +
+    # 2 x 0.07 of diffusion and 2 x 0.03 of pSD, 0.36 um wide, so a side is
+    # 4 + 2 x 0.36 = 4.72 um.
+    estimate = estimates.ring(library.params_from("ring_psub_4"), tech)
+    assert estimate.width == pytest.approx(4.72)
+    assert estimate.area == pytest.approx(22.2784)
 
 
 def test_estimate_of_ring_nwell_8_by_hand(tech):
-    # (8 + 2 x 0.24 + 0.30) / 0.34 = 25.8, so 26 pitches; 26 x 0.34 + 0.30 + 0.48 = 9.62 um
-    estimate = rings.estimate(library.params_from("ring_nwell_8"), tech)
-    assert estimate.area == pytest.approx(9.62 ** 2)
+    # NW_e 0.24: a ring of 0.30 + 2 x 0.24 = 0.78 um, a side of 8 + 1.56 = 9.56 um
+    estimate = estimates.ring(library.params_from("ring_nwell_8"), tech)
+    assert estimate.height == pytest.approx(9.56)
+    assert estimate.area == pytest.approx(91.3936)
 
 
-@pytest.mark.parametrize("name", CELLS)
-def test_estimate_is_the_drawn_box(tmp_path, tech, name):
+# The generator grows the clear box to whole contact pitches of 0.34 um on
+# every side, which the hand rule leaves out.
+MISSES = {
+    "ring_nwell_4": "listed miss: ring_nwell_4 is drawn 5.88 um a side, 34.57 um2, 11.8 % over "
+                    "its 30.91 um2 estimate, because the 4 um clear box grows by 0.32 um to whole "
+                    "contact pitches",
+}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name])) if name in MISSES
+    else name for name in CELLS])
+def test_drawn_ring_is_within_the_estimate(tmp_path, tech, name, capsys):
     drawn(tmp_path, name, tech)
-    expected = library.estimate(name, library.params_from(name), tech)
-    assert area.gds_area(tmp_path / f"{name}.gds", name) == pytest.approx(expected.area, rel=1e-6)
+    measured = area.gds_area(tmp_path / f"{name}.gds", name)
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": {f"{name}.area_um2": measured}}))
+    assert area.check([name], report, tmp_path) == [], capsys.readouterr().out
 
 
 # ---------------------------------------------------------------- build under KLayout

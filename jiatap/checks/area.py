@@ -4,89 +4,15 @@
 import argparse
 import json
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from ..pcell import ParameterError
 from .. import cells as library
-from ..primitives.buffer_row import devices, starving_length
-from ..primitives.row import gate_pitch, sequence
 from ..tech import KitError, Tech
+from .estimates import AreaError
 
 TOLERANCE = 0.10      # estimate against the drawn bounding box
 AGREEMENT = 0.01      # GDS bounding box against signoff's figure
-
-
-class AreaError(ValueError):
-    pass
-
-
-@dataclass
-class StripEstimate:
-    name: str
-    fingers: int
-    isolations: int
-    pitch: float
-    length: float
-
-
-@dataclass
-class Estimate:
-    strips: list
-    width: float
-    height: float
-
-    @property
-    def area(self):
-        return self.width * self.height
-
-    @property
-    def longest(self):
-        return max(self.strips, key=lambda strip: strip.length)
-
-
-# ---------------------------------------------------------------- estimate
-
-def strip_length(tech, fingers, pitch, well=0.0):
-    """Gate pitches of every finger plus the two diffusion ends and any well margin."""
-    ends = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
-    return fingers * pitch + ends + 2 * well
-
-
-def row_height(tech, params):
-    """Finger widths plus the tie rows, contact tracks, gate band and implant spacings."""
-    tie = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
-    track = tech.rule("Cnt_a") + 2 * tech.rule("M1_c1") + tech.rule("M1_b")
-    widths = params.pmos_width + params.nmos_width + params.pstarving_width + params.nstarving_width
-    # two bias lines and two rows of gate ties to the rails
-    tracks = 4
-    band = tech.rule("NW_d") + tech.rule("NW_c")
-    implants = (tech.rule("pSD_j") + tech.rule("pSD_c1")) + (tech.rule("pSD_e") + tech.rule("pSD_d"))
-    return widths + 2 * tie + tracks * track + band + implants
-
-
-def estimate(params, tech):
-    params.check(tech)
-    well = tech.rule("NW_c")
-    names = ("nstarving", "nmos", "pmos", "pstarving")
-    rails = ("VSS", "VSS", "VDD", "VDD")
-    starving = starving_length(tech, params.length)
-    lengths = (starving, params.length, params.length, starving)
-    strips = []
-    for name, listed, rail, length in zip(names, devices(params), rails, lengths):
-        fingers, _ = sequence(listed, rail)
-        pitch = gate_pitch(tech, length)
-        isolations = sum(1 for finger in fingers if finger.device == "isolation")
-        strips.append(StripEstimate(name, len(fingers), isolations, pitch,
-                                    strip_length(tech, len(fingers), pitch, well)))
-    return combine(strips, row_height(tech, params))
-
-
-def combine(strips, height):
-    if not strips:
-        raise AreaError("no strips to estimate")
-    width = max(strip.length for strip in strips)
-    return Estimate(strips, width, height)
 
 
 # ---------------------------------------------------------------- measured

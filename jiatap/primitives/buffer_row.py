@@ -302,11 +302,6 @@ def buffer_row(layout, params, tech=None, name=None):
     return cell, ports, built
 
 
-def estimate(params, tech):
-    from ..checks.area import estimate as row_estimate
-    return row_estimate(params, tech)
-
-
 # ---------------------------------------------------------------- helpers
 
 def ties(route, tech, starving, y0, y1, implant):

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 from ..pcell import MOS_KINDS, ParameterError, check_mos, overrides
 from ..route import Router
 from ..tech import Tech
-from .mirror import PIN, bus_inset, bus_span, guard, ringed, via2
-from .row import Device, gate_pitch, row
+from .mirror import PIN, bus_inset, bus_span, guard, via2
+from .row import Device, row
 
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -206,29 +206,3 @@ def draw(layout, params, tech=None, name=None):
 
     rings = [guard(route, tech, params, cell, at.rails, (x0, x1))] if params.ring else []
     return cell, names, {"strip": strip, "rings": rings}
-
-
-# ---------------------------------------------------------------- estimate
-
-def estimate(params, tech):
-    """Shared-diffusion estimate by hand: fingers at the contacted pitch, ends, height from rules."""
-    from ..checks.area import Estimate, StripEstimate
-    params.check(tech)
-    rule = tech.rule
-
-    # both sides, and a dummy finger at each end
-    fingers = 2 * params.fingers + 2
-    pitch = gate_pitch(tech, params.length)
-    ends = rule("Cnt_a") + 2 * rule("Cnt_c")
-    margin = rule("NW_c") if params.kind == "pmos" else rule("pSD_c1")
-    width = fingers * pitch + ends + 2 * margin
-    strips = [StripEstimate("pair", fingers, 0, pitch, width)]
-
-    # tie, gate line and the strip's clearance on each side of the finger
-    tie = rule("Cnt_a") + 2 * rule("Cnt_c")
-    line = rule("M1_b") + rule("Cnt_a") / 2 + rule("M1_c")
-    rim = rule("NW_e") if params.kind == "pmos" else rule("pSD_c1")
-    height = params.finger_width + 2 * (tie + 2 * line + rim)
-    if not params.ring:
-        return Estimate(strips, width, height)
-    return Estimate(strips, ringed(tech, params.kind, width), ringed(tech, params.kind, height))

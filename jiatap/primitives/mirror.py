@@ -1,14 +1,13 @@
 # ============================================================================
 # mirror.py : common-centroid current mirror on shared-diffusion strips
 # ============================================================================
-import math
 from dataclasses import dataclass
 from fractions import Fraction
 
 from ..pcell import MOS_KINDS, ParameterError, check_mos, overrides
 from ..route import Router
 from ..tech import Tech
-from .row import Device, gate_pitch, row
+from .row import Device, row
 
 # finger width and gate length of the unit transistor by kind (um)
 UNITS = {
@@ -372,50 +371,3 @@ def via2(route, tech, x, y):
     route.rect("Via2", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     route.rect("Metal2", x - side, y - end, x + side, y + end)
     return route.rect("Metal3", x - end, y - side, x + end, y + side)
-
-
-# ---------------------------------------------------------------- estimate
-
-def estimate(params, tech):
-    """Shared-diffusion estimate by hand: fingers at their pitch, ends, rows of rules."""
-    from ..checks.area import Estimate, StripEstimate, combine
-    params.check(tech)
-    rule = tech.rule
-    units = 2 * sum(params.weights) // params.rows
-    fingers = (units + 2) * params.fingers + 2
-    pitch = gate_pitch(tech, params.length)
-    ends = rule("Cnt_a") + 2 * rule("Cnt_c")
-    margin = rule("NW_c") if params.kind == "pmos" else rule("pSD_c1")
-    length = fingers * pitch + ends + 2 * margin
-    strips = [StripEstimate(f"row{number + 1}", fingers, 0, pitch, length) for number in range(params.rows)]
-
-    # tie, tie to contact track, contact track to strip, finger, strip to gate line
-    landing = rule("Cnt_a") / 2 + rule("M1_c1")
-    tie = rule("Cnt_a") + 2 * rule("Cnt_c")
-    tie_gap = max(rule("Gat_d") + rule("Cnt_a") / 2 + rule("Cnt_d"), rule("Cnt_e") + rule("Cnt_a") / 2)
-    clear = rule("M1_b") + landing
-    row_height = tie + tie_gap + clear + params.finger_width + clear
-    if params.rows == 2:
-        height = 2 * row_height
-    else:
-        height = row_height + landing
-    if params.kind == "pmos":
-        height += rule("NW_e") + (rule("NW_e") if params.rows == 2 else 0.0)
-    else:
-        height += rule("pSD_c1") * params.rows
-    core = combine(strips, height)
-    if not params.ring:
-        return core
-    return Estimate(strips, ringed(tech, params.kind, core.width), ringed(tech, params.kind, core.height))
-
-
-def ringed(tech, kind, size):
-    """Outer size of the ring around a core: contacts at their pitch along each side."""
-    from .rings import diffusion_width, enclosure, pitch
-    ring_kind = RING_KINDS[kind]
-    step = pitch(tech)
-    diffusion = diffusion_width(tech)
-    rim = enclosure(tech, ring_kind)
-    clear = size + 2 * ring_margin(tech, kind)
-    intervals = math.ceil(round((clear + 2 * rim + diffusion) / step, 6))
-    return intervals * step + diffusion + 2 * rim

@@ -1,24 +1,17 @@
 # ============================================================================
 # npn_pair.py : matched npn13G2 pair in one substrate ring
 # ============================================================================
-import math
 from dataclasses import dataclass
 
 from ..pcell import ParameterError, library, overrides
 from ..route import Box, Router
 from ..tech import KitError, Tech
 from .mirror import ring_margin as mirror_margin
-from .rings import diffusion_width, enclosure, pitch, ring
+from .rings import ring
 
 SIDES = ("A", "B")
 PORTS = ["CA", "CB", "BA", "BB", "E", "VSS"]
 RING_KIND = "psub"
-
-# Outline of the kit's npn13G2 PCell at Nx = 1 and the step of each further
-# emitter, read from PCells drawn under klayout -zz -r (um). The estimate
-# needs them outside KLayout, where the kit's PCells cannot be made.
-OUTLINE = (6.70, 7.11)
-EMITTER_STEP = 1.85
 
 # least collector-emitter breakdown of npn13G2 (V), SG13G2 Process
 # Specification, section 3.1 (NPN13G2_BVCEO)
@@ -165,23 +158,3 @@ def draw(layout, params, tech=None, name=None):
 def ring_margin(tech):
     """The PCells' outline is their own pSD wall, so the ring keeps the nmos mirror's clearance."""
     return mirror_margin(tech, "nmos")
-
-
-# ---------------------------------------------------------------- estimate
-
-def estimate(params, tech):
-    """Two PCell outlines side by side, and the ring at its contact pitch, by hand."""
-    from ..checks.area import Estimate, StripEstimate
-    params.check(tech)
-    device = OUTLINE[0] + (params.nx - 1) * EMITTER_STEP
-    step = pitch(tech)
-    diffusion = diffusion_width(tech)
-    rim = enclosure(tech, RING_KIND)
-
-    def ringed(size):
-        clear = size + 2 * ring_margin(tech)
-        return math.ceil(round((clear + 2 * rim + diffusion) / step, 6)) * step + diffusion + 2 * rim
-
-    width, height = ringed(2 * device), ringed(OUTLINE[1])
-    strips = [StripEstimate("emitters", 2 * params.nx, 0, EMITTER_STEP, width)]
-    return Estimate(strips, width, height)

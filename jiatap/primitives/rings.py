@@ -245,19 +245,3 @@ def draw(layout, params, tech=None, name=None):
     _, inner_y0, _, _ = promised.layers["Metal1"][2]
     route.label("Metal1", net, Box(x0, y0, x0 + PIN, inner_y0))
     return cell, [net], {"rings": [promised]}
-
-
-def estimate(params, tech):
-    """Outer box from the contact count of each side, as worked by hand from the rules."""
-    from ..checks.area import Estimate, StripEstimate
-    params.check(tech)
-    step = pitch(tech)
-    diffusion = diffusion_width(tech)
-    rim = enclosure(tech, params.kind)
-    intervals = math.ceil(round((params.size + 2 * rim + diffusion) / step, 6))
-    side = intervals * step + diffusion + 2 * rim
-    strips = [
-        StripEstimate("bottom and top", intervals + 1, 0, step, side),
-        StripEstimate("left and right", intervals - 1, 0, step, side),
-    ]
-    return Estimate(strips, side, side)
