@@ -286,6 +286,25 @@ def test_pair_without_a_ring_promises_none(tmp_path, tech):
     assert area.within(drawn_area, expected, area.TOLERANCE)
 
 
+NARROW = "finger_width=1.11,length=0.13"
+
+
+def narrow_miss(name, drawn, estimate, over):
+    reason = (f"listed miss: {name} of 1.11 um fingers at L = 0.13 um is drawn {drawn} um2, {over} % "
+              f"over its {estimate} um2 estimate, because the fixed gaps and the ring's growth to whole "
+              "contact pitches weigh more beside a narrow finger")
+    return pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=reason))
+
+
+@pytest.mark.parametrize("name", [narrow_miss("diffpair_2", 21.2, 19.0, 11.7),
+                                  narrow_miss("diffpair_8", 48.4, 43.4, 11.5)])
+def test_narrow_short_pair_is_within_the_estimate(tmp_path, tech, name):
+    result = build(tmp_path, name, NARROW)
+    assert result.returncode == 0, result.stdout + result.stderr
+    drawn_area = area.gds_area(tmp_path / "gds" / f"{name}.gds", name)
+    assert area.within(drawn_area, estimate(params_from(name, NARROW), tech).area, area.TOLERANCE)
+
+
 @pytest.mark.parametrize("cells, params", [
     ("diffpair_6", ""),
     ("diffpair_4", "finger_width=1.1"),
