@@ -146,33 +146,47 @@ samples), while a stack of 0.13 um fingers with the same gate area lowers the
 floor from 42.6 to 33.6 ps but lets the nfet current vary by 5.24 %, over the
 5 % target.
 
-The table below gives the size of each cell and the shared-diffusion estimate
-that ``make test`` prints beside signoff's area (run primitives-20261223).
+The area check sets a hand shared-diffusion estimate beside signoff's area
+and fails a cell more than 10 % away from it. The estimate counts six stages
+beyond the timed ones (three lead stages, the replica and two end stages) and
+a dummy finger at each strip end. A stage takes three fingers and two
+isolations on each 0.13 um strip at the contacted pitch of 0.51 um, and two
+fingers of 1.275 um pitch on each starving strip, which fills the same stage
+pitch of 2.55 um. The diffusion ends and the n-well margin are added to the
+longest strip. The height is the sum of the four finger widths, two ties, four
+contact tracks, the gate band and the implant spacings. The table below gives
+the size of each cell, the estimate and the ratio from
+run areaest-20261223 (``signoff run signoff/primitives.toml``, then
+``python -m jiatap.checks.area`` on its report).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 20 16 16 16 16 16
 
    * - Cell
      - Width (um)
      - Height (um)
      - Area (um2)
      - Estimate (um2)
+     - Ratio
    * - buffer_row_4
      - 29.05
      - 14.085
      - 409.2
      - 401.7
+     - 1.019
    * - buffer_row_16
      - 59.65
      - 14.085
      - 840.2
      - 825.9
+     - 1.017
    * - buffer_row_32
      - 100.45
      - 14.085
      - 1414.8
      - 1391.6
+     - 1.017
 
 
 4 Figures

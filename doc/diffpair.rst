@@ -177,48 +177,87 @@ cell's n-well grows to the n-well ring's clear box. Both rails are joined to
 the ring at both sides. The ring is a parameter (``ring``), on by default, and
 its promise is written beside the layout for the ring check.
 
-The table below gives the size of each cell and the shared-diffusion estimate
-that ``make test`` prints beside signoff's area (run pair-20261223). The
-estimate sums the contacted gate pitch of every finger (0.88 um at
-L = 0.5 um), the diffusion ends and the implant margin. It takes the height
-from the finger, the tie, the 0.26 um from tie to gate line and from gate line
-to strip on each side, and the implant margin, and adds the ring at the
-contact pitch of each side.
+The area check sets a hand shared-diffusion estimate beside signoff's area
+and fails a cell more than 10 % away from it. The estimate sums the contacted
+gate pitch of every finger of both sides and the two dummies (0.88 um at
+L = 0.5 um), the diffusion ends and the implant margin. The height is the
+finger and, on each side, a gate line track, the tie and its implant. The
+ring adds 0.31 um of clearance and its width of 0.36 um on every side. The
+table below gives the size of each cell, the estimate and the ratio from
+run areaest-20261223 (``signoff run signoff/primitives.toml``, then
+``python -m jiatap.checks.area`` on its report).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 20 16 16 16 16 16
 
    * - Cell
      - Width (um)
      - Height (um)
      - Area (um2)
      - Estimate (um2)
+     - Ratio
    * - diffpair_2
      - 7.16
      - 5.12
      - 36.7
-     - 36.7
+     - 34.1
+     - 1.076
    * - diffpair_4
      - 10.56
      - 5.12
      - 54.1
-     - 54.1
+     - 51.2
+     - 1.055
    * - diffpair_8
      - 17.70
      - 5.12
      - 90.6
-     - 90.6
+     - 85.6
+     - 1.059
 
-The estimate meets the drawn outline because both follow the same rules. The
-test of the estimate works the 8-finger cell by hand.
+The drawn cells are 5 to 8 % larger than the estimate. The drawn gaps from
+the tie to the gate line and from the gate line to the strip are 0.26 um each,
+where the estimate takes one 0.44 um track, and the ring grows to whole
+contact pitches. The test of the estimate works the 8-finger cell by hand.
 
 All three cells are clean in DRC, LVS and extraction (run pair-20261223).
 Five further parameter sets were built once outside CI at 2 and 8 fingers a
-side and were clean in DRC and LVS, with their rings passing the ring check and
-their drawn areas equal to the estimate (run diffpair-variants-20261223): a
-pmos pair, an nmos pair at L = 0.13 um, a pair without a ring, a pair of
-1.11 um fingers at L = 0.13 um, and a pmos pair without a ring at L = 1 um.
+side and were clean in DRC and LVS, with their rings passing the ring check
+(run diffpair-variants-20261223): a pmos pair, an nmos pair at L = 0.13 um, a
+pair without a ring, a pair of 1.11 um fingers at L = 0.13 um, and a pmos pair
+without a ring at L = 1 um. Sets of these descriptions were built for the
+present estimate with the parameters in the table below (run
+areaest-variants-20261223, ``jiatap/build.py`` under ``klayout -zz -r``, no
+DRC or LVS). The table gives the ratio of each drawn area to its estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Parameters
+     - Ratio at 2 fingers a side
+     - Ratio at 8 fingers a side
+   * - ``kind=pmos``
+     - 1.087
+     - 1.073
+   * - ``length=0.13``
+     - 1.054
+     - 1.051
+   * - ``ring=0``
+     - 1.045
+     - 1.045
+   * - ``finger_width=1.11,length=0.13``
+     - 1.117
+     - 1.115
+   * - ``kind=pmos,ring=0,length=1``
+     - 1.040
+     - 1.040
+
+The pair of 1.11 um fingers at L = 0.13 um misses the 10 % tolerance at both
+sizes (4.44 um high against an estimated 3.99 um at 2 fingers a side),
+because the fixed gaps and the ring's growth to whole contact pitches weigh
+more beside a narrow finger. The tests keep both as listed misses.
 
 
 4 Figures

@@ -179,47 +179,103 @@ cell's n-well grows to the n-well ring's clear box, so the two wells are one.
 The ring is a parameter (``ring``), on by default, and its promise is written
 beside the layout for the ring check.
 
-The table below gives the size of each cell and the shared-diffusion estimate
-that ``make test`` prints beside signoff's area (run mirror-20261223). The
-estimate sums the contacted gate pitch of every finger (2.38 um at L = 2 um,
-1.38 um at L = 1 um), the diffusion ends and the implant or well margin, takes
-the row height from the contact, metal and well rules, and adds the ring at
-the contact pitch of each side.
+The area check sets a hand shared-diffusion estimate beside signoff's area
+and fails a cell more than 10 % away from it. Each row holds two units for
+every unit of weight over the rows, a dummy unit at both ends and a dummy
+finger at each strip end, at the contacted gate pitch (2.38 um at L = 2 um,
+1.38 um at L = 1 um), with the diffusion ends and the implant or well margin.
+A row is as high as its finger, a tie, a contact track for the dummy gates and
+the tie's implant or well enclosure, and the rows share one gate line track.
+The p+ ring adds 0.31 um of clearance and its width of 0.36 um on every side,
+and the n-well ring its width of 0.78 um, since its clear box is the cell's own
+well. The table below gives the size of each cell, the estimate and the ratio
+from run areaest-20261223 (``signoff run signoff/primitives.toml``, then
+``python -m jiatap.checks.area`` on its report).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 20 16 16 16 16 16
 
    * - Cell
      - Width (um)
      - Height (um)
      - Area (um2)
      - Estimate (um2)
+     - Ratio
    * - mirror_1x1
      - 35.04
      - 3.76
      - 131.8
-     - 131.8
+     - 124.3
+     - 1.060
    * - mirror_1x4
      - 39.80
      - 5.80
      - 230.8
-     - 230.8
+     - 211.6
+     - 1.091
    * - mirror_trim
      - 33.08
      - 8.60
      - 284.5
-     - 284.5
+     - 261.4
+     - 1.088
 
-The estimate meets the drawn outline because both follow the same rules. The
-test of the estimate works the 1:4 cell by hand.
+The drawn cells are 6 to 9 % larger than the estimate, nearly all of it in
+height. The drawn rows keep 0.22 um from the tie to the dummy gate contacts and
+0.31 um from those to the strip and from the strip to the gate line, where the
+estimate takes one 0.44 um track, and the ring grows to whole contact pitches.
+The test of the estimate works the 1:4 cell by hand.
 
 All three cells are clean in DRC, LVS and extraction in the whole sign-off run
 (run mirror-20261223). Seven further parameter sets were built once outside
 CI and were clean in DRC and LVS, with their rings passing the ring check
 (run mirror-variants-20261223): pmos cells of 1:1, 1:2 and 1:3, the 1:4 and
 trim cells without rings, an nmos trim mirror at a 1.6 um finger, and a 1:2
-cell of four-finger units at L = 1 um.
+cell of four-finger units at L = 1 um. Sets of these descriptions were built
+for the present estimate with the parameters in the table below (run
+areaest-variants-20261223, ``jiatap/build.py`` under ``klayout -zz -r``, no
+DRC or LVS). The table gives the ratio of each drawn area to its estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Cell and parameters
+     - Area (um2)
+     - Estimate (um2)
+     - Ratio
+   * - ``mirror_1x1``, ``kind=pmos``
+     - 113.7
+     - 108.6
+     - 1.047
+   * - ``mirror_1x2``, ``kind=pmos``
+     - 143.7
+     - 136.1
+     - 1.056
+   * - ``mirror_1x3``, ``kind=pmos``
+     - 188.0
+     - 173.5
+     - 1.083
+   * - ``mirror_1x4``, ``ring=0``
+     - 166.8
+     - 153.0
+     - 1.090
+   * - ``mirror_trim``, ``ring=0``
+     - 211.5
+     - 200.2
+     - 1.056
+   * - ``mirror_trim``, ``kind=nmos,finger_width=1.6``
+     - 387.2
+     - 352.5
+     - 1.099
+   * - ``mirror_1x2``, ``fingers=4,length=1``
+     - 182.9
+     - 172.6
+     - 1.060
+
+Every set is within the 10 % tolerance, the nmos trim mirror at 1.6 um only
+just.
 
 
 4 Figures

@@ -101,38 +101,45 @@ two implants keep their spacing after the ring's clear box is grown to whole
 contact pitches. The ring's promise is written beside the layout for the ring
 check.
 
-The table below gives the size of each cell and the estimate that ``make
-test`` prints beside signoff's area (run npn-20261223). The estimate takes two
-PCell outlines side by side, adds 0.31 um of clearance on every side and grows
-each side of the ring to whole contact pitches of 0.34 um.
+The area check sets a hand estimate beside signoff's area and fails a cell
+more than 10 % away from it. The estimate takes two PCell outlines side by
+side (6.70 um by 7.11 um at Nx = 1 and 1.85 um for each further emitter) and
+adds 0.31 um of clearance and the ring width of 0.36 um on every side. The
+table below gives the size of each cell, the estimate and the ratio from
+run areaest-20261223 (``signoff run signoff/primitives.toml``, then
+``python -m jiatap.checks.area`` on its report).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 20 16 16 16 16 16
 
    * - Cell
      - Width (um)
      - Height (um)
      - Area (um2)
      - Estimate (um2)
+     - Ratio
    * - npn_pair_1
      - 14.98
      - 8.52
      - 127.6
-     - 127.6
+     - 124.6
+     - 1.025
    * - npn_pair_2
      - 18.72
      - 8.52
      - 159.5
-     - 159.5
+     - 155.8
+     - 1.024
    * - npn_pair_4
      - 25.86
      - 8.52
      - 220.3
-     - 220.3
+     - 218.3
+     - 1.009
 
-The estimate meets the drawn outline because both follow the same rules. The
-test of the estimate works ``npn_pair_4`` by hand.
+The drawn cells exceed the estimate only by the ring's growth to whole contact
+pitches. The test of the estimate works ``npn_pair_4`` by hand.
 
 All three cells are clean in DRC, LVS and extraction (run npn-20261223). They
 are extracted with capacitance only, because Magic's resistance extraction

@@ -100,60 +100,73 @@ as the spacing rule of the outer layer (0.31 um for pSD and 0.62 um for NWell).
 3 Sizes
 =======
 
-The ring cells are built at clear sizes of 4, 8 and 16 um. The table below
-gives the clear box after growth, the outer size and the area, which signoff
-reported in run rings-20261223 and which equals the estimate that
-``make test`` prints beside it. The estimate counts the pitches of one side
-from the requested size and the rules, as shown for ``ring_psub_4``. The side
-needs (4 + 2 x 0.03 + 0.30) / 0.34 = 12.8, so 13 pitches, and the outer size is
-13 x 0.34 + 0.30 + 2 x 0.03 = 4.78 um.
+The ring cells are built at clear sizes of 4, 8 and 16 um. The area check
+sets a hand estimate beside the area that signoff reports, and fails a cell
+whose area is more than 10 % away from it. The estimate is the clear size plus
+the ring width on each side, so ``ring_psub_4`` is estimated at
+4 + 2 x 0.36 = 4.72 um a side. It leaves out the growth to whole pitches, which
+the drawn cells show as their whole excess over the estimate. The table below
+gives the clear box after growth, the outer size, signoff's area and the
+estimate from run areaest-20261223 (``signoff run signoff/primitives.toml``,
+then ``python -m jiatap.checks.area`` on its report).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 18 18 16 16 12
+   :widths: 18 14 14 16 14 12 12
 
    * - Cell
      - Clear box (um)
      - Outer size (um)
      - Area, signoff (um2)
      - Estimate (um2)
+     - Ratio
      - Contacts
    * - ring_psub_4
      - 4.06
      - 4.78
      - 22.848
-     - 22.848
+     - 22.28
+     - 1.026
      - 52
    * - ring_psub_8
      - 8.14
      - 8.86
      - 78.5
-     - 78.500
+     - 76.04
+     - 1.032
      - 100
    * - ring_psub_16
      - 16.30
      - 17.02
      - 289.68
-     - 289.680
+     - 279.56
+     - 1.036
      - 196
    * - ring_nwell_4
      - 4.32
      - 5.88
      - 34.574
-     - 34.574
+     - 30.91
+     - 1.118
      - 60
    * - ring_nwell_8
      - 8.06
      - 9.62
      - 92.544
-     - 92.544
+     - 91.39
+     - 1.013
      - 104
    * - ring_nwell_16
      - 16.22
      - 17.78
      - 316.13
-     - 316.128
+     - 308.35
+     - 1.025
      - 200
+
+``ring_nwell_4`` fails the area check. Its 4 um clear box grows by 0.32 um to
+whole pitches in both directions, which takes the cell 11.8 % over its
+estimate. The miss is kept as a listed miss in the tests.
 
 Every ring cell is clean on the kit's DRC deck and gives an extracted netlist
 in the same run.
