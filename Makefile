@@ -84,7 +84,8 @@ ringcheck: gds $(VENV)/bin/python
 signoff: all $(VENV)/bin/python
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run signoff/$$config.toml || status=1; done; \
-	$(PYTHON) -m jiatap.checks.area --report build/signoff/primitives/report.json $(CELLS) || status=1; \
+	$(PYTHON) -m jiatap.checks.area --report build/signoff/primitives/report.json \
+	  --pending signoff/pending $(CELLS) || status=1; \
 	exit $$status
 
 # The hand ratio and the summed capacitances against the figures of the

@@ -4,89 +4,15 @@
 import argparse
 import json
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from ..pcell import ParameterError
 from .. import cells as library
-from ..primitives.buffer_row import devices, starving_length
-from ..primitives.row import gate_pitch, sequence
 from ..tech import KitError, Tech
+from .estimates import AreaError
 
 TOLERANCE = 0.10      # estimate against the drawn bounding box
 AGREEMENT = 0.01      # GDS bounding box against signoff's figure
-
-
-class AreaError(ValueError):
-    pass
-
-
-@dataclass
-class StripEstimate:
-    name: str
-    fingers: int
-    isolations: int
-    pitch: float
-    length: float
-
-
-@dataclass
-class Estimate:
-    strips: list
-    width: float
-    height: float
-
-    @property
-    def area(self):
-        return self.width * self.height
-
-    @property
-    def longest(self):
-        return max(self.strips, key=lambda strip: strip.length)
-
-
-# ---------------------------------------------------------------- estimate
-
-def strip_length(tech, fingers, pitch, well=0.0):
-    """Gate pitches of every finger plus the two diffusion ends and any well margin."""
-    ends = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
-    return fingers * pitch + ends + 2 * well
-
-
-def row_height(tech, params):
-    """Finger widths plus the tie rows, contact tracks, gate band and implant spacings."""
-    tie = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
-    track = tech.rule("Cnt_a") + 2 * tech.rule("M1_c1") + tech.rule("M1_b")
-    widths = params.pmos_width + params.nmos_width + params.pstarving_width + params.nstarving_width
-    # two bias lines and two rows of gate ties to the rails
-    tracks = 4
-    band = tech.rule("NW_d") + tech.rule("NW_c")
-    implants = (tech.rule("pSD_j") + tech.rule("pSD_c1")) + (tech.rule("pSD_e") + tech.rule("pSD_d"))
-    return widths + 2 * tie + tracks * track + band + implants
-
-
-def estimate(params, tech):
-    params.check(tech)
-    well = tech.rule("NW_c")
-    names = ("nstarving", "nmos", "pmos", "pstarving")
-    rails = ("VSS", "VSS", "VDD", "VDD")
-    starving = starving_length(tech, params.length)
-    lengths = (starving, params.length, params.length, starving)
-    strips = []
-    for name, listed, rail, length in zip(names, devices(params), rails, lengths):
-        fingers, _ = sequence(listed, rail)
-        pitch = gate_pitch(tech, length)
-        isolations = sum(1 for finger in fingers if finger.device == "isolation")
-        strips.append(StripEstimate(name, len(fingers), isolations, pitch,
-                                    strip_length(tech, len(fingers), pitch, well)))
-    return combine(strips, row_height(tech, params))
-
-
-def combine(strips, height):
-    if not strips:
-        raise AreaError("no strips to estimate")
-    width = max(strip.length for strip in strips)
-    return Estimate(strips, width, height)
 
 
 # ---------------------------------------------------------------- measured
@@ -133,10 +59,42 @@ def within(measured, expected, tolerance):
     return abs(measured - expected) <= tolerance * expected
 
 
+# ---------------------------------------------------------------- pending rows
+
+PENDING_KEY = "proof:area_estimate"
+
+
+def listed_misses(path):
+    """Cells whose estimate miss stands in the pending list, with each row's reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise AreaError(f"no pending list at {path}")
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if key != PENDING_KEY and not key.startswith(PENDING_KEY + ":"):
+            continue
+        cell = key.removeprefix(PENDING_KEY).removeprefix(":")
+        if not cell or not reason.strip():
+            raise AreaError(f"{path}, line {number}: a pending row of the area check must name "
+                            f"one cell and a reason ({PENDING_KEY}:CELL  reason)")
+        if cell in listed:
+            raise AreaError(f"{path}, line {number}: {cell} is listed twice")
+        listed[cell] = reason.strip()
+    return listed
+
+
 # ---------------------------------------------------------------- report
 
-def check(cells, report, gds_folder, extra="", kit=None):
-    """Print the estimate beside the drawn and reported areas; return the failures."""
+def check(cells, report, gds_folder, extra="", kit=None, listed=None):
+    """Print the estimate beside the drawn and reported areas; return the failures.
+
+    A cell in listed may miss the tolerance as a listed miss, but then it must
+    miss, so that a stale row cannot hide a later change.
+    """
+    listed = dict(listed or {})
     failures = []
     header = f"{'cell':<16}{'estimate':>11}{'gds':>11}{'signoff':>11}{'ratio':>8}  longest strip"
     print(header)
@@ -155,12 +113,23 @@ def check(cells, report, gds_folder, extra="", kit=None):
         ratio = signed / expected.area
         print(f"{cell:<16}{expected.area:>11.1f}{drawn:>11.1f}{signed:>11.1f}{ratio:>8.3f}  "
               f"{expected.longest.name}")
-        if not within(signed, expected.area, TOLERANCE):
+        missed = not within(signed, expected.area, TOLERANCE)
+        if missed and cell in listed:
+            print(f"{'':<16}listed miss: estimate off by more than {TOLERANCE:.0%} "
+                  f"(pending row {PENDING_KEY}:{cell})")
+        elif missed:
             print(f"{'':<16}estimate off by more than {TOLERANCE:.0%}")
+            failures.append(cell)
+        elif cell in listed:
+            print(f"{'':<16}estimate within {TOLERANCE:.0%}, so pending row "
+                  f"{PENDING_KEY}:{cell} must be removed")
             failures.append(cell)
         if not within(drawn, signed, AGREEMENT):
             print(f"{'':<16}GDS bounding box and signoff area differ by more than {AGREEMENT:.0%}")
             failures.append(cell)
+    for cell in sorted(set(listed) - set(cells)):
+        print(f"{cell:<16}error: pending row {PENDING_KEY}:{cell} names a cell that was not checked")
+        failures.append(cell)
     return failures
 
 
@@ -171,12 +140,22 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--params", default="")
     parser.add_argument("--kit")
+    parser.add_argument("--pending", help="pending list whose proof:area_estimate:CELL rows are listed misses")
     arguments = parser.parse_args(argv)
-    failures = check(arguments.cells, arguments.report, arguments.gds, arguments.params, arguments.kit)
+    try:
+        listed = listed_misses(arguments.pending) if arguments.pending else {}
+    except AreaError as error:
+        print(f"error: {error}")
+        print("area check failed: the pending list cannot be read")
+        return 1
+    failures = check(arguments.cells, arguments.report, arguments.gds, arguments.params, arguments.kit,
+                     listed)
     if failures:
         print(f"area check failed for {', '.join(sorted(set(failures)))}")
         return 1
-    print(f"area check passed for {len(arguments.cells)} cells")
+    misses = sorted(set(listed) & set(arguments.cells))
+    note = f", with listed misses {', '.join(misses)}" if misses else ""
+    print(f"area check passed for {len(arguments.cells)} cells{note}")
     return 0
 
 

@@ -319,19 +319,3 @@ def enclosed(layout, route, tech, kind, promised):
     route.label("Metal1", TIED_PORTS[0], Box(gate_line.x0, gate_line.y0, gate_line.x0 + PIN, gate_line.y1))
     route.label("Metal1", TIED_PORTS[1], Box(drain - column, s0, drain + column, s1))
     return strip, list(TIED_PORTS)
-
-
-def estimate(params, tech):
-    """Outer box from the contact count of each side, as worked by hand from the rules."""
-    from ..checks.area import Estimate, StripEstimate
-    params.check(tech)
-    step = pitch(tech)
-    diffusion = diffusion_width(tech)
-    rim = enclosure(tech, params.kind)
-    intervals = math.ceil(round((params.size + 2 * rim + diffusion) / step, 6))
-    side = intervals * step + diffusion + 2 * rim
-    strips = [
-        StripEstimate("bottom and top", intervals + 1, 0, step, side),
-        StripEstimate("left and right", intervals - 1, 0, step, side),
-    ]
-    return Estimate(strips, side, side)
