@@ -45,13 +45,19 @@ each including the locked `signoff/NAME.limits.toml`. Only a run whose last line
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
 in `signoff/pending`, the list of what is not met or not built yet.
 
+The project's own checks use the same list. After the sign-off, `make test` sets the hand
+estimate of every primitive's area beside the area that signoff reports and fails a cell
+more than 10 % away. A cell that misses stands in `signoff/pending` as
+`proof:area_estimate:CELL` with its figure, and the check then fails if that cell no
+longer misses.
+
 ## 3 Layout
 
 | Folder | Contents |
 |---|---|
 | `jiatap/` | `tech.py` (kit layers and rules), `pcell.py`, `route.py`, `cells.py` (cell families), `build.py` |
 | `jiatap/primitives/` | `row.py` (shared-diffusion strip), `buffer_row.py`, `mirror.py`, `diffpair.py`, `npn_pair.py`, `rings.py` |
-| `jiatap/checks/` | `area.py` (shared-diffusion area estimate), `ringcheck.py` (ring closure and contacts) |
+| `jiatap/checks/` | `estimates.py` (hand estimates of the shared-diffusion area), `area.py` (estimate against the drawn and signed-off area), `ringcheck.py` (ring closure and contacts) |
 | `xschem/` | stage schematic and symbol; the other schematics written by `rows.py`, `mirrors.py`, `diffpairs.py`, `npn_pairs.py` and `rings.py` |
 | `benches/` | ngspice decks, the row bench and the stage study driver with its decks |
 | `signoff/` | configurations, locked limits and the pending list |
