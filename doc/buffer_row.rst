@@ -178,47 +178,39 @@ that ``make test`` prints beside signoff's area (run primitives-20261223).
 4 Figures
 =========
 
+4.1 Stage delay
+---------------
+
 The row bench drives the extracted 32-stage row (RC extraction) with a rising
 and then a falling input, with 2 fF on every tap from ``TAP0`` to ``TAP32``.
-The bias comes from a diode pair in the bench, a quarter of each starving
-device, fed by ``ibias`` with the mirror leg at ``ratio`` times the diode's
-width. Each of the 32 stage delays is timed on both edges, and a stage's delay
-is the mean of the two. The figures are given in the table below (run
-primitives-20261223, ``ibias`` = 8.20 uA, ``ratio`` = 1.0).
+The rising input is the conversion edge (section 1). The bias comes from a
+diode pair in the bench, a quarter of each starving device, fed by ``ibias``
+with the mirror leg at ``ratio`` times the diode's width. Each of the 32 stage
+intervals is timed on both edges. The figures are given in the table below (run
+primitives-20261223, ``ibias`` = 8.20 uA, ``ratio`` = 1.0). Run
+rowdocs-20261223, ``signoff run signoff/primitives.toml`` on commit b256908,
+printed the same figures to the digits given.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 16 16 20
+   :widths: 30 35 35
 
    * - Corner
      - Stage (ps)
-     - Tap spread (%)
-     - Edge spread (%)
      - Odd and even (%)
-     - Limit of the tap spread (%)
    * - tt, 27 C
      - 76.04
-     - 0.277
-     - 6.98
      - 13.80
-     - 2
    * - ss, -40 C
      - 94.63
-     - 0.137
-     - 4.80
      - 9.44
-     - 2
    * - ff, 125 C
      - 60.47
-     - 1.102
-     - 2.37
      - 3.07
-     - 2
 
-The tap spread is the largest deviation of one stage's two-edge delay from the
-mean of all 32. The edge spread is the same on one edge alone, and the odd and
-even figure is the difference between the mean odd-tap and even-tap intervals
-on one edge, over their mean, the larger of the two edges.
+The stage is the mean of the 32 intervals over both edges. The odd and even
+figure is the difference between the mean odd-tap and even-tap intervals on
+one edge, over their mean, the larger of the two edges.
 
 The stage takes 76.0 ps at tt, 27 C on the extracted row against 71.8 ps on the
 schematic at the same bias. The odd and even taps differ by 13.8 % on the
@@ -228,9 +220,63 @@ inverter's balance. A 1.0 um pmos finger brought the extracted figure to 1.4 %
 whose two apertures belong to the same balance, are drawn (Design review,
 section 5, finding 39).
 
-The bench takes a 4 ps maximum time step, which moved the mean stage by 0.03 ps
-and the tap spread by 0.015 points against a 2 ps step, at 54 % of the cost
-(run step-20261223).
+4.2 Tap spread
+--------------
+
+A tap spread is the largest deviation of one interval from the mean of the 32.
+The gated reading, held to the specification's limit of 2 %, is taken on the
+mean of each interval over both edges. That mean keeps every difference in the
+wiring and load of a tap, which lengthens or shortens its interval on both
+edges alike. It cancels the stage's own alternation of rise and fall, because
+an odd stage that is slow on the conversion edge is fast on the falling input
+by about as much. The spread that one conversion sees is the one of the
+conversion edge alone. The table below gives both readings and the falling
+input's (runs rowdocs-20261223 and rowdocs-rerun-20261223).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Two-edge mean, gated (%)
+     - Conversion edge (%)
+     - Falling input (%)
+   * - tt, 27 C
+     - 0.277
+     - 6.90
+     - 6.98
+   * - ss, -40 C
+     - 0.137
+     - 4.70
+     - 4.80
+   * - ff, 125 C
+     - 1.102
+     - 2.37
+     - 1.81
+
+On the conversion edge at tt, 27 C the odd intervals take 81.2 ps and the even
+ones 70.8 ps, so the spread is about half the odd and even figure. At an LSB of
+one mean stage that is a systematic DNL of about 0.07 LSB. The alternation is
+not gated here. It is held by the TDC block's own ``dnl_typical`` row
+(systematic DNL at tt, 27 C, extracted, without mismatch), which comes with the
+block. At ff, 125 C both readings peak at stage 1, where the edge has not yet
+settled to the line's own shape.
+
+The bench prints the two-edge mean as ``tap_spread_pct`` and the larger of the
+two single-edge readings as ``edge_spread_pct``, which at tt, 27 C and
+ss, -40 C is the falling input's. The single-edge readings were printed by the
+sign-off's own deck of each corner, run again with ngspice and with lines added
+that print each edge (run rowdocs-rerun-20261223).
+
+4.3 Time step
+-------------
+
+The bench takes a 4 ps maximum time step. Against a 2 ps step on the current
+layout at tt, 27 C it moved the mean stage by 0.03 ps, the two-edge tap spread
+by 0.006 points and the conversion-edge spread by 0.03 points, at 54 % of the
+CPU time (run rowdocs-rerun-20261223). Run step-20261223 had found 0.03 ps and
+0.015 points at the same cost on the earlier layout with a 0.80 um pmos finger,
+biased at 8.54 uA.
 
 
 5 Stage study
