@@ -240,9 +240,13 @@ collectors alike.
 Each collector's wiring share is also summed from the capacitors of the
 extracted netlist by ``benches/npn_caps.py``, which counts every capacitor
 with one end on the collector net or its pieces and leaves out the devices.
-On ``build/extracted/npn_pair_4.spice`` it gives 2.2390 fF for each
-collector (1.411 fF to ``E``, 0.757 fF to ``VSS``, 0.067 fF to its base and
-0.004 fF to the other collector), which agrees with the bench to the four
-digits that the bench prints (run npn-20261223). The script's window is 2 % of
-the summed value, so a factor of two leaves it, and so do swapped collectors
-whenever they differ by more than 2 %.
+On the netlist that ``signoff run`` extracts and the bench simulates
+(``build/signoff/primitives/netlists/npn_pair_4.spice``) it gives 2.2390 fF
+for each collector (1.411 fF to ``E``, 0.757 fF to ``VSS``, 0.067 fF to its
+base and 0.004 fF to the other collector), which agrees with the bench to the
+four digits that the bench prints (run npn-20261223, repeated in run
+rowdocs-20261223). The build does not make ``build/extracted/npn_pair_4.spice``.
+``signoff extract signoff/primitives.toml npn_pair_4`` writes it on request,
+and in run rowdocs-20261223 it was the same netlist. The script's window is
+2 % of the summed value, so a factor of two leaves it, and so do swapped
+collectors whenever they differ by more than 2 %.
