@@ -198,7 +198,7 @@ bench's bias (tt, 27 C, run npn-device-20261223) read 11.25 fF below 1 MHz,
 10.91 fF at 100 MHz and 10.88 fF up to 100 MHz with self-heating turned off,
 so the thermal share at 100 MHz is 0.03 fF and the same on both collectors. A
 lone npn13G2 of four emitters at the same bias gives the device's own share.
-The figure is |C_A - C_B| over the mean of the two, in percent.
+The figure is the magnitude of C_A - C_B over the mean of the two, in percent.
 
 The table below gives the figures at tt, 27 C (run npn-20261223). The locked
 row is judged at tt, 27 C only, because the capacitor corners scale both
