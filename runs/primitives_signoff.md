@@ -90,4 +90,45 @@ shared machine (run step-20261223). The table below gives what each printed.
 
 The bench takes the 4 ps step, which moves the mean stage by 0.03 ps and the tap spread
 by 0.015 points. At 8.2 ns that is about 9.6 core-seconds per simulated ns on this row.
+Section 6 repeats the 2 and 4 ps runs on the current layout.
 
+
+## 6 Repeat on the current layout, runs rowdocs-20261223 and rowdocs-rerun-20261223
+
+Run rowdocs-20261223 built commit b256908 with `make -j2 all` and `make build/venv/bin/python`
+and ran `signoff run signoff/primitives.toml` (signoff 1.6c) held to two cores with `taskset`,
+on a machine shared with other work. It took 272 s of wall time and 385 s of user CPU time
+and ended SIGNOFF OPEN, with spec 5 of 5 passed and lvs open only on the six ring cells of
+the pending list. The row bench printed the figures of section 3 again, as in the table below.
+
+| Corner | `stage_ps` | `tap_spread_pct` | `edge_spread_pct` | `edge_imbalance_pct` | `missing_taps` |
+|--------|-----------:|-----------------:|------------------:|---------------------:|---------------:|
+| tt_27  | 76.0349    | 0.27711          | 6.98197           | 13.8013              | 0              |
+| ss_m40 | 94.6307    | 0.137614         | 4.80383           | 9.44056              | 0              |
+| ff_125 | 60.4655    | 1.1025           | 2.37489           | 3.06776              | 0              |
+
+In the same run `python3 benches/npn_caps.py build/signoff/primitives/netlists/npn_pair_4.spice
+build/signoff/primitives/spec/npn/tt_27/run.log` summed 2.2390 fF on each collector and agreed
+with the bench within its 2 % window. `signoff extract signoff/primitives.toml npn_pair_4` then
+wrote `build/extracted/npn_pair_4.spice`, which `diff` found identical to the sign-off's netlist.
+Nothing else in the build writes that folder.
+
+Run rowdocs-rerun-20261223 copied the row deck of each corner as signoff wrote it (`run.sp`,
+`cells.spice` and signoff's `.spiceinit`, which sets one thread) to a scratch folder, added lines
+that print the spread, the odd and even figure and the mean of each edge, and ran
+`ngspice -b run.sp` there. The tt_27 deck was also run at a 2 ps maximum step. The runs went two
+at a time, each pinned to a core of its own. The table below gives what they printed. The 4 ps
+runs repeated the sign-off's four figures exactly.
+
+| Corner | Step | User CPU (s) | `stage_ps` | `tap_spread_pct` | Spread, rising input (%) | Spread, falling input (%) | Odd and even, rising (%) | Odd and even, falling (%) |
+|--------|-----:|-------------:|-----------:|-----------------:|-------------------------:|--------------------------:|-------------------------:|--------------------------:|
+| tt_27  | 2 ps | 147.9        | 76.0076    | 0.270941         | 6.92986              | 7.00325               | 13.7091              | 13.8420               |
+| tt_27  | 4 ps | 79.3         | 76.0349    | 0.27711          | 6.89686              | 6.98197               | 13.6536              | 13.8013               |
+| ss_m40 | 4 ps | 99.9         | 94.6307    | 0.137614         | 4.70099              | 4.80383               | 9.23395              | 9.44056               |
+| ff_125 | 4 ps | 86.7         | 60.4655    | 1.1025           | 2.37489              | 1.80508               | 3.01192              | 3.06776               |
+
+The rising input starts a conversion. `edge_spread_pct` is the larger of the two single-edge
+spreads, which is the falling input's at tt_27 and ss_m40. On the current layout the 4 ps step
+moves the mean stage by 0.027 ps, the tap spread by 0.006 points and the rising-input spread by
+0.033 points against the 2 ps step, at 54 % of the user CPU time, close to what section 5 found
+on the 0.80 um layout.
