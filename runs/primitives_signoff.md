@@ -92,7 +92,6 @@ The bench takes the 4 ps step, which moves the mean stage by 0.03 ps and the tap
 by 0.015 points. At 8.2 ns that is about 9.6 core-seconds per simulated ns on this row.
 Section 6 repeats the 2 and 4 ps runs on the current layout.
 
-
 ## 6 Repeat on the current layout, runs rowdocs-20261223 and rowdocs-rerun-20261223
 
 Run rowdocs-20261223 built commit b256908 with `make -j2 all` and `make build/venv/bin/python`
