@@ -205,7 +205,7 @@ bench's bias (tt, 27 C, run npn-device-20261223) read 11.25 fF below 1 MHz,
 10.91 fF at 100 MHz and 10.88 fF up to 100 MHz with self-heating turned off,
 so the thermal share at 100 MHz is 0.03 fF and the same on both collectors. A
 lone npn13G2 of four emitters at the same bias gives the device's own share.
-The figure is |C_A - C_B| over the mean of the two, in percent.
+The figure is the magnitude of C_A - C_B over the mean of the two, in percent.
 
 The table below gives the figures at tt, 27 C (run npn-20261223). The locked
 row is judged at tt, 27 C only, because the capacitor corners scale both
@@ -247,9 +247,13 @@ collectors alike.
 Each collector's wiring share is also summed from the capacitors of the
 extracted netlist by ``benches/npn_caps.py``, which counts every capacitor
 with one end on the collector net or its pieces and leaves out the devices.
-On ``build/extracted/npn_pair_4.spice`` it gives 2.2390 fF for each
-collector (1.411 fF to ``E``, 0.757 fF to ``VSS``, 0.067 fF to its base and
-0.004 fF to the other collector), which agrees with the bench to the four
-digits that the bench prints (run npn-20261223). The script's window is 2 % of
-the summed value, so a factor of two leaves it, and so do swapped collectors
-whenever they differ by more than 2 %.
+On the netlist that ``signoff run`` extracts and the bench simulates
+(``build/signoff/primitives/netlists/npn_pair_4.spice``) it gives 2.2390 fF
+for each collector (1.411 fF to ``E``, 0.757 fF to ``VSS``, 0.067 fF to its
+base and 0.004 fF to the other collector), which agrees with the bench to the
+four digits that the bench prints (run npn-20261223, repeated in run
+rowdocs-20261223). The build does not make ``build/extracted/npn_pair_4.spice``.
+``signoff extract signoff/primitives.toml npn_pair_4`` writes it on request,
+and in run rowdocs-20261223 it was the same netlist. The script's window is
+2 % of the summed value, so a factor of two leaves it, and so do swapped
+collectors whenever they differ by more than 2 %.
