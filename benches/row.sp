@@ -66,9 +66,9 @@ set num_threads=1
 
 * ---------------------------------------------------------------- transient
 
-* On the extracted row at tt, 27 C a 4 ps step moved the mean stage by 0.03 ps
-* and the tap spread by 0.015 points against a 2 ps step, at 54 % of its cost
-* (run step-20261223).
+* On the extracted row at tt, 27 C a 4 ps step moved the mean stage by 0.027 ps
+* and the tap spread by 0.006 points against a 2 ps step, at 54 % of its cost
+* (run rowdocs-rerun-20261223).
 * Every switching stage kicks VBN and VBP, so a second edge in the line
 * moves the first edge's stages. The falling input edge therefore waits
 * until the rising edge has left the second end stage. At most 110 ps a
@@ -118,6 +118,8 @@ end
 let stage = -1
 let tap_spread = 100
 let edge_spread = 100
+let spread_rising = 100
+let spread_falling = 100
 let imbalance = 100
 if missing = 0
   let rising = first[1,32] - first[0,31]
@@ -157,6 +159,8 @@ if stage > 0
 end
 echo "tap_spread_pct = $&tap_spread"
 echo "edge_spread_pct = $&edge_spread"
+echo "conversion_spread_pct = $&spread_rising"
+echo "trailing_spread_pct = $&spread_falling"
 echo "edge_imbalance_pct = $&imbalance"
 echo "missing_taps = $&missing"
 .endc

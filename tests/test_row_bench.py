@@ -13,7 +13,8 @@ STAGE = 72e-12
 RAMP = 10e-12
 RISING_START = 0.3e-9
 FALLING_START = 4.0e-9
-FIGURES = ("tap_spread_pct", "edge_spread_pct", "edge_imbalance_pct")
+FIGURES = ("tap_spread_pct", "edge_spread_pct", "conversion_spread_pct", "trailing_spread_pct",
+           "edge_imbalance_pct")
 
 
 # ---------------------------------------------------------------- stand-in row
@@ -87,6 +88,8 @@ def expected(rising, falling=None):
         "stage_ps": mean(both) * 1e12,
         "tap_spread_pct": worst_deviation(both),
         "edge_spread_pct": max(worst_deviation(rising), worst_deviation(falling)),
+        "conversion_spread_pct": worst_deviation(rising),
+        "trailing_spread_pct": worst_deviation(falling),
         "edge_imbalance_pct": max(imbalance(rising), imbalance(falling)),
         "missing_taps": 0,
     }
@@ -180,6 +183,8 @@ def test_compensated_alternation_shows_in_the_edge_figures(tmp_path):
     figures = check(*measure(tmp_path, rising, falling), rising, falling)
     assert figures["tap_spread_pct"] == pytest.approx(0.0, abs=0.01)
     assert figures["edge_spread_pct"] == pytest.approx(8 / 72 * 100, abs=0.01)
+    assert figures["conversion_spread_pct"] == pytest.approx(8 / 72 * 100, abs=0.01)
+    assert figures["trailing_spread_pct"] == pytest.approx(8 / 72 * 100, abs=0.01)
     assert figures["edge_imbalance_pct"] == pytest.approx(16 / 72 * 100, abs=0.01)
 
 
