@@ -276,11 +276,14 @@ not gated here. It is held by the TDC block's own ``dnl_typical`` row
 block. At ff, 125 C both readings peak at stage 1, where the edge has not yet
 settled to the line's own shape.
 
-The bench prints the two-edge mean as ``tap_spread_pct`` and the larger of the
-two single-edge readings as ``edge_spread_pct``, which at tt, 27 C and
-ss, -40 C is the falling input's. The single-edge readings were printed by the
-sign-off's own deck of each corner, run again with ngspice and with lines added
-that print each edge (run rowdocs-rerun-20261223).
+The bench prints the two-edge mean as ``tap_spread_pct``, the conversion edge as
+``conversion_spread_pct``, the falling input as ``trailing_spread_pct`` and the
+larger of the two single-edge readings as ``edge_spread_pct``. The single-edge
+readings were first printed by the sign-off's own deck of each corner, run
+again with ngspice and with lines added that print each edge (run
+rowdocs-rerun-20261223). The bench now prints them itself, and the sign-off of
+run ci-20261223-a (``.ci/run`` on a clean clone at commit 3570ec7) gave the
+same figures as the table to the digits shown.
 
 4.3 Time step
 -------------
