@@ -11,8 +11,8 @@ SG13G2) and of the primitives it is built from went through a design review.
 Concrete cases were worked through the plan at the worst corner, and only
 faults that could be shown were reported. A second design review of the plan
 was later made by reading alone, a third review covered the change of the
-delay stage that followed the stage study, and a fourth the row as it was
-built. Every finding is kept here as one
+delay stage that followed the stage study, a fourth the row as it was
+built, and a fifth the primitives as they landed. Every finding is kept here as one
 row with its failing case, its severity, the fix carried into the plan or the
 reason for none, and the test or run that covers it. Where that test belongs
 to a part that is not built yet, the part is named and the row says so. The
@@ -710,3 +710,138 @@ pitch, so the fault patch must add its extra width beside the strip. Every
 tap strap leaves the row at its top edge, so the even taps' samplers below
 the line need a route over the row. Both come with the TDC block, under the
 pending rows ``faults:stage17_starver`` and ``layout:tdc``.
+
+
+6 Primitives as landed
+======================
+
+A review of the landed primitives found seven faults that stood between the
+primitives' sign-off and SIGNOFF PASS or weakened a check that the project
+writes. Findings 42 to 48 are those seven. Findings 49 and 50 were found while
+they were mended. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 42
+     - The six stand-alone ring cells held only the ring, so their
+       schematics held no device and signoff refused their LVS ("the
+       schematic holds no device"). The items stood open under a 'tool:'
+       row for good, and a ring whose contacts are all missing could not be
+       seen by LVS at all.
+     - serious
+     - Each ring cell holds a small strip of the row primitive (an nmos in
+       the p+ ring, a pmos in an n-well that fills the n-well ring's clear
+       box) with no tie of its own, and its schematic puts the body on the
+       ring net. With every contact of the ring cells left out, LVS failed
+       on all six ("port VSS lacks 1 sg13_lv_nmos body", "port VDD lacks 1
+       sg13_lv_pmos body"). The 'tool:' row is dropped.
+     - Runs ring-cells-20261223 (LVS 18 of 18, SIGNOFF PASS) and
+       ring-tie-probe-20261223 (contacts left out). ``[[fault]]
+       ring_untied`` against ``lvs:ring_psub_4``. Ring cell tests of the
+       labels, the clear box, the missing own tie and the schematic's body.
+   * - 43
+     - After ``make`` alone, the ``ring_segment`` fault's clean copy ran
+       ``make ringcheck`` without the Python environment ("make:
+       build/venv/bin/python: No such file or directory", Error 127), and
+       the sign-off ended in SIGNOFF FAIL.
+     - minor
+     - The ``ringcheck`` target depends on the environment.
+     - Run fresh-make-20261223 (fresh clone at commit 0bfc7af, ``make``
+       alone, then ``signoff run signoff/primitives.toml``: SIGNOFF PASS,
+       faults 2 of 2 in 71 s).
+   * - 44
+     - The second checks of the mirror, pair and npn figures read only
+       committed logs and a made-up netlist, so a layout change never
+       reached them. A pair bench log with 16.1 fF on one drain, 5.7 %
+       above the summed 15.229 fF, left ``make test`` passing.
+     - serious
+     - ``make test`` runs the three scripts (``make secondcheck``) on the
+       logs and extracted netlists of the sign-off run it has just made.
+       Every script runs, and any disagreement or missing input fails.
+     - ``tests/test_secondcheck.py`` (all agree, each input missing, a
+       halved mirror ratio, swapped drains and collectors). Run
+       ci-20261223-a (hand ratio 4.0000 against 4.0002, drains 15.229 fF
+       summed against 15.251 and 15.252 fF, collectors 2.2390 fF against
+       2.2390 fF).
+   * - 45
+     - Each area estimate of the mirror, pair, npn pair and rings repeated
+       its generator's arithmetic and equalled the drawn area to four
+       digits (``mirror_1x4`` 230.8 against 230.8 um2), so the 10 %
+       check could catch nothing. ``jiatap/checks/area.py`` and
+       ``jiatap/primitives/buffer_row.py`` imported each other.
+     - serious
+     - The estimates are written from the hand rule in
+       ``jiatap/checks/estimates.py``, which imports no generator. The
+       ratios of the drawn to the estimated area are 1.009 to 1.091, except
+       ``ring_nwell_4`` at 1.118, whose clear box grows by 0.32 um to
+       whole contact pitches. That cell stands in the pending list as a
+       listed miss of the area check, which fails if the cell stops
+       missing.
+     - Estimate tests worked by hand, cases just past 10 % on each side
+       for every family, the pending rows' tests. Runs areaest-20261223 and
+       ci-20261223-a. Listed misses: ``ring_nwell_4`` and a pair of
+       1.11 um fingers at 0.13 um (11.5 to 11.7 % over).
+   * - 46
+     - Two tests restated the code that they tested. One rebuilt the hand
+       ratio's formula on the fitted unit, and one read back "met" from the
+       stage study's goal table for goals met far from their bounds. The
+       bench tests compared their figures with the specification's limit,
+       which is signoff's check.
+     - minor
+     - Cases worked by hand (a round unit of 0.2 V, 1e-4 A/V2 and 0.5 /V
+       gives ratios of 4.083333 and 3.918367), goal results just inside
+       and just past every bound, and every bench test asserts its figure
+       against its expected value.
+     - ``tests/test_mirror_bench.py``, ``tests/test_stage_study.py`` and
+       the pair, npn and row bench tests.
+   * - 47
+     - The npn pair datasheet cited an extracted netlist that the build
+       does not make, and the buffer row datasheet gave the time-step
+       figures of the 0.80 um pmos finger layout as those of the current
+       row.
+     - minor
+     - The datasheet names the netlist that the sign-off writes. The
+       time-step paragraph says which layout each figure came from, and
+       the current row moved the mean stage by 0.027 ps at a 4 ps step
+       against a 2 ps step, at 54 % of the cost.
+     - Runs rowdocs-20261223 and rowdocs-rerun-20261223.
+   * - 48
+     - The gated tap spread is the mean of each interval over both edges,
+       which cancels the stage's own rise and fall alternation. A reader
+       could take 0.277 % (tt, 27 C) for the spread of one conversion,
+       which is 6.90 % on the conversion edge. The figures first quoted for
+       the conversion edge (6.98 % and 4.80 % at tt, 27 C and ss, -40 C)
+       are those of the falling input.
+     - minor
+     - The buffer row datasheet gives the two-edge, conversion-edge and
+       falling-input readings at three corners, and the row bench prints
+       each edge (``conversion_spread_pct``, ``trailing_spread_pct``). The
+       alternation is held by the block's own ``dnl_typical`` row.
+     - Run ci-20261223-a (6.90, 4.70 and 2.37 % on the conversion edge at
+       tt, 27 C, ss, -40 C and ff, 125 C). Row bench tests with unequal
+       edges in both orders. Pending row ``tdc:spec:*`` for
+       ``dnl_typical``.
+   * - 49
+     - The Makefile took the kit name from the environment, where this
+       machine sets ``PDK`` to another kit. The kit's xschemrc then read
+       that kit's paths (Tcl_AppInit() error, "couldn't read file
+       /opt/pdk/sky130A/libs.tech/xschem/xschem-drc"), seen when
+       ``make -j8 netlists`` was run with the old Makefile.
+     - minor
+     - The Makefile sets ``PDK`` to ihp-sg13g2.
+     - Run pdk-leak-20261223 (the same command with the mended Makefile
+       printed no such line).
+   * - 50
+     - The npn pair datasheet held an undefined reStructuredText
+       substitution (``|C_A - C_B|``).
+     - minor
+     - Written in words.
+     - Run rowdocs-20261223 (docutils parse of every document, clean; not
+       in CI).
