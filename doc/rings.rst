@@ -24,7 +24,12 @@ finger at each end, centred in the clear box. Its source, dummies and dummy
 gates are wired to the ring's Metal1, and it has no tie of its own, so its body
 reaches the ring net only through the substrate or the well and the ring's
 contacts. The device lies wholly inside the clear box, and the ring's outer
-edge is still the cell's outline.
+edge is still the cell's outline. The strip's Activ and its gate and rail
+lines keep 0.31 um to the clear box (the pSD spacing of the p+ ring, and the
+NWell enclosure of a pmos in the n-well ring), which takes a clear box of at
+least 2.96 um. A smaller ring cell is refused. At 3 um both kinds were clean in
+DRC and LVS in run ring-least-20261223 (``signoff run --only drc,lvs`` on a
+scratch configuration of ``ring_psub_3`` and ``ring_nwell_3``).
 
 Each ring is returned with a promise, which records the annulus of every layer
 and the band of contacts of every side. The build writes the promises of a cell
@@ -121,7 +126,8 @@ as the spacing rule of the outer layer (0.31 um for pSD and 0.62 um for NWell).
 
 The ring cells are built at clear sizes of 4, 8 and 16 um. The area check
 sets a hand estimate beside the area that signoff reports, and fails a cell
-whose area is more than 10 % away from it. The estimate is the clear size plus
+whose area is more than 10 % away from it, unless the cell stands in the
+pending list at its ratio. The estimate is the clear size plus
 the ring width on each side, so ``ring_psub_4`` is estimated at
 4 + 2 x 0.36 = 4.72 um a side. It leaves out the growth to whole pitches, which
 the drawn cells show as their whole excess over the estimate. The table below
@@ -183,9 +189,11 @@ then ``python -m jiatap.checks.area`` on its report).
      - 1.025
      - 200
 
-``ring_nwell_4`` fails the area check. Its 4 um clear box grows by 0.32 um to
-whole pitches in both directions, which takes the cell 11.8 % over its
-estimate. The miss is kept as a listed miss in the tests.
+``ring_nwell_4`` misses its estimate. Its 4 um clear box grows by 0.32 um to
+whole pitches in both directions, which takes the cell 11.8 % over. The miss
+stands in the pending list at a ratio of 1.118 and in the tests as a listed
+miss. The area check fails if the cell's ratio moves by more than 1 % from the
+listed one, or if the cell no longer misses.
 
 Every ring cell is clean on the kit's DRC deck and gives an extracted netlist
 in the same run.

@@ -143,29 +143,41 @@ def pending(folder, *rows):
 
 
 def test_pending_rows_of_the_area_check_are_read(tmp_path):
-    path = pending(tmp_path, "proof:area_estimate:ring_nwell_4  11.8 % over",
+    path = pending(tmp_path, "proof:area_estimate:ring_nwell_4  ratio 1.118, 11.8 % over",
                    "proof:model  not compared yet")
-    assert area.listed_misses(path) == {"ring_nwell_4": "11.8 % over"}
+    assert area.listed_misses(path) == {"ring_nwell_4": 1.118}
+
+
+def drawn_at(folder, tech, name, scale):
+    expected = library.estimate(name, library.params_from(name), tech)
+    drawn = box_cell(folder, name, expected.width, expected.height * scale)
+    report = folder / "report.json"
+    report.write_text(json.dumps({"figures": {f"{name}.area_um2": drawn}}))
+    return report
 
 
 @pytest.mark.parametrize("scale", [1.102, 0.898])
-def test_listed_miss_does_not_fail(tmp_path, tech, scale, capsys):
-    listed = {"diffpair_4": "off by 10.2 %"}
-    expected = library.estimate("diffpair_4", library.params_from("diffpair_4"), tech)
-    drawn = box_cell(tmp_path, "diffpair_4", expected.width, expected.height * scale)
-    report = tmp_path / "report.json"
-    report.write_text(json.dumps({"figures": {"diffpair_4.area_um2": drawn}}))
-    assert area.check(["diffpair_4"], report, tmp_path, listed=listed) == []
+def test_listed_miss_at_its_ratio_does_not_fail(tmp_path, tech, scale, capsys):
+    report = drawn_at(tmp_path, tech, "diffpair_4", scale)
+    assert area.check(["diffpair_4"], report, tmp_path, listed={"diffpair_4": scale}) == []
     assert "listed miss" in capsys.readouterr().out
+
+
+# listed at 1.118: 1 % either side is 1.10682 to 1.12918
+@pytest.mark.parametrize("scale, passes", [(1.1291, True), (1.1293, False), (1.1069, True), (1.1067, False),
+                                           (3.355, False), (0.559, False)])
+def test_listed_miss_must_stay_at_its_ratio(tmp_path, tech, scale, passes, capsys):
+    report = drawn_at(tmp_path, tech, "diffpair_4", scale)
+    failures = area.check(["diffpair_4"], report, tmp_path, listed={"diffpair_4": 1.118})
+    assert failures == ([] if passes else ["diffpair_4"])
+    if not passes:
+        assert "away from the 1.118" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("scale", [1.098, 0.902])
 def test_listed_cell_within_the_tolerance_fails(tmp_path, tech, scale, capsys):
-    expected = library.estimate("diffpair_4", library.params_from("diffpair_4"), tech)
-    drawn = box_cell(tmp_path, "diffpair_4", expected.width, expected.height * scale)
-    report = tmp_path / "report.json"
-    report.write_text(json.dumps({"figures": {"diffpair_4.area_um2": drawn}}))
-    assert area.check(["diffpair_4"], report, tmp_path, listed={"diffpair_4": "stale"}) == ["diffpair_4"]
+    report = drawn_at(tmp_path, tech, "diffpair_4", scale)
+    assert area.check(["diffpair_4"], report, tmp_path, listed={"diffpair_4": scale}) == ["diffpair_4"]
     assert "must be removed" in capsys.readouterr().out
 
 
@@ -174,7 +186,7 @@ def test_listed_miss_still_needs_gds_and_signoff_to_agree(tmp_path, tech):
     drawn = box_cell(tmp_path, "diffpair_4", expected.width, expected.height * 1.2)
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"figures": {"diffpair_4.area_um2": drawn * 1.02}}))
-    assert area.check(["diffpair_4"], report, tmp_path, listed={"diffpair_4": "20 % over"}) == ["diffpair_4"]
+    assert area.check(["diffpair_4"], report, tmp_path, listed={"diffpair_4": 1.224}) == ["diffpair_4"]
 
 
 def test_row_for_a_cell_not_checked_fails(tmp_path, tech):
@@ -182,11 +194,12 @@ def test_row_for_a_cell_not_checked_fails(tmp_path, tech):
     drawn = box_cell(tmp_path, "diffpair_4", expected.width, expected.height)
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"figures": {"diffpair_4.area_um2": drawn}}))
-    assert area.check(["diffpair_4"], report, tmp_path, listed={"diffpair_2": "over"}) == ["diffpair_2"]
+    assert area.check(["diffpair_4"], report, tmp_path, listed={"diffpair_2": 1.2}) == ["diffpair_2"]
 
 
 @pytest.mark.parametrize("case, message", [
-    ("pending_area_no_reason.txt", "must name one cell and a reason"),
+    ("pending_area_no_reason.txt", "must name one cell and its ratio"),
+    ("pending_area_no_ratio.txt", "must name one cell and its ratio"),
     ("pending_area_twice.txt", "listed twice"),
 ])
 def test_garbled_pending_rows_fail(case, message):

@@ -183,6 +183,23 @@ def test_n_well_fills_the_clear_box(built, tech):
         assert (clear - region(layout, cell, tech, "NWell")).is_empty()
 
 
+# The strip needs 2.96 um with its margin, so 2 um is refused and 3 um is drawn.
+@pytest.mark.parametrize("kind", rings.KINDS)
+def test_clear_box_too_small_for_the_strip_is_refused(tmp_path, kind):
+    result = klayout_build(tmp_path, f"ring_{kind}_2")
+    assert result.returncode != 0
+    assert f"a {kind} ring cell needs a clear box of at least 2.96 um" in result.stdout + result.stderr
+    assert not (tmp_path / "gds" / f"ring_{kind}_2.gds").exists()
+
+
+def test_least_clear_box_for_the_strip_is_drawn(tmp_path):
+    names = [f"ring_{kind}_3" for kind in rings.KINDS]
+    result = klayout_build(tmp_path, ",".join(names))
+    assert result.returncode == 0, result.stdout + result.stderr
+    for name in names:
+        assert ringcheck.check_cell(tmp_path / "gds", name) == (1, [])
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_schematic_ties_the_body_to_the_ring_net(name):
     netlist = ROOT / "build" / "xschem" / f"{name}.spice"

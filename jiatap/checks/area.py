@@ -3,6 +3,7 @@
 # ============================================================================
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -63,9 +64,15 @@ def within(measured, expected, tolerance):
 
 PENDING_KEY = "proof:area_estimate"
 
+# a listed miss holds its ratio of signoff's area to the estimate this closely
+RATIO_DRIFT = 0.01
+
 
 def listed_misses(path):
-    """Cells whose estimate miss stands in the pending list, with each row's reason."""
+    """Listed ratio of every cell whose estimate miss stands in the pending list.
+
+    A row reads 'proof:area_estimate:CELL  ratio R, reason'.
+    """
     path = Path(path)
     if not path.is_file():
         raise AreaError(f"no pending list at {path}")
@@ -77,12 +84,13 @@ def listed_misses(path):
         if key != PENDING_KEY and not key.startswith(PENDING_KEY + ":"):
             continue
         cell = key.removeprefix(PENDING_KEY).removeprefix(":")
-        if not cell or not reason.strip():
-            raise AreaError(f"{path}, line {number}: a pending row of the area check must name "
-                            f"one cell and a reason ({PENDING_KEY}:CELL  reason)")
+        match = re.match(r"ratio ([0-9]+\.[0-9]+)\b", reason.strip())
+        if not cell or not match:
+            raise AreaError(f"{path}, line {number}: a pending row of the area check must name one "
+                            f"cell and its ratio ({PENDING_KEY}:CELL  ratio R, reason)")
         if cell in listed:
             raise AreaError(f"{path}, line {number}: {cell} is listed twice")
-        listed[cell] = reason.strip()
+        listed[cell] = float(match.group(1))
     return listed
 
 
@@ -91,8 +99,8 @@ def listed_misses(path):
 def check(cells, report, gds_folder, extra="", kit=None, listed=None):
     """Print the estimate beside the drawn and reported areas; return the failures.
 
-    A cell in listed may miss the tolerance as a listed miss, but then it must
-    miss, so that a stale row cannot hide a later change.
+    A cell in listed may miss the tolerance, but only at its listed ratio, so
+    that neither a stale row nor a later change of its area goes unseen.
     """
     listed = dict(listed or {})
     failures = []
@@ -114,15 +122,20 @@ def check(cells, report, gds_folder, extra="", kit=None, listed=None):
         print(f"{cell:<16}{expected.area:>11.1f}{drawn:>11.1f}{signed:>11.1f}{ratio:>8.3f}  "
               f"{expected.longest.name}")
         missed = not within(signed, expected.area, TOLERANCE)
+        row = f"pending row {PENDING_KEY}:{cell}"
         if missed and cell in listed:
-            print(f"{'':<16}listed miss: estimate off by more than {TOLERANCE:.0%} "
-                  f"(pending row {PENDING_KEY}:{cell})")
+            if abs(ratio / listed[cell] - 1) <= RATIO_DRIFT:
+                print(f"{'':<16}listed miss: estimate off by more than {TOLERANCE:.0%} ({row}, "
+                      f"ratio {listed[cell]:.3f})")
+            else:
+                print(f"{'':<16}ratio {ratio:.3f} is more than {RATIO_DRIFT:.0%} away from the "
+                      f"{listed[cell]:.3f} of {row}")
+                failures.append(cell)
         elif missed:
             print(f"{'':<16}estimate off by more than {TOLERANCE:.0%}")
             failures.append(cell)
         elif cell in listed:
-            print(f"{'':<16}estimate within {TOLERANCE:.0%}, so pending row "
-                  f"{PENDING_KEY}:{cell} must be removed")
+            print(f"{'':<16}estimate within {TOLERANCE:.0%}, so {row} must be removed")
             failures.append(cell)
         if not within(drawn, signed, AGREEMENT):
             print(f"{'':<16}GDS bounding box and signoff area differ by more than {AGREEMENT:.0%}")
@@ -140,7 +153,7 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--params", default="")
     parser.add_argument("--kit")
-    parser.add_argument("--pending", help="pending list whose proof:area_estimate:CELL rows are listed misses")
+    parser.add_argument("--pending", help="pending list whose proof:area_estimate:CELL rows are listed misses at their ratio")
     arguments = parser.parse_args(argv)
     try:
         listed = listed_misses(arguments.pending) if arguments.pending else {}

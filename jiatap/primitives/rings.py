@@ -288,6 +288,8 @@ def enclosed(layout, route, tech, kind, promised):
     route.cell.insert(pya.DCellInstArray(geometry.cell.cell_index(), pya.DTrans(dx, dy)))
     s0, s1 = round(ay0 + dy, 4), round(ay1 + dy, 4)
     gate_y, rail_y = round(s1 + gap, 4), round(s0 - gap, 4)
+    outline = (ax0 + dx, rail_y - pad, ax1 + dx, gate_y + pad)
+    keep_clear(tech, kind, promised, outline)
     xs = [round(x + dx, 4) for x in strip.diffusion_x]
     for finger in strip.fingers:
         finger.x = round(finger.x + dx, 4)
@@ -319,3 +321,28 @@ def enclosed(layout, route, tech, kind, promised):
     route.label("Metal1", TIED_PORTS[0], Box(gate_line.x0, gate_line.y0, gate_line.x0 + PIN, gate_line.y1))
     route.label("Metal1", TIED_PORTS[1], Box(drain - column, s0, drain + column, s1))
     return strip, list(TIED_PORTS)
+
+
+def strip_margin(tech, kind):
+    """Space from the enclosed strip to the clear box.
+
+    In the p+ ring the n+ strip keeps the implant and diffusion spacings to
+    the ring. In the n-well ring the strip keeps the well enclosure of a
+    pmos, as if the clear box were its own well.
+    """
+    rule = tech.rule
+    if kind == "psub":
+        return max(rule("pSD_b"), rule("pSD_j"), rule("Act_b"), rule("M1_b"))
+    return rule("NW_c")
+
+
+def keep_clear(tech, kind, promised, outline):
+    """Refuse a clear box too small for the strip, its lines and its margin."""
+    margin = strip_margin(tech, kind)
+    x0, y0, x1, y1 = outline
+    cx0, cy0, cx1, cy1 = promised.inner
+    if x0 - cx0 < margin - 1e-9 or cx1 - x1 < margin - 1e-9 or y0 - cy0 < margin - 1e-9 \
+            or cy1 - y1 < margin - 1e-9:
+        need = max(x1 - x0, y1 - y0) + 2 * margin
+        raise ParameterError(f"a {kind} ring cell needs a clear box of at least {need:.2f} um for its "
+                             f"strip, and this one is {cx1 - cx0:.2f} x {cy1 - cy0:.2f} um")

@@ -48,8 +48,8 @@ in `signoff/pending`, the list of what is not met or not built yet.
 The project's own checks use the same list. After the sign-off, `make test` sets the hand
 estimate of every primitive's area beside the area that signoff reports and fails a cell
 more than 10 % away. A cell that misses stands in `signoff/pending` as
-`proof:area_estimate:CELL` with its figure, and the check then fails if that cell no
-longer misses.
+`proof:area_estimate:CELL` with its ratio, and the check then fails if that cell no
+longer misses or if its ratio moves by more than 1 %.
 
 ## 3 Layout
 
