@@ -718,7 +718,12 @@ pending rows ``faults:stage17_starver`` and ``layout:tdc``.
 A review of the landed primitives found seven faults that stood between the
 primitives' sign-off and SIGNOFF PASS or weakened a check that the project
 writes. Findings 42 to 48 are those seven. Findings 49 and 50 were found while
-they were mended. The table below lists them.
+they were mended. The ring cells with their enclosed strip, the ``ring_untied``
+fault and the area check's pending rows change the primitives, so one reader
+who had no part in the change read the requirements, the plan's primitives
+and proof sections and the change, after it was built, and rebuilt ring cells
+from 1 to 12 um with and without their contacts. Findings 51 to 53 are the
+reader's. The table below lists them.
 
 .. list-table::
    :header-rows: 1
@@ -845,3 +850,34 @@ they were mended. The table below lists them.
      - Written in words.
      - Run rowdocs-20261223 (docutils parse of every document, clean; not
        in CI).
+   * - 51
+     - A pending row of the area check let its cell's area move by any
+       amount. A ``ring_nwell_4`` drawn at 103.7 um2 (ratio 3.355) or at
+       17.3 um2 (ratio 0.559), with signoff's figure to match, passed the
+       area check as a listed miss.
+     - serious
+     - The row holds the cell's ratio (1.118 for ``ring_nwell_4``), and the
+       check fails when the measured ratio moves by more than 1 % from it,
+       as well as when the cell no longer misses.
+     - ``tests/test_area.py`` (ratios just inside and just past 1 % on
+       each side of 1.118, 3.355 and 0.559, a row without a ratio). Run
+       ci-20261223-b.
+   * - 52
+     - The ring cells still took any clear size that the ring alone allows
+       (0.31 um for ``psub``, 0.62 um for ``nwell``), but the enclosed strip
+       is 2.34 um wide. ``ring_psub_2`` failed DRC (pSD.j, Cnt.b, Cnt.g1 and
+       Cnt.g2) while its LVS passed, and at 1 um LVS shorted ``G`` to
+       ``VSS``.
+     - minor
+     - A ring cell refuses a clear box under the strip's outline with
+       0.31 um on every side (2.96 um), with an error that names both sizes.
+       The cells of 4, 8 and 16 um are unchanged.
+     - Ring cell tests (2 um refused and 3 um drawn for both kinds). Run
+       ring-least-20261223 (``ring_psub_3`` and ``ring_nwell_3`` clean in
+       DRC and LVS).
+   * - 53
+     - The rings datasheet said that ``ring_nwell_4`` fails the area check,
+       while the check prints it as a listed miss and passes.
+     - minor
+     - The datasheet describes the pending row and its ratio.
+     - Rings, section 3.
