@@ -11,6 +11,7 @@ from ..pcell import ParameterError
 from .. import cells as library
 from ..tech import KitError, Tech
 from .estimates import AreaError
+from .ringcheck import open_cell
 
 TOLERANCE = 0.10      # estimate against the drawn bounding box
 AGREEMENT = 0.01      # GDS bounding box against signoff's figure
@@ -19,18 +20,7 @@ AGREEMENT = 0.01      # GDS bounding box against signoff's figure
 # ---------------------------------------------------------------- measured
 
 def gds_area(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise AreaError(f"no layout at {path}")
-    import klayout.db as db
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AreaError(f"layout {path} cannot be read: {error}") from None
-    found = layout.cell(cell)
-    if found is None:
-        raise AreaError(f"layout {path} has no cell {cell}")
+    _, found = open_cell(path, cell, AreaError)
     box = found.dbbox()
     if box.empty():
         raise AreaError(f"cell {cell} in {path} is empty")

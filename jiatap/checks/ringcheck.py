@@ -18,20 +18,25 @@ class RingCheckError(ValueError):
 
 # ---------------------------------------------------------------- inputs
 
-def read_layout(path, cell):
+def open_cell(path, cell, error):
+    """Layout and top cell of a GDS file; error(text) is raised for a missing or bad one."""
     path = Path(path)
     if not path.is_file():
-        raise RingCheckError(f"{cell}: no layout at {path}")
+        raise error(f"no layout at {path}")
     import klayout.db as db
     layout = db.Layout()
     try:
         layout.read(str(path))
-    except RuntimeError as error:
-        raise RingCheckError(f"{cell}: layout {path} cannot be read: {error}") from None
+    except RuntimeError as reason:
+        raise error(f"layout {path} cannot be read: {reason}") from None
     top = layout.cell(cell)
     if top is None:
-        raise RingCheckError(f"{cell}: layout {path} has no cell {cell}")
+        raise error(f"layout {path} has no cell {cell}")
     return layout, top
+
+
+def read_layout(path, cell):
+    return open_cell(path, cell, lambda text: RingCheckError(f"{cell}: {text}"))
 
 
 def read_promises(path, cell):

@@ -7,6 +7,7 @@ from fractions import Fraction
 from ..pcell import MOS_KINDS, ParameterError, check_mos, overrides
 from ..route import Router
 from ..tech import Tech
+from .rings import device_clearance
 from .row import Device, row
 
 # finger width and gate length of the unit transistor by kind (um)
@@ -358,8 +359,7 @@ def ring_margin(tech, kind):
     """
     if kind == "pmos":
         return 0.0
-    rule = tech.rule
-    return max(rule("pSD_b"), rule("pSD_j"), rule("Act_b"), rule("M1_b"))
+    return device_clearance(tech)
 
 
 def via2(route, tech, x, y):

@@ -323,17 +323,19 @@ def enclosed(layout, route, tech, kind, promised):
     return strip, list(TIED_PORTS)
 
 
+def device_clearance(tech):
+    """Space from n+ devices and their wiring to the clear box of a p+ ring."""
+    rule = tech.rule
+    return max(rule("pSD_b"), rule("pSD_j"), rule("Act_b"), rule("M1_b"))
+
+
 def strip_margin(tech, kind):
     """Space from the enclosed strip to the clear box.
 
-    In the p+ ring the n+ strip keeps the implant and diffusion spacings to
-    the ring. In the n-well ring the strip keeps the well enclosure of a
-    pmos, as if the clear box were its own well.
+    In the n-well ring the strip keeps the well enclosure of a pmos, as if
+    the clear box were its own well.
     """
-    rule = tech.rule
-    if kind == "psub":
-        return max(rule("pSD_b"), rule("pSD_j"), rule("Act_b"), rule("M1_b"))
-    return rule("NW_c")
+    return device_clearance(tech) if kind == "psub" else tech.rule("NW_c")
 
 
 def keep_clear(tech, kind, promised, outline):
