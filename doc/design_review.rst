@@ -765,14 +765,16 @@ reader's. The table below lists them.
      - The second checks of the mirror, pair and npn figures read only
        committed logs and a made-up netlist, so a layout change never
        reached them. A pair bench log with 16.1 fF on one drain, 5.7 %
-       above the summed 15.229 fF, left ``make test`` passing.
+       above the summed 15.229 fF, could not fail ``make test``, which read
+       no log of its own sign-off.
      - serious
      - ``make test`` runs the three scripts (``make secondcheck``) on the
        logs and extracted netlists of the sign-off run it has just made.
        Every script runs, and any disagreement or missing input fails.
      - ``tests/test_secondcheck.py`` (all agree, each input missing, a
-       halved mirror ratio, swapped drains and collectors). Run
-       ci-20261223-a (hand ratio 4.0000 against 4.0002, drains 15.229 fF
+       halved mirror ratio, swapped drains and collectors). A planted copy
+       of the outputs of run secondcheck-20261223 with that 16.1 fF log,
+       which failed the target. Run ci-20261223-a (hand ratio 4.0000 against 4.0002, drains 15.229 fF
        summed against 15.251 and 15.252 fF, collectors 2.2390 fF against
        2.2390 fF).
    * - 45
@@ -854,7 +856,8 @@ reader's. The table below lists them.
      - A pending row of the area check let its cell's area move by any
        amount. A ``ring_nwell_4`` drawn at 103.7 um2 (ratio 3.355) or at
        17.3 um2 (ratio 0.559), with signoff's figure to match, passed the
-       area check as a listed miss.
+       area check as a listed miss (the reader's run, named here
+       review-area-20261223).
      - serious
      - The row holds the cell's ratio (1.118 for ``ring_nwell_4``), and the
        check fails when the measured ratio moves by more than 1 % from it,
@@ -867,7 +870,8 @@ reader's. The table below lists them.
        (0.31 um for ``psub``, 0.62 um for ``nwell``), but the enclosed strip
        is 2.34 um wide. ``ring_psub_2`` failed DRC (pSD.j, Cnt.b, Cnt.g1 and
        Cnt.g2) while its LVS passed, and at 1 um LVS shorted ``G`` to
-       ``VSS``.
+       ``VSS`` (the reader's ring cells of 1 to 12 um, named here
+       review-sizes-20261223).
      - minor
      - A ring cell refuses a clear box under the strip's outline with
        0.31 um on every side (2.96 um), with an error that names both sizes.

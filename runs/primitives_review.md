@@ -19,6 +19,8 @@ The table below names each run, what it ran and what it gave.
 | fresh-make-20261223 | 0bfc7af, fresh clone, `make -j4` alone | `signoff run signoff/primitives.toml` | SIGNOFF PASS, faults 2 of 2 in 71 s (the fault copy made its own Python environment) |
 | pdk-leak-20261223 | b256908's Makefile against the mended one, `PDK=sky130A` in the environment | `make -j8 netlists` | old Makefile: Tcl_AppInit() error from the kit's xschemrc; mended: no such line |
 | ring-least-20261223 | 740dce6's generator in a scratch copy, cells `ring_psub_3` and `ring_nwell_3` | `signoff run --only drc,lvs` on a scratch configuration | DRC and LVS clean on both |
+| review-area-20261223 | the area check of a2255e6 in the reader's scratch clone, ring_nwell_4 redrawn at 103.7 and 17.3 um2 with signoff figures to match | `python -m jiatap.checks.area --pending signoff/pending ring_nwell_4` | both passed as a listed miss before the listed ratio was read (finding 51) |
+| review-sizes-20261223 | the ring cell generator of a2255e6, cells of 1 to 12 um in the reader's scratch clone | `signoff run --only drc,lvs` on a scratch configuration | ring_psub_2 failed DRC with LVS clean, ring_psub_1 and ring_nwell_1 failed DRC and LVS, 3 um and up (psub) and 2 um and up (nwell) clean (finding 52) |
 | ci-20261223-a | 3570ec7 | `.ci/run` | exit 0 in 4 min 42 s, SIGNOFF PASS |
 | ci-20261223-b | 740dce6 | `.ci/run` | exit 0 in 4 min 38 s, 731 tests passed and 5 xfailed, SIGNOFF PASS |
 
