@@ -23,6 +23,7 @@ TRIM_BITS = 3
 RPPD_HEAD_OHM_UM = 70.0
 RPPD_SHEET_OHM = 260.0
 RPPD_WIDTH_DELTA_UM = 0.006
+RESISTOR_STEP_UM = 0.5
 
 
 class SizingError(ValueError):
@@ -185,7 +186,7 @@ def line(measured, targets):
     ]
 
     # stage at tt for the target LSB
-    bias = number("stage.bias_72ps_ua")
+    bias = number(f"stage.bias_72ps_ua.{TYPICAL}")
     delay = stage_delay(measured, TYPICAL, bias)
     floor = number(f"stage.floor_ps.{TYPICAL}")
     sizes.append(Size("line", "stage_bias_ua", bias, "uA",
@@ -362,19 +363,25 @@ def bias(measured, targets, line_sizes):
     resistance = vgs / (targets.reference_ua * 1e-6)
     segments = targets.resistor_segments
     width = targets.resistor_width_um
-    segment = round(rppd_length(resistance / segments, width), 1)
+    exact = rppd_length(resistance / segments, width)
+    segment = round(exact / RESISTOR_STEP_UM) * RESISTOR_STEP_UM
+    drawn = number("reference.segment_um")
+    if abs(drawn - segment) > RESISTOR_STEP_UM / 2:
+        raise SizingError(f"the reference run {run} drew {drawn:g} um segments, the sizing gives {segment:g} um; "
+                          f"run the trim study again")
     sizes.append(Size("bias", "r_segment_um", segment, "um",
-                      f"R = Vgs / Iref = {vgs:.3f} V / {targets.reference_ua:g} uA = {resistance / 1e3:.1f} kohm "
-                      f"in {segments} rppd segments of {width:g} um", run, spice="l_rref"))
+                      f"R = Vgs / Iref = {vgs:.4f} V / {targets.reference_ua:g} uA = {resistance / 1e3:.2f} kohm "
+                      f"in {segments} rppd segments of {width:g} um, {exact:.2f} um each", run, spice="l_rref"))
     sizes.append(Size("bias", "r_width_um", width, "um", "rppd spread 10 % against 25 % for rhigh",
                       "architecture plan, section 4.5", spice="w_rref"))
-    for name, key in (("sense_n", "sense"), ("cascode_n", "follower")):
+    study = measured.run("reference_study")
+    spread = number("reference_study.spread")
+    for name, key, reason in (("sense_n", "sense", f"smallest spread of need / Iref, {spread:.3f}"),
+                              ("follower_n", "follower", "wide, so its Vgs stays near threshold for headroom")):
         for dimension in ("w", "l"):
-            value = number(f"reference.{key}_{dimension}_um")
-            sizes.append(Size("bias", f"{name}_{dimension}_um", value, "um",
-                              "smallest corner spread of need / Iref in the reference study"
-                              if key == "sense" else "wide, so its Vgs stays near threshold for headroom",
-                              run, spice=f"{dimension}_{name}"))
+            value = number(f"reference_study.{key}_{dimension}_um")
+            sizes.append(Size("bias", f"{name}_{dimension}_um", value, "um", reason, study,
+                              spice=f"{dimension}_{name}"))
 
     # trim mirror
     trim = choose_trim(measured, targets)
