@@ -28,9 +28,9 @@ def test_library_cells():
     small, large, trim = (params_from(name) for name in CELLS)
     assert (small.kind, small.reference, small.outputs, small.rows) == ("nmos", 1, (1,), 1)
     assert (large.kind, large.reference, large.outputs, large.rows) == ("nmos", 1, (4,), 2)
-    assert (trim.kind, trim.reference, trim.outputs, trim.rows) == ("pmos", 1, (1, 2, 4), 2)
+    assert (trim.kind, trim.reference, trim.outputs, trim.rows) == ("pmos", 7, (4, 1, 2, 4), 2)
     assert port_names(large) == ["IN", "OUT"]
-    assert port_names(trim) == ["IN", "OUT1", "OUT2", "OUT4"]
+    assert port_names(trim) == ["IN", "BASE", "OUT1", "OUT2", "OUT4"]
     assert (small.rail, trim.rail) == ("VSS", "VDD")
 
 
@@ -44,6 +44,11 @@ def test_overrides_are_read():
     assert params.reference == 2
     assert params.finger_width == pytest.approx(2.5)
     assert params.ring is False
+    # new weights name their ports by weight again
+    assert port_names(params) == ["IN", "OUT2", "OUT3", "OUT6"]
+    kept = params_from("mirror_trim", "reference=5,rows=1")
+    assert (kept.reference, kept.rows) == (5, 1)
+    assert port_names(kept) == ["IN", "BASE", "OUT1", "OUT2", "OUT4"]
     # the pmos unit stays where only the kind changes
     assert params_from("mirror_1x1", "kind=pmos").length == pytest.approx(1.0)
 
@@ -56,6 +61,8 @@ def test_overrides_are_read():
     ("mirror_trim", "finger_width=wide"),
     ("mirror_trim", "outputs=1/two/4"),
     ("mirror_trim", "ring=maybe"),
+    ("mirror_trim", "rows=two"),
+    ("mirror_trim", "names=A/B/C/D"),
 ])
 def test_unknown_names_and_garbled_overrides_are_refused(name, text):
     with pytest.raises(ParameterError):
@@ -69,6 +76,13 @@ def test_unknown_names_and_garbled_overrides_are_refused(name, text):
     ({"outputs": (2.5,)}, "weight"),
     ({"outputs": ()}, "output"),
     ({"outputs": (2, 2)}, "differ"),
+    ({"outputs": (4, 4), "names": ("BASE",)}, "1 port names"),
+    ({"outputs": (4, 4), "names": ("BASE", "BASE")}, "distinct"),
+    ({"outputs": (4, 4), "names": ("BASE", "IN")}, "distinct"),
+    ({"outputs": (4, 4), "names": ("BASE", "VSS")}, "distinct"),
+    ({"outputs": (4, 4), "names": ("BASE", "OUT 4")}, "identifiers"),
+    ({"rows": 3}, "row count"),
+    ({"rows": -1}, "row count"),
     ({"fingers": 3}, "even"),
     ({"fingers": 0}, "even"),
     ({"length": 0.125}, "gate length"),
@@ -83,6 +97,12 @@ def test_wrong_kit_is_refused():
         Tech(params_from("mirror_1x4", "kit=nokit").kit)
 
 
+def test_equal_weights_pass_under_their_own_names(tech):
+    params = MirrorParams(kind="pmos", outputs=(4, 4), names=("BASE", "OUT4"))
+    params.check(tech)
+    assert port_names(params) == ["IN", "BASE", "OUT4"]
+
+
 # four buses need 2 x 0.145 um of via2 enclosure and three 0.41 um pitches
 def test_finger_width_just_under_the_bus_span_is_refused(tech):
     assert bus_span(tech, 4) == pytest.approx(1.52)
@@ -91,11 +111,26 @@ def test_finger_width_just_under_the_bus_span_is_refused(tech):
         MirrorParams(kind="pmos", outputs=(1, 2, 4), finger_width=1.5).check(tech)
 
 
+# the trim mirror's five buses take 2 x 0.145 + 4 x 0.41 = 1.93 um of its 2 um finger
+def test_trim_finger_holds_five_buses(tech):
+    assert bus_span(tech, 5) == pytest.approx(1.93)
+    params_from("mirror_trim").check(tech)
+    params_from("mirror_trim", "finger_width=1.93").check(tech)
+    with pytest.raises(ParameterError, match="needs 1.930 um"):
+        params_from("mirror_trim", "finger_width=1.925").check(tech)
+
+
 def test_two_rows_start_just_past_one_to_two():
     assert MirrorParams(outputs=(2,)).rows == 1
     assert MirrorParams(outputs=(3,)).rows == 2
     assert MirrorParams(reference=2, outputs=(4,)).rows == 1
     assert MirrorParams(reference=2, outputs=(5,)).rows == 2
+
+
+def test_given_rows_override_the_ratio():
+    assert MirrorParams(outputs=(4,), rows=1).rows == 1
+    assert MirrorParams(outputs=(1,), rows=2).rows == 2
+    assert MirrorParams(reference=7, outputs=(4, 1, 2, 4)).rows == 1
 
 
 # ---------------------------------------------------------------- pattern
@@ -111,11 +146,12 @@ def test_one_to_one_is_abba():
     assert pattern(params_from("mirror_1x1")) == [[0, 1, 1, 0]]
 
 
-@pytest.mark.parametrize("reference, outputs", [
-    (1, (1,)), (1, (4,)), (1, (1, 2, 4)), (1, (4, 2, 1)), (2, (3,)), (3, (2,)), (1, (7, 3)), (1, (3, 7)),
+@pytest.mark.parametrize("reference, outputs, rows", [
+    (1, (1,), 0), (1, (4,), 0), (1, (1, 2, 4), 0), (1, (4, 2, 1), 0), (2, (3,), 0), (3, (2,), 0),
+    (1, (7, 3), 0), (1, (3, 7), 0), (7, (4, 1, 2, 4), 2), (7, (4, 1, 2, 4), 1), (7, (4, 2, 1, 4), 2),
 ])
-def test_every_device_shares_the_centre(reference, outputs):
-    params = MirrorParams(reference=reference, outputs=outputs)
+def test_every_device_shares_the_centre(reference, outputs, rows):
+    params = MirrorParams(reference=reference, outputs=outputs, rows=rows)
     rows = pattern(params)
     width = len(rows[0])
     assert all(len(order) == width for order in rows)
@@ -125,7 +161,7 @@ def test_every_device_shares_the_centre(reference, outputs):
         assert centroid(rows, device) == centre
 
 
-@pytest.mark.parametrize("weights", [(1, 4), (4, 1), (1, 1, 2, 4), (4, 2, 1, 1)])
+@pytest.mark.parametrize("weights", [(1, 4), (4, 1), (1, 1, 2, 4), (4, 2, 1, 1), (7, 4, 1, 2, 4)])
 def test_spread_places_each_device_by_weight(weights):
     order = spread(weights)
     assert [order.count(device) for device in range(len(weights))] == list(weights)
@@ -133,8 +169,13 @@ def test_spread_places_each_device_by_weight(weights):
 
 def test_trim_mirror_rows():
     rows = pattern(params_from("mirror_trim"))
-    assert rows[0] == [3, 2, 3, 0, 1, 3, 2, 3]
+    assert rows[0] == [0, 1, 4, 0, 3, 0, 1, 4, 0, 2, 1, 0, 4, 3, 0, 1, 4, 0]
     assert rows[1] == rows[0][::-1]
+
+
+def test_one_row_trim_mirror_is_the_half_and_its_mirror_image():
+    half = pattern(params_from("mirror_trim"))[0]
+    assert pattern(params_from("mirror_trim", "rows=1")) == [half + half[::-1]]
 
 
 def test_dummy_units_end_every_strip_and_sources_are_shared():
@@ -163,7 +204,7 @@ def test_schematic_repeats_every_unit_without_a_multiplier():
     import mirrors
     text = mirrors.schematic("mirror_trim")
     names = re.findall(r"name=(M\w+)", text)
-    for net, units in (("IN", 2), ("OUT1", 2), ("OUT2", 4), ("OUT4", 8)):
+    for net, units in (("IN", 14), ("BASE", 8), ("OUT1", 2), ("OUT2", 4), ("OUT4", 8)):
         assert len([name for name in names if name.startswith(f"M{net}_")]) == units
     # four dummy units and four end fingers
     assert len([name for name in names if name.startswith(("MD", "ME"))]) == 8
@@ -192,6 +233,25 @@ def test_estimate_of_the_one_to_four_mirror_by_hand(tech):
     assert ringed.area == pytest.approx(211.6296)
 
 
+def test_estimate_of_the_trim_mirror_by_hand(tech):
+    # Kit rules (um): NW_c 0.31, NW_e 0.24, and those of the 1:4 cell above.
+    # Two rows of 18 units, a dummy unit at both ends, two fingers a unit and
+    # two end fingers: 42 fingers a row at 1 + 0.16 + 2 x 0.11 = 1.38 um.
+    result = estimate(params_from("mirror_trim", "ring=0"), tech)
+    assert [strip.fingers for strip in result.strips] == [42, 42]
+    # 42 x 1.38 + 0.30 of diffusion ends + 2 x 0.31 of well
+    assert result.width == pytest.approx(58.88)
+    # a row is the 2 um finger, the 0.30 tie, a 0.44 track and 0.24 of well,
+    # and one 0.44 track of the gate line is shared
+    assert result.height == pytest.approx(6.40)
+
+    # the n-well ring is 0.30 + 2 x 0.24 wide on every side, 1.56 um in all
+    ringed = estimate(params_from("mirror_trim"), tech)
+    assert ringed.width == pytest.approx(60.44)
+    assert ringed.height == pytest.approx(7.96)
+    assert ringed.area == pytest.approx(481.1024)
+
+
 def test_estimate_grows_by_the_pitch_of_two_units(tech):
     small = estimate(params_from("mirror_1x3", "ring=0"), tech)
     large = estimate(params_from("mirror_1x5", "ring=0"), tech)
@@ -217,7 +277,7 @@ def boxes(layout, cell, layer, datatype=0):
 @pytest.mark.parametrize("name, ports", [
     ("mirror_1x1", {"IN", "OUT", "VSS"}),
     ("mirror_1x4", {"IN", "OUT", "VSS"}),
-    ("mirror_trim", {"IN", "OUT1", "OUT2", "OUT4", "VDD"}),
+    ("mirror_trim", {"IN", "BASE", "OUT1", "OUT2", "OUT4", "VDD"}),
 ])
 def test_ports_are_labelled_on_metal(drawn, name, ports):
     layout, cell = read(drawn, name)
@@ -266,6 +326,8 @@ def test_drawn_area_is_within_the_estimate(drawn, name, tech):
 @pytest.mark.parametrize("cells, params", [
     ("mirror_1x0", ""),
     ("mirror_trim", "finger_width=1.5"),
+    ("mirror_trim", "finger_width=1.9"),
+    ("mirror_trim", "rows=3"),
     ("mirror_1x4", "fingers=3"),
     ("mirror_1x4", "kit=nokit"),
     ("mirror_1x4,mirror_x", ""),

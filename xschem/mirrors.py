@@ -13,8 +13,17 @@ HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {
 SUMMARY = {
     "mirror_1x1": "nmos mirror 1:1, one row ABBA",
     "mirror_1x4": "nmos mirror 1:4, two rows on one centroid",
-    "mirror_trim": "pmos trim mirror, reference and groups of 1, 2 and 4 on one centroid",
 }
+
+
+def summary(name, params):
+    """Named outputs are listed with their weights, which come from the generator's cell entry."""
+    if name in SUMMARY:
+        return SUMMARY[name]
+    if not params.names:
+        return "current mirror"
+    groups = ", ".join(f"{net} {weight}" for net, weight in zip(params.names, params.outputs))
+    return f"{params.kind} trim mirror, weights IN {params.reference}, {groups} on one centroid"
 
 
 def microns(value):
@@ -41,7 +50,7 @@ def schematic(name):
     rail = params.rail
     kind = params.kind
     unit_width = params.fingers * params.finger_width
-    lines = [f"T {{{name}.sch : {SUMMARY.get(name, 'current mirror')}, written by mirrors.py}} "
+    lines = [f"T {{{name}.sch : {summary(name, params)}, written by mirrors.py}} "
              "0 -300 0 0 0.4 0.4 {}",
              f"T {{One instance per unit transistor of the layout, row by row, with the dummy units and "
              f"end fingers tied to {rail}.}} 0 -260 0 0 0.25 0.25 {{}}"]

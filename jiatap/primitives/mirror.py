@@ -18,14 +18,15 @@ UNITS = {
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 RING_KINDS = {"nmos": "psub", "pmos": "nwell"}
 
-# cells of the library: kind, reference weight and output weights
+# cells of the library
 CELLS = {
-    "mirror_1x1": ("nmos", 1, (1,)),
-    "mirror_1x4": ("nmos", 1, (4,)),
-    "mirror_trim": ("pmos", 1, (1, 2, 4)),
+    "mirror_1x1":  {"kind": "nmos", "reference": 1, "outputs": (1,)},
+    "mirror_1x4":  {"kind": "nmos", "reference": 1, "outputs": (4,)},
+    "mirror_trim": {"kind": "pmos", "reference": 7, "outputs": (4, 1, 2, 4),
+                    "names": ("BASE", "OUT1", "OUT2", "OUT4"), "rows": 2},
 }
 
-# ratios above this go on two rows
+# ratios above this go on two rows, unless the rows are given
 ONE_ROW_RATIO = 2
 
 # label length (um)
@@ -37,6 +38,8 @@ class MirrorParams:
     kind: str = "nmos"
     reference: int = 1               # weight of the diode device on IN
     outputs: tuple = (1,)            # weight of every output device
+    names: tuple = ()                # port of every output; empty names them by weight
+    rows: int = 0                    # 0 picks by the largest ratio
     finger_width: float = 0.0        # 0 takes the kind's unit
     length: float = 0.0
     fingers: int = 2                 # fingers of one unit transistor
@@ -49,6 +52,10 @@ class MirrorParams:
             self.finger_width = self.finger_width or width
             self.length = self.length or length
         self.outputs = tuple(self.outputs)
+        self.names = tuple(self.names)
+        whole = all(isinstance(weight, int) for weight in self.weights)
+        if self.rows == 0 and self.outputs and whole:
+            self.rows = 1 if max(self.outputs) <= ONE_ROW_RATIO * self.reference else 2
 
     @property
     def rail(self):
@@ -57,10 +64,6 @@ class MirrorParams:
     @property
     def weights(self):
         return (self.reference,) + self.outputs
-
-    @property
-    def rows(self):
-        return 1 if max(self.outputs) <= ONE_ROW_RATIO * self.reference else 2
 
     def check(self, tech):
         """Every parameter is checked before anything is drawn."""
@@ -71,8 +74,18 @@ class MirrorParams:
         for weight in self.weights:
             if isinstance(weight, bool) or not isinstance(weight, int) or weight < 1:
                 raise ParameterError(f"unit weight {weight!r} must be a whole number of at least 1")
-        if len(set(self.outputs)) != len(self.outputs):
+        if self.names:
+            if len(self.names) != len(self.outputs):
+                raise ParameterError(f"{len(self.names)} port names {self.names} for "
+                                     f"{len(self.outputs)} outputs")
+            taken = ["IN", self.rail] + list(self.names)
+            if len(set(taken)) != len(taken) or not all(str(name).isidentifier() for name in self.names):
+                raise ParameterError(f"port names {self.names} must be distinct identifiers other than "
+                                     f"IN and {self.rail}")
+        elif len(set(self.outputs)) != len(self.outputs):
             raise ParameterError(f"output weights {self.outputs} must differ, since they name the ports")
+        if self.rows not in (1, 2):
+            raise ParameterError(f"row count {self.rows!r} must be 1 or 2")
         if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 2 \
                 or self.fingers % 2:
             raise ParameterError(f"unit finger count {self.fingers!r} must be even, so the sources are outside")
@@ -86,21 +99,27 @@ class MirrorParams:
 def params_from(name, text=""):
     """Parameters of mirror_1x1, mirror_1x4, mirror_1xN or mirror_trim, with overrides."""
     if name in CELLS:
-        kind, reference, outputs = CELLS[name]
+        values = dict(CELLS[name])
     else:
         prefix, _, ratio = name.partition("_1x")
         if prefix != "mirror" or not ratio.isdigit() or int(ratio) < 1:
             raise ParameterError(f"unknown cell '{name}' (expected mirror_1xN or mirror_trim)")
-        kind, reference, outputs = "nmos", 1, (int(ratio),)
-    values = {"kind": kind, "reference": reference, "outputs": outputs}
-    values.update(overrides(text, MirrorParams, "mirror"))
+        values = {"kind": "nmos", "reference": 1, "outputs": (int(ratio),)}
+
+    # new output weights name their ports by weight again
+    changed = overrides(text, MirrorParams, "mirror", fixed=("names",))
+    if "outputs" in changed:
+        values.pop("names", None)
+    values.update(changed)
     return MirrorParams(**values)
 
 
 # ---------------------------------------------------------------- pattern
 
 def port_names(params):
-    """IN for the diode, OUT for a lone output, OUTn by weight for several."""
+    """IN for the diode, then the given names, else OUT for a lone output and OUTn by weight."""
+    if params.names:
+        return ["IN"] + list(params.names)
     if len(params.outputs) == 1:
         return ["IN", "OUT"]
     return ["IN"] + [f"OUT{weight}" for weight in params.outputs]
