@@ -88,10 +88,12 @@ signoff: all $(VENV)/bin/python
 	  --pending signoff/pending $(CELLS) || status=1; \
 	exit $$status
 
-# The hand ratio and the summed capacitances against the figures of the
-# sign-off run just made. Every script runs, and any one that disagrees or
-# cannot read its input fails the target.
+# The hand ratio, the trim unit counts and the summed capacitances against
+# the figures of the sign-off run just made. Every script runs, and any one
+# that disagrees or cannot read its input fails the target.
+TRIMLOGS     := $(foreach corner,tt_27 ss_m40 ff_125,$(SIGNED)/spec/trim/$(corner)/run.log)
 SECONDCHECKS := "mirror_hand.py check $(SIGNED)/spec/mirror/tt_27/run.log" \
+                "trim_hand.py check $(TRIMLOGS)" \
                 "pair_caps.py check $(SIGNED)/netlists/diffpair_8.spice $(SIGNED)/spec/pair/tt_27/run.log" \
                 "npn_caps.py $(SIGNED)/netlists/npn_pair_4.spice $(SIGNED)/spec/npn/tt_27/run.log"
 

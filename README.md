@@ -22,8 +22,9 @@ Two commands build and check everything on a fresh machine:
 `make test` makes its own Python environment in `build/venv` (numpy, scipy, klayout and
 pytest from PyPI). Its second checks (`make secondcheck`) run after the sign-off and read
 that run's logs and extracted netlists in `build/signoff/primitives`. The hand ratio of
-`mirror_1x4`, the summed drain capacitances of `diffpair_8` and the summed collector wiring
-of `npn_pair_4` must agree with the bench figures, and a missing log or netlist fails. CI
+`mirror_1x4`, the unit counts of the eight trim codes of `mirror_trim` at the three corners,
+the summed drain capacitances of `diffpair_8` and the summed collector wiring of
+`npn_pair_4` must agree with the bench figures, and a missing log or netlist fails. CI
 runs `.ci/run`, which installs the Debian packages, calls `make test` and prints
 `signoff/pending`.
 
