@@ -80,6 +80,19 @@ def test_estimate_grows_by_one_stage_pitch_a_stage(tech):
     assert large.area - small.area == pytest.approx(28 * 2.55 * small.height)
 
 
+def test_trim_estimate_follows_the_given_rows(tech):
+    # One row holds all 36 units and two dummy units, 78 fingers at 1.38 um,
+    # with 0.30 of diffusion ends, 0.62 of well and the 1.56 um n-well ring.
+    # The row is 2.0 + 0.30 + 0.44 + 0.24 high with the 0.44 gate line track.
+    one = estimates.mirror(library.params_from("mirror_trim", "rows=1"), tech)
+    assert [strip.fingers for strip in one.strips] == [78]
+    assert one.width == pytest.approx(110.12)
+    assert one.height == pytest.approx(4.98)
+    two = estimates.mirror(library.params_from("mirror_trim"), tech)
+    assert [strip.fingers for strip in two.strips] == [42, 42]
+    assert two.area < one.area
+
+
 def imported(source):
     names = []
     for node in ast.walk(ast.parse(source.read_text())):
@@ -101,8 +114,9 @@ def test_no_estimate_imports_a_generator():
 
 # ---------------------------------------------------------------- tolerance of the command
 
-# one cell of every family
-FAMILY_CELLS = ["buffer_row_4", "mirror_1x4", "diffpair_8", "npn_pair_4", "ring_psub_4", "ring_nwell_8"]
+# one cell of every family, and the mirror with named outputs on given rows
+FAMILY_CELLS = ["buffer_row_4", "mirror_1x4", "mirror_trim", "diffpair_8", "npn_pair_4", "ring_psub_4",
+                "ring_nwell_8"]
 
 
 def box_cell(folder, name, width, height):
