@@ -15,7 +15,7 @@ BITS = (1, 2, 4)
 CODES = range(2 ** len(BITS))
 
 # The extracted bench is at most 2.83 % off every count with no mismatch
-# (ff, 125 C, run trim-signoff-20261223-0709), the same sign at every code. One unit
+# (ff, 125 C, run trim-final-20261223-0721), the same sign at every code. One unit
 # lost at code 7 is 9.1 % and OUT1 swapped with OUT2 moves codes 5 and 6 by
 # +11.1 % and -10.0 %, which stay outside 5 % with that error added.
 TOLERANCE = 0.05

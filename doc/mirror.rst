@@ -216,7 +216,7 @@ The p+ ring adds 0.31 um of clearance and its width of 0.36 um on every side,
 and the n-well ring its width of 0.78 um, since its clear box is the cell's own
 well. The table below gives the size of each cell, the estimate and the ratio
 from run areaest-20261223 for the nmos cells and from run
-trim-signoff-20261223-0709 for ``mirror_trim`` (``signoff run
+trim-final-20261223-0721 for ``mirror_trim`` (``signoff run
 signoff/primitives.toml``, then ``python -m jiatap.checks.area`` on its
 report). The nmos cells were drawn again by the present generator and are
 identical to those of run areaest-20261223 (KLayout's LayoutDiff).
@@ -257,7 +257,7 @@ estimate takes one 0.44 um track, and the ring grows to whole contact pitches.
 The test of the estimate works the 1:4 cell by hand.
 
 All three cells are clean in DRC, LVS and extraction in the whole sign-off run
-(run trim-signoff-20261223-0709), where LVS matches 44 devices and 6 ports of
+(run trim-final-20261223-0721), where LVS matches 44 devices and 6 ports of
 ``mirror_trim``. Seven further parameter sets were built once outside CI and
 were clean in DRC and LVS, with their rings passing the ring check (run
 mirror-variants-20261223): pmos cells of 1:1, 1:2 and 1:3, the 1:4 cell and the
@@ -381,7 +381,7 @@ that reads the code's current. The drains of the other bits are held at
 ``code_error_pct`` is the largest magnitude over the eight codes of the error
 of a code's current against (4 + K) / 7 of its copy's input current. The
 table below gives the current of every code at the three corners of the
-primitives configuration (run trim-signoff-20261223-0709).
+primitives configuration (run trim-final-20261223-0721).
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +477,7 @@ code from the bits of K (4 + bit 0 + 2 bit 1 + 4 bit 2) and compares the
 code's current over a seventh of I_IN with that count. A corner passes when
 every code lies within 5 % of its count and the worst error agrees with the
 bench's ``code_error_pct`` to 0.01 points. All three corners of run
-trim-signoff-20261223-0709 pass. The 5 % window holds the 2.83 % measured at
+trim-final-20261223-0721 pass. The 5 % window holds the 2.83 % measured at
 ff, 125 C. One unit lost at code 7 is 9.1 %, and ``OUT1`` exchanged with
 ``OUT2`` moves codes 1, 2, 5 and 6 by +20.0, -16.7, +11.1 and -10.0 %, which
 stay 7.4 % or more off their counts with the measured error added.
