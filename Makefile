@@ -16,8 +16,10 @@ RINGS    := ring_psub_4 ring_psub_8 ring_psub_16 ring_nwell_4 ring_nwell_8 ring_
 PAIRS    := diffpair_2 diffpair_4 diffpair_8
 NPNS     := npn_pair_1 npn_pair_2 npn_pair_4
 CELLS    := $(ROWS) $(MIRRORS) $(RINGS) $(PAIRS) $(NPNS)
+BLOCK    := bias
+SIZING   := jiatap/tdc/sizing.py jiatap/tdc/measured.toml
 CONFIGS  := primitives
-SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py)
+SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py) $(SIZING)
 SIGNED   := build/signoff/primitives
 
 export PDK_ROOT PDK
@@ -39,13 +41,18 @@ build/gds/%.gds: $(SOURCES)
 
 # ---------------------------------------------------------------- schematics
 
-netlists: $(CELLS:%=build/xschem/%.spice)
+netlists: $(CELLS:%=build/xschem/%.spice) $(BLOCK:%=build/xschem/%.spice)
 
 xschem/buffer_row_%.sch: xschem/rows.py
 	python3 xschem/rows.py $*
 
-xschem/mirror_%.sch: xschem/mirrors.py jiatap/primitives/mirror.py
+xschem/mirror_%.sch: xschem/mirrors.py jiatap/primitives/mirror.py $(SIZING)
 	python3 xschem/mirrors.py $*
+
+xschem/bias.sch: xschem/bias.py xschem/mirrors.py $(SIZING)
+	python3 xschem/bias.py
+
+build/xschem/bias.spice: xschem/mirror_trim.sch
 
 xschem/ring_%.sch: xschem/rings.py xschem/mirrors.py jiatap/primitives/rings.py
 	python3 xschem/rings.py $*

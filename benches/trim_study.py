@@ -28,7 +28,7 @@ UNIT_WIDTH = 2.0
 UNIT_LENGTH = 1.0
 UNITS_PER_WEIGHT = 2
 
-LINE_KEYS = ("reference_ua", "loop_ua", "kick_ua", "ibias_ua", "branches_ua", "chain_ua", "vbn_v", "vbp_v",
+LINE_KEYS = ("reference_ua", "vgs_v", "loop_ua", "kick_ua", "ibias_ua", "branches_ua", "chain_ua", "vbn_v", "vbp_v",
              "line_delay_ns", "lsb_ps")
 TAP_LOAD = 2e-15
 CEILING = 4e-12
@@ -198,12 +198,18 @@ def off_text(jobs):
 
 # ---------------------------------------------------------------- study
 
+PARTS = ("reference", "table", "settle", "off")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/trim_study.py")
-    parser.add_argument("parts", nargs="*", choices=("reference", "table", "settle", "off"),
-                        default=["reference", "table", "settle", "off"])
+    parser.add_argument("parts", nargs="*", help=f"some of {', '.join(PARTS)}; default all")
     parser.add_argument("--workers", type=int, default=sim.WORKERS)
     options = parser.parse_args(argv)
+    options.parts = options.parts or list(PARTS)
+    unknown = [part for part in options.parts if part not in PARTS]
+    if unknown:
+        parser.error(f"unknown part {', '.join(unknown)} (choose from {', '.join(PARTS)})")
     run = f"trim-study-{time.strftime('%Y%m%d-%H%M')}"
     sizing = size()
     netlist = cells(STUDY)

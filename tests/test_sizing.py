@@ -55,10 +55,10 @@ def test_units_of_every_code():
 
 
 def test_line_delay_of_one_code(measured):
-    # tt, 27 C, 9.62 uA / 7 x 7 units = 9.62 uA: share (1/7.7 - 1/9.62) /
-    # (1/7.7 - 1/10.8) = 0.6953, T = 74.3 - 0.6953 x 10.8 = 66.79 ps, x 32
+    # tt, 27 C, 9.987 uA / 7 x 7 units = 9.987 uA: share (1/7.7 - 1/9.987)
+    # / (1/7.7 - 1/10.8) = 0.7977, T = 74.3 - 0.7977 x 10.8 = 65.685 ps, x 32
     delays = sizing.line_delays(measured, "tt_27", Trim(7, 4, (1, 2, 4)))
-    assert delays[3] == pytest.approx(2.137, abs=0.001)
+    assert delays[3] == pytest.approx(2.1019, abs=0.0005)
 
 
 def test_gate_load_of_the_row():
@@ -77,14 +77,14 @@ def test_extraction_factor_takes_the_slowest_corner(measured):
 def test_trim_is_chosen_for_the_widest_room(measured):
     trim = sizing.choose_trim(measured, Targets())
     assert (trim.reference, trim.base, trim.bits) == (7, 4, (1, 2, 4))
-    assert trim.down == pytest.approx(0.262, abs=0.002)
-    assert trim.up == pytest.approx(0.437, abs=0.002)
+    assert trim.down == pytest.approx(0.295, abs=0.002)
+    assert trim.up == pytest.approx(0.381, abs=0.002)
 
 
 @pytest.mark.parametrize("bases, references", [((4, 4), (6, 7)), ((4, 5), (7, 8))])
 def test_the_wider_room_wins_wherever_it_comes_in_the_search(measured, bases, references):
-    # room 1.355 for base 4 and reference 7 against 1.232 for (4, 6) and
-    # 1.293 for (5, 8), once after and once before the other
+    # room 1.381 for base 4 and reference 7 against 1.184 for (4, 6) and
+    # 1.263 for (5, 8), once after and once before the other
     trim = sizing.choose_trim(measured, replace(Targets(), bases=bases, references=references))
     assert (trim.base, trim.reference) == (4, 7)
 
@@ -110,18 +110,18 @@ def test_starving_mismatch_just_past_the_target_fails(measured):
 
 def test_a_resistor_run_on_other_segments_fails():
     with pytest.raises(SizingError, match="run the trim study again"):
-        sizing.size(edited(r"^segment_um\s*=.*$", "segment_um   = 19.5"))
+        sizing.size(edited(r'^"tt_27"  = 9\.987$', '"tt_27"  = 9.5'))
 
 
 # ---------------------------------------------------------------- measured figures
 
 @pytest.mark.parametrize("pattern, replacement, message", [
-    (r'^"tt_27"  = 9\.62$', "", "reference.current_ua.tt_27 is missing"),
-    (r'^"tt_27"  = 9\.62$', '"tt_27"  = "9.62 uA"', "not a number"),
-    (r'^"tt_27"  = 9\.62$', '"tt_27"  = -9.62', "above zero"),
+    (r'^"tt_27"  = 9\.987$', "", "reference.current_ua.tt_27 is missing"),
+    (r'^"tt_27"  = 9\.987$', '"tt_27"  = "9.987 uA"', "not a number"),
+    (r'^"tt_27"  = 9\.987$', '"tt_27"  = -9.987', "above zero"),
     (r'^"tt_27"   = \[113\.7, ', '"tt_27"   = [', "must be 8 numbers"),
-    (r'^run          = "bias-scratch"$', "", "reference.run is missing"),
-    (r'^run          = "bias-scratch"$', 'run          = ""', "names no run"),
+    (r'^run          = "trim-study-20261223-0728"$', "", "reference.run is missing"),
+    (r'^run          = "trim-study-20261223-0728"$', 'run          = ""', "names no run"),
     (r"^\[extraction\]$", "[extraction", "cannot read"),
 ])
 def test_a_missing_or_garbled_figure_fails(pattern, replacement, message):
@@ -152,7 +152,7 @@ def test_the_printed_table_names_every_size(measured, capsys):
     printed = capsys.readouterr().out
     for name in ("stage_bias_ua", "r_segment_um", "base_units", "chain_ua", "decap_vbp_um"):
         assert name in printed
-    assert re.search(r"^tt_27 .* 2\.020 .* 4$", printed, re.M)
+    assert re.search(r"^tt_27 .* 2\.102 .* 3$", printed, re.M)
 
 
 def test_the_command_fails_on_a_garbled_file(tmp_path, capsys):

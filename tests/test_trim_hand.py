@@ -6,7 +6,8 @@ import sys
 
 import pytest
 
-from jiatap.primitives.mirror import CELLS, params_from, port_names
+from jiatap.primitives.mirror import params_from, port_names
+from jiatap.tdc.sizing import trim_mirror
 
 from .conftest import CASES, ROOT
 
@@ -52,7 +53,7 @@ def test_counts_match_the_cell_entry_and_the_deck():
     weights = dict(zip(port_names(params)[1:], params.outputs))
     assert params.reference == hand.REFERENCE
     assert weights == {"BASE": hand.BASE, "OUT1": 1, "OUT2": 2, "OUT4": 4}
-    assert CELLS["mirror_trim"]["reference"] == hand.REFERENCE
+    assert trim_mirror() == (hand.REFERENCE, hand.BASE, (1, 2, 4))
     deck = DECK.read_text()
     assert re.search(rf"^let reference = {hand.REFERENCE}$", deck, re.M)
     assert re.search(rf"^let base = {hand.BASE}$", deck, re.M)

@@ -6,6 +6,7 @@ from fractions import Fraction
 
 from ..pcell import MOS_KINDS, ParameterError, check_mos, overrides
 from ..route import Router
+from ..tdc.sizing import trim_mirror
 from ..tech import Tech
 from .rings import device_clearance
 from .row import Device, row
@@ -22,9 +23,11 @@ RING_KINDS = {"nmos": "psub", "pmos": "nwell"}
 CELLS = {
     "mirror_1x1":  {"kind": "nmos", "reference": 1, "outputs": (1,)},
     "mirror_1x4":  {"kind": "nmos", "reference": 1, "outputs": (4,)},
-    "mirror_trim": {"kind": "pmos", "reference": 7, "outputs": (4, 1, 2, 4),
-                    "names": ("BASE", "OUT1", "OUT2", "OUT4"), "rows": 2},
+    "mirror_trim": {"kind": "pmos", "names": ("BASE", "OUT1", "OUT2", "OUT4"), "rows": 2},
 }
+
+# the trim mirror's unit counts come from the block's sizing
+SIZED = ("mirror_trim",)
 
 # ratios above this go on two rows, unless the rows are given
 ONE_ROW_RATIO = 2
@@ -100,6 +103,9 @@ def params_from(name, text=""):
     """Parameters of mirror_1x1, mirror_1x4, mirror_1xN or mirror_trim, with overrides."""
     if name in CELLS:
         values = dict(CELLS[name])
+        if name in SIZED:
+            reference, base, bits = trim_mirror()
+            values.update(reference=reference, outputs=(base,) + tuple(bits))
     else:
         prefix, _, ratio = name.partition("_1x")
         if prefix != "mirror" or not ratio.isdigit() or int(ratio) < 1:

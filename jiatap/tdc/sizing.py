@@ -2,6 +2,7 @@
 # sizing.py : device sizes of the fine-stage TDC from targets and runs
 # ============================================================================
 import argparse
+import functools
 import math
 import sys
 import tomllib
@@ -316,12 +317,15 @@ def choose_trim(measured, targets):
     """
     factor = extraction_factor(measured)
     bits = tuple(2 ** bit for bit in range(TRIM_BITS))
-    best, nearest = None, None
+    best, nearest, counts, tried = None, None, {}, 0
     for base in range(targets.bases[0], targets.bases[1] + 1):
         for reference in range(targets.references[0], targets.references[1] + 1):
             trim = Trim(reference, base, bits)
             missed = misses(measured, targets, trim, 1.0, factor)
+            tried += 1
             if missed:
+                for target in {target for target, _ in missed}:
+                    counts[target] = counts.get(target, 0) + 1
                 if nearest is None or len(missed) < len(nearest[1]):
                     nearest = (trim, missed)
                 continue
@@ -333,11 +337,12 @@ def choose_trim(measured, targets):
                 best = (key, trim)
     if best is None:
         trim, missed = nearest
-        names = sorted({target for target, _ in missed})
+        ruled = ", ".join(f"{target} ({count} of {tried})" for target, count in
+                          sorted(counts.items(), key=lambda entry: (-entry[1], entry[0])))
         raise SizingError(f"no trim of base {targets.bases[0]} to {targets.bases[1]} and reference "
-                          f"{targets.references[0]} to {targets.references[1]} units meets "
-                          f"{', '.join(names)}; the nearest (base {trim.base}, reference {trim.reference}) "
-                          f"misses with {missed[0][1]}")
+                          f"{targets.references[0]} to {targets.references[1]} units meets every rule; missed "
+                          f"by {ruled}; the nearest (base {trim.base}, reference {trim.reference}) misses with "
+                          f"{missed[0][1]}")
     trim = best[1]
     trim.delays = {corner: line_delays(measured, corner, trim) for corner in CORNERS}
     return trim
@@ -358,20 +363,23 @@ def bias(measured, targets, line_sizes):
     number = measured.number
     sizes = []
 
-    # Vgs/R reference
+    # Vgs/R reference: the hand estimate from the run's Vgs, and the segment
+    # that scales the run's own current to the target
     vgs = number("reference.vgs_v")
     resistance = vgs / (targets.reference_ua * 1e-6)
     segments = targets.resistor_segments
     width = targets.resistor_width_um
-    exact = rppd_length(resistance / segments, width)
-    segment = round(exact / RESISTOR_STEP_UM) * RESISTOR_STEP_UM
+    estimate = rppd_length(resistance / segments, width)
     drawn = number("reference.segment_um")
+    current = number(f"reference.current_ua.{TYPICAL}")
+    segment = round(drawn * current / targets.reference_ua / RESISTOR_STEP_UM) * RESISTOR_STEP_UM
     if abs(drawn - segment) > RESISTOR_STEP_UM / 2:
-        raise SizingError(f"the reference run {run} drew {drawn:g} um segments, the sizing gives {segment:g} um; "
-                          f"run the trim study again")
+        raise SizingError(f"the reference run {run} drew {drawn:g} um segments for {current:.2f} uA, the "
+                          f"sizing gives {segment:g} um for {targets.reference_ua:g} uA; run the trim study again")
     sizes.append(Size("bias", "r_segment_um", segment, "um",
-                      f"R = Vgs / Iref = {vgs:.4f} V / {targets.reference_ua:g} uA = {resistance / 1e3:.2f} kohm "
-                      f"in {segments} rppd segments of {width:g} um, {exact:.2f} um each", run, spice="l_rref"))
+                      f"{drawn:g} um x {current:.3f} / {targets.reference_ua:g} uA; hand: R = Vgs / Iref = "
+                      f"{vgs:.4f} V / {targets.reference_ua:g} uA in {segments} segments of {width:g} um, "
+                      f"{estimate:.2f} um each", run, spice="l_rref"))
     sizes.append(Size("bias", "r_width_um", width, "um", "rppd spread 10 % against 25 % for rhigh",
                       "architecture plan, section 4.5", spice="w_rref"))
     study = measured.run("reference_study")
@@ -494,9 +502,10 @@ def size(measured=None, targets=None):
     return sizing
 
 
-def trim_mirror(measured=None, targets=None):
-    """Reference, base and binary units of the trim mirror primitive."""
-    trim = choose_trim(measured or Measured(), targets or Targets())
+@functools.lru_cache(maxsize=1)
+def trim_mirror():
+    """Reference, base and binary units of the trim mirror primitive, from measured.toml."""
+    trim = choose_trim(Measured(), Targets())
     return trim.reference, trim.base, trim.bits
 
 

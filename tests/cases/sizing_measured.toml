@@ -83,17 +83,17 @@ spread        = 1.894
 
 # The bias chain as drawn, at code 0 of the trim table's line runs.
 [reference]
-run          = "bias-scratch"
+run          = "trim-study-20261223-0728"
 segment_um   = 20.5
-vgs_v        = 0.4245
+vgs_v        = 0.4214
 
 [reference.current_ua]
-"tt_-40" = 10.27
-"tt_27"  = 9.62
-"tt_125" = 8.42
-"ss_-40" = 10.45
-"ss_27"  = 9.88
-"ss_125" = 8.83
-"ff_-40" = 10.11
-"ff_27"  = 9.37
-"ff_125" = 7.99
+"tt_-40" = 10.522
+"tt_27"  = 9.987
+"tt_125" = 9.006
+"ss_-40" = 10.686
+"ss_27"  = 10.223
+"ss_125" = 9.374
+"ff_-40" = 10.362
+"ff_27"  = 9.749
+"ff_125" = 8.611
