@@ -2,11 +2,13 @@
 # sizing.py : device sizes of the fine-stage TDC from targets and runs
 # ============================================================================
 import argparse
+import functools
 import math
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+from statistics import NormalDist
 
 MEASURED = Path(__file__).with_name("measured.toml")
 
@@ -46,6 +48,17 @@ class Targets:
     resistor_width_um: float = 0.5
     bases: tuple = (1, 8)                # base groups searched, in units
     references: tuple = (2, 12)          # reference groups searched, in units
+    linearity_yield: float = 0.95        # all 32 codes inside the DNL limit
+    dnl_limit_lsb: float = 0.5
+    dnl_systematic_lsb: float = 0.1
+    aperture_lsb_ps: float = 64.0        # LSB at which the aperture budget is set
+    offset_code0_lsb: tuple = (0.0, 1.0) # code-0 bin, LSB - o
+    clock_period_ns: float = 2.0
+    eval_ns: float = 1.0                 # ROM evaluate after the stop, tt
+    latch_ns: float = 1.5                # CODE latch closes, tt
+    valid_after_latch_ps: float = 100.0  # at ff
+    timing_margin_ps: float = 100.0      # on every condition of the timing chain
+    chain_load_ff: float = 5.0           # capacitor on each chain stage
 
 
 # ---------------------------------------------------------------- measured figures
@@ -457,16 +470,789 @@ def bias_devices(measured, targets, trim):
 
 # ---------------------------------------------------------------- samplers, stop path and encoder
 
+LEAD_STAGES         = 3
+END_STAGES          = 2
+ROW_STAGES          = LEAD_STAGES + 1 + STAGES + END_STAGES
+LENGTH_UM           = 0.13
+MIN_NMOS_UM         = 0.3
+MIN_PMOS_UM         = 0.46           # the kit cell's pfet to nfet ratio on the smallest nfet
+CODE_BITS           = 6
+TREE_BRANCHES       = (2, 4, 4)      # stop tree fan-out by level, 32 sampler clocks
+CHAIN_CAP_LENGTH_UM = 1.0
+WIDTH_STEP_UM       = 0.05
+
+
+def kit_source(measured, name):
+    value = measured.table(f"{name}.source")
+    if not isinstance(value, str) or not value:
+        raise SizingError(f"{name} in {measured.path.name} names no source")
+    return value
+
+
+def rising(measured, name):
+    values = measured.numbers(name)
+    if len(values) < 2 or any(high <= low for low, high in zip(values, values[1:])):
+        raise SizingError(f"measured figure {name} must rise from one entry to the next")
+    return values
+
+
+def width(value, least):
+    """Width rounded up to 10 nm, never below the given least."""
+    return max(least, math.ceil(round(value * 100, 6)) / 100)
+
+
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def moving(edge):
+    return "rising" if edge == "rise" else "falling"
+
+
+class Inverter:
+    """sg13g2_inv_1 of the kit's Liberty, scaled in width to any inverter."""
+
+    TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+    def __init__(self, measured):
+        self.source = kit_source(measured, "kit_inverter")
+        cell = measured.table("kit_inverter.cell")
+        if not isinstance(cell, str) or not cell:
+            raise SizingError(f"kit_inverter in {measured.path.name} names no cell")
+        self.label = f"kit Liberty, {cell}"
+        number = measured.number
+        self.nmos = number("kit_inverter.nmos_width_um")
+        self.pmos = number("kit_inverter.pmos_width_um")
+        self.input = number("kit_inverter.input_ff")
+        low, high = number("kit_inverter.slew_low_pct"), number("kit_inverter.slew_high_pct")
+        if not low < high < 100:
+            raise SizingError(f"kit_inverter slew thresholds {low:g} % and {high:g} % are not in order")
+        self.swing_mv = (high - low) / 100 * VDD * 1000
+        self.slews = rising(measured, "kit_inverter.input_slew_ps")
+        self.loads = rising(measured, "kit_inverter.load_ff")
+        size = len(self.slews) * len(self.loads)
+        self.tables = {name: measured.numbers(f"kit_inverter.{name}_ps", size) for name in self.TABLES}
+        self.ratio = self.pmos / self.nmos
+        self.gate_ff_um = self.input / (self.nmos + self.pmos)
+        self.drain_ff_um = max(self.own_load(edge) for edge in ("rise", "fall")) / (self.nmos + self.pmos)
+
+    def own_load(self, edge):
+        """Zero-load intercept of the transition at the two largest loads and the fastest input."""
+        table = self.tables[f"{edge}_transition"]
+        columns = len(self.loads)
+        near, far = table[columns - 2], table[columns - 1]
+        slope = (far - near) / (self.loads[-1] - self.loads[-2])
+        load = near / slope - self.loads[-2]
+        if load <= 0:
+            raise SizingError(f"kit_inverter {edge}_transition_ps gives no output capacitance")
+        return load
+
+    def lookup(self, name, slew_ps, load_ff):
+        """Bilinear in input slew and load; inputs faster than the table take its first row."""
+        slew_ps = max(slew_ps, self.slews[0])
+        if not (slew_ps <= self.slews[-1] and self.loads[0] <= load_ff <= self.loads[-1]):
+            raise SizingError(f"input slew {slew_ps:.1f} ps and load {load_ff:.2f} fF lie outside the "
+                              f"tables of {self.label}")
+        row = min(max(index for index, value in enumerate(self.slews) if value <= slew_ps), len(self.slews) - 2)
+        column = min(max(index for index, value in enumerate(self.loads) if value <= load_ff), len(self.loads) - 2)
+        table, columns = self.tables[name], len(self.loads)
+        across = (load_ff - self.loads[column]) / (self.loads[column + 1] - self.loads[column])
+        down = (slew_ps - self.slews[row]) / (self.slews[row + 1] - self.slews[row])
+        near = [table[(row + step) * columns + column] * (1 - across) + table[(row + step) * columns + column + 1]
+                * across for step in (0, 1)]
+        return near[0] * (1 - down) + near[1] * down
+
+    def edge(self, edge, nmos, pmos, load_ff, slew_ps):
+        """Delay and transition (ps) of an inverter's output edge."""
+        scale = pmos / self.pmos if edge == "rise" else nmos / self.nmos
+        load = load_ff / scale
+        return (self.lookup(f"cell_{edge}", slew_ps, load),
+                self.lookup(f"{edge}_transition", slew_ps, load))
+
+    def input_ff(self, nmos, pmos):
+        return self.gate_ff_um * (nmos + pmos)
+
+    def drain_ff(self, total_width_um):
+        return self.drain_ff_um * total_width_um
+
+    def slope(self, transition_ps):
+        """Mid-rail slope (mV/ps) of an edge of this transition."""
+        return self.swing_mv / transition_ps
+
+    def sized(self, input_ff):
+        """Inverter of this input capacitance at the kit cell's ratio."""
+        nmos = width(input_ff / (self.gate_ff_um * (1 + self.ratio)), MIN_NMOS_UM)
+        return nmos, width(nmos * self.ratio, MIN_PMOS_UM)
+
+
+@dataclass
+class Step:
+    name: str
+    edge: str                         # output edge
+    delay: float
+    transition: float
+
+
+def walk(cells, stages, edge, slew_ps):
+    """Delays along a chain of inverters (name, nmos, pmos, load), first output edge given."""
+    steps = []
+    for name, nmos, pmos, load in stages:
+        delay, slew_ps = cells.edge(edge, nmos, pmos, load, slew_ps)
+        steps.append(Step(name, edge, delay, slew_ps))
+        edge = opposite(edge)
+    return steps
+
+
+def threshold_sigma_mv(measured, nmos, pmos, length=LENGTH_UM):
+    """Root sum of an nfet's and a pfet's threshold sigma, which bounds their trip point's."""
+    kit_source(measured, "kit_mismatch")
+    sigma_n = measured.number("kit_mismatch.nmos_vt_mv_um") / math.sqrt(nmos * length)
+    sigma_p = measured.number("kit_mismatch.pmos_vt_mv_um") / math.sqrt(pmos * length)
+    return math.hypot(sigma_n, sigma_p)
+
+
+def unstarved_scale(measured):
+    """Corner factor of unstarved delays, taken from the stage's floor.
+
+    Every unstarved delay is scaled by the same factor, so a condition
+    between two unstarved paths that holds at tt holds at every corner.
+    Only conditions against the starved line change over the corners.
+    """
+    floors = measured.corners("stage.floor_ps")
+    return {corner: floors[corner] / floors[TYPICAL] for corner in CORNERS}
+
+
+def wire_ff_um(measured):
+    kit_source(measured, "kit_wire")
+    number = measured.number
+    return (number("kit_wire.metal2_width_um") * number("kit_wire.metal2_area_af_um2")
+            + 2 * number("kit_wire.metal2_perimeter_af_um")) / 1000
+
+
+def gate_pitch_um(measured):
+    number = measured.number
+    return number("kit_wire.gate_um") + number("kit_wire.contact_um") + 2 * number("kit_wire.contact_gate_um")
+
+
+# The searches below are kept per Measured object and Targets, so a Measured
+# must not be changed after its first use.
+@functools.lru_cache(maxsize=8)
+def calibration(measured, targets):
+    """Trim, and the stage delay (ps) at every corner's calibrated code."""
+    trim = choose_trim(measured, targets)
+    stage = {}
+    for corner in CORNERS:
+        code = trim.calibrated(corner, targets.line_min_ns)
+        if code is None:
+            raise SizingError(f"no code reaches line_min_ns = {targets.line_min_ns:g} ns at {corner}")
+        stage[corner] = trim.delays[corner][code] * 1000 / STAGES
+    return trim, stage
+
+
+# ---------------------------------------------------------------- samplers
+
+def aperture_budget(measured, targets):
+    """Largest aperture sigma (ps) and the figures behind it."""
+    codes = STAGES
+    if not 0 < targets.linearity_yield < 1:
+        raise SizingError(f"linearity_yield = {targets.linearity_yield:g} must lie between 0 and 1")
+    miss = 1 - targets.linearity_yield ** (1 / codes)
+    spread = NormalDist().inv_cdf(1 - miss / 2)
+    random = (targets.dnl_limit_lsb - targets.dnl_systematic_lsb) / spread
+    if random <= 0:
+        raise SizingError(f"dnl_systematic_lsb = {targets.dnl_systematic_lsb:g} leaves nothing of "
+                          f"dnl_limit_lsb = {targets.dnl_limit_lsb:g} for mismatch")
+    lsb = targets.aperture_lsb_ps
+    starved = lsb - measured.number(f"stage.floor_ps.{TYPICAL}")
+    if starved <= 0:
+        raise SizingError(f"aperture_lsb_ps = {lsb:g} ps lies below the stage floor")
+    mismatch = max(measured.number("stage.mismatch_nfet_pct"), measured.number("stage.mismatch_pfet_pct"))
+    stage = starved * mismatch / 100
+    total = random * lsb
+    if stage >= total:
+        raise SizingError(f"the stage's own spread {stage:.2f} ps takes the whole DNL budget at "
+                          f"aperture_lsb_ps = {lsb:g} ps")
+    budget = math.sqrt(total ** 2 - stage ** 2) / math.sqrt(2)
+    return budget, dict(miss=miss, spread=spread, random=random, total=total, stage=stage, starved=starved,
+                        mismatch=mismatch)
+
+
+def stage_edges(measured):
+    """Transitions (ps) of the stage's falling and rising outputs at their slowest.
+
+    After the switch closes, the output and its starved drain move
+    together on the starving current, so I / (C_out + C_drain) is the
+    slowest slope the edge can have near mid-rail.
+    """
+    measured.run("stage_edge")
+    number = measured.number
+    swing = 0.6 * VDD
+    fall = 1000 * swing * (number("stage_edge.output_fall_ff") + number("stage_edge.drain_x_ff")) \
+        / number("stage_edge.current_nfet_ua")
+    rise = 1000 * swing * (number("stage_edge.output_rise_ff") + number("stage_edge.drain_y_ff")) \
+        / number("stage_edge.current_pfet_ua")
+    return {"fall": fall, "rise": rise}
+
+
+@dataclass
+class Sampler:
+    input: tuple                      # input pair, nfet and pfet (um)
+    clock1: tuple
+    clock2: tuple
+    input_ff: float
+    taps: dict                        # data edge: Step of the tap inverter
+    tree: list                        # (name, nmos, pmos, load) from the stop buffer to the leaves
+    steps: list                       # Steps from the stop buffer to the second clock inverter
+    terms: dict                       # data edge: [(name, sigma mV, slope mV/ps)]
+    aperture: dict                    # data edge: sigma (ps)
+
+
+def feedback_drain_ff(cells):
+    """The master's feedback gate, whose drains also sit on the tap while the master is open."""
+    return cells.drain_ff(MIN_NMOS_UM + MIN_PMOS_UM)
+
+
+def tree_stages(measured, cells, root_ff, leaf_ff):
+    """Stop buffer and three tree levels of equal effort, with their wires."""
+    measured.run("row")
+    number = measured.number
+    span = STAGES * number("row.stage_pitch_um")
+
+    # Each sampler row spans 16 samplers at twice the stage pitch. Level 1
+    # reaches both rows across about one row height, level 2 spreads over
+    # 3/4 of the span to four drivers at its eighths, and level 3 over 3/4
+    # of a quarter span to four samplers.
+    wires = (number("row.height_um"), 0.75 * span, 0.1875 * span)
+    per_um = wire_ff_um(measured)
+    effort = (math.prod(TREE_BRANCHES) * leaf_ff / root_ff) ** (1 / len(TREE_BRANCHES))
+    inputs = [root_ff]
+    for branches in TREE_BRANCHES[:-1]:
+        inputs.append(effort * inputs[-1] / branches)
+    sizes = [cells.sized(load) for load in inputs]
+    loads = [branches * following + wire * per_um for branches, following, wire in
+             zip(TREE_BRANCHES, [cells.input_ff(*size) for size in sizes[1:]] + [leaf_ff], wires)]
+    stages = [("stop buffer", number("stage.nmos_width_um"), number("stage.pmos_width_um"),
+               cells.input_ff(*sizes[0]))]
+    stages += [(f"tree {level + 1}", *size, load) for level, (size, load) in enumerate(zip(sizes, loads))]
+    return stages, effort
+
+
+def sampler_design(measured, targets, nmos):
+    cells = Inverter(measured)
+    number = measured.number
+    pmos = width(nmos * cells.ratio, MIN_PMOS_UM)
+
+    # tap load: input pair gates, both sides of the input gate, the feedback gate's drains
+    input_ff = cells.input_ff(nmos, pmos) + cells.drain_ff(2 * (nmos + pmos)) + feedback_drain_ff(cells)
+    edges = stage_edges(measured)
+    tap_n, tap_p = number("stage.nmos_width_um"), number("stage.pmos_width_um")
+    taps = {}
+    for data, stage_edge in (("rise", "fall"), ("fall", "rise")):
+        delay, transition = cells.edge(data, tap_n, tap_p, input_ff, edges[stage_edge])
+        taps[data] = Step("tap", data, delay, transition)
+
+    # local clock inverters, the second of equal effort with the first; each phase drives one gate of
+    # each of the four transmission gates, the input gate's pfet on phase 1 and its nfet on phase 2
+    clock1 = (MIN_NMOS_UM, MIN_PMOS_UM)
+    first_ff = cells.input_ff(*clock1)
+    phase1 = cells.gate_ff_um * (pmos + 2 * MIN_NMOS_UM + MIN_PMOS_UM)
+    phase2 = cells.gate_ff_um * (nmos + 2 * MIN_PMOS_UM + MIN_NMOS_UM)
+    second_ff = (-phase1 + math.sqrt(phase1 ** 2 + 4 * phase2 * first_ff)) / 2
+    clock2 = cells.sized(second_ff)
+
+    # stop buffer, tree and local clock, stop edge falling at the last stage of the stop delay
+    tree, _ = tree_stages(measured, cells, input_ff, first_ff)
+    local = [("clock 1", *clock1, phase1 + cells.input_ff(*clock2)), ("clock 2", *clock2, phase2)]
+    steps = walk(cells, tree + local, "rise", edges["fall"])
+    leaf, first, second = steps[-3], steps[-2], steps[-1]
+
+    terms, aperture = {}, {}
+    for data, tap in taps.items():
+        terms[data] = [
+            ("input pair", threshold_sigma_mv(measured, nmos, pmos), cells.slope(tap.transition)),
+            ("input gate", threshold_sigma_mv(measured, nmos, pmos),
+             cells.slope(max(first.transition, second.transition))),
+            ("clock 1", threshold_sigma_mv(measured, *clock1), cells.slope(leaf.transition)),
+            ("clock 2", threshold_sigma_mv(measured, *clock2), cells.slope(first.transition)),
+        ]
+        aperture[data] = math.sqrt(sum((sigma / slope) ** 2 for _, sigma, slope in terms[data]))
+    return Sampler((nmos, pmos), clock1, clock2, input_ff, taps, tree, steps, terms, aperture)
+
+
+@functools.lru_cache(maxsize=8)
+def choose_sampler(measured, targets):
+    """Narrowest input pair whose aperture sigma meets the budget on both data edges."""
+    budget, _ = aperture_budget(measured, targets)
+    best = None
+    for step in range(60):
+        design = sampler_design(measured, targets, round(MIN_NMOS_UM + step * WIDTH_STEP_UM, 2))
+        worst = max(design.aperture.values())
+        if worst <= budget:
+            return design
+        if best is None or worst < max(best.aperture.values()):
+            best = design
+    raise SizingError(f"no input pair meets the aperture budget of {budget:.2f} ps set by linearity_yield = "
+                      f"{targets.linearity_yield:g}, dnl_limit_lsb = {targets.dnl_limit_lsb:g}, "
+                      f"dnl_systematic_lsb = {targets.dnl_systematic_lsb:g} and aperture_lsb_ps = "
+                      f"{targets.aperture_lsb_ps:g}; the best, {best.input[0]:g} / {best.input[1]:g} um, "
+                      f"reaches {max(best.aperture.values()):.2f} ps")
+
+
 def samplers(measured, targets):
-    return []
+    run = measured.run("stage")
+    edge_run = measured.run("stage_edge")
+    cells = Inverter(measured)
+    budget, parts = aperture_budget(measured, targets)
+    design = choose_sampler(measured, targets)
+    nmos, pmos = design.input
+    edges = stage_edges(measured)
+    studied = measured.number("stage.tap_load_ff")
+    sizes = []
+
+    def add(name, value, unit, hand, source, spice=""):
+        sizes.append(Size("samplers", name, value, unit, hand, source, simulated=False, spice=spice))
+
+    # aperture budget
+    add("aperture_budget_ps", budget, "ps",
+        f"yield {targets.linearity_yield:g} over {STAGES} codes: {parts['miss']:.2%} a code, "
+        f"{parts['spread']:.2f} sigma, sigma(DNL) = ({targets.dnl_limit_lsb:g} - "
+        f"{targets.dnl_systematic_lsb:g}) / {parts['spread']:.2f} = {parts['random']:.3f} LSB; stage "
+        f"{parts['starved']:.1f} ps x {parts['mismatch']:.2f} % = {parts['stage']:.2f} ps; sqrt("
+        f"{parts['total']:.2f}^2 - {parts['stage']:.2f}^2) / 1.41 at {targets.aperture_lsb_ps:g} ps",
+        f"architecture plan, section 4.6; {run}")
+
+    # tap slope, computed by hand because no run records it
+    for data, stage_edge in (("rise", "fall"), ("fall", "rise")):
+        tap = design.taps[data]
+        add(f"tap_slope_{data}_mv_ps", cells.slope(tap.transition), "mV/ps",
+            f"no run records it: tap inverter into {design.input_ff:.2f} fF, stage output {moving(stage_edge)} "
+            f"in {edges[stage_edge]:.0f} ps (I / (C_out + C_drain)), tap {data}s in {tap.transition:.1f} ps",
+            f"{cells.label}; {edge_run}")
+
+    # input pair and input gate
+    sigma = threshold_sigma_mv(measured, nmos, pmos)
+    for name, spice in (("input", "w_sampler_in"), ("input_gate", "w_sampler_tg")):
+        add(f"{name}_n_um", nmos, "um",
+            f"narrowest in {WIDTH_STEP_UM:g} um steps that meets {budget:.2f} ps, sigma(Vt) = {sigma:.1f} mV"
+            if name == "input" else "as the input pair", "aperture budget", spice=f"{spice}_n")
+        add(f"{name}_p_um", pmos, "um", f"{cells.ratio:.2f} x the nfet, as the kit cell", "aperture budget",
+            spice=f"{spice}_p")
+    add("storage_n_um", MIN_NMOS_UM, "um", "other gates, latches and output at the smallest width",
+        "architecture plan, section 4.6", spice="w_sampler_n")
+    add("storage_p_um", MIN_PMOS_UM, "um", "other gates, latches and output at the smallest width",
+        "architecture plan, section 4.6", spice="w_sampler_p")
+
+    # local clock inverters
+    local = (("clock1", design.clock1, design.steps[-2]), ("clock2", design.clock2, design.steps[-1]))
+    for name, size, step in local:
+        hand = ("smallest, the tree's leaf load" if name == "clock1" else
+                "equal effort with clock 1 into the four gates of its phase")
+        add(f"{name}_n_um", size[0], "um", f"{hand}, {step.edge}s in {step.transition:.1f} ps",
+            cells.label, spice=f"w_sampler_ck{name[-1]}_n")
+        add(f"{name}_p_um", size[1], "um", f"{cells.ratio:.2f} x the nfet", cells.label,
+            spice=f"w_sampler_ck{name[-1]}_p")
+
+    # aperture of each data edge
+    for data in ("rise", "fall"):
+        terms = ", ".join(f"{name} {sigma:.1f} mV / {slope:.1f} mV/ps" for name, sigma, slope in
+                          design.terms[data])
+        add(f"aperture_{data}_ps", design.aperture[data], "ps",
+            f"{moving(data)} data: root sum of {terms}, budget {budget:.2f} ps", f"{cells.label}; kit mismatch")
+
+    # tap load against the line's study
+    add("input_ff", design.input_ff, "fF",
+        f"gates {cells.input_ff(nmos, pmos):.2f} + input gate drains {cells.drain_ff(2 * (nmos + pmos)):.2f} + "
+        f"feedback drains {feedback_drain_ff(cells):.2f} fF = {design.input_ff / studied:.2f} x the "
+        f"{studied:g} fF of the stage study, wire not counted", f"{cells.label}; {run}")
+    return sizes
+
+
+# ---------------------------------------------------------------- stop path
+
+@dataclass
+class Timing:
+    stop_stages: int
+    buffers: int                      # inverters between the pulse gate and IN
+    lead: dict                        # corner: leading-edge difference (ps), code-0 bin
+    hold: dict                        # corner: trailing-edge difference (ps)
+    stop_unstarved_ps: float          # stop buffer, tree and local clock at tt
+    flip_flop: tuple                  # output inverter of the arm and stop flip-flops
+    chain_ps: float                   # one chain stage at tt
+    chain_transition_ps: float
+    counts: dict                      # event: chain stages
+    rest: dict                        # corner: line at rest after the stop (ps)
+    words: dict                       # corner: one-hot words settled after the stop (ps)
+    clear_set_by: str
+    drivers: list                     # eval driver stages (nmos, pmos)
+    driver_ps: float                  # eval tap to eval net, rising, tt
+
+
+def gate_inverter(nmos, pmos, stack_n, stack_p):
+    """Equivalent inverter of a gate with stacks of stack_n nfets and stack_p pfets."""
+    return nmos / stack_n, pmos / stack_p
+
+
+def code0_room(lead, hold, stage, window):
+    """Smallest margin (ps) over the corners to the code-0 bin's limits and to the hold, and its corner."""
+    low, high = window
+    margins = {corner: min(lead[corner] - low * stage[corner], high * stage[corner] - lead[corner], hold[corner])
+               for corner in lead}
+    corner = min(margins, key=margins.get)
+    return margins[corner], corner
+
+
+def chain_stage(cells, load_ff):
+    """Settled delay and transition of a chain of smallest inverters, each with a load capacitor."""
+    load = load_ff + cells.input_ff(MIN_NMOS_UM, MIN_PMOS_UM)
+    steps = walk(cells, [("chain", MIN_NMOS_UM, MIN_PMOS_UM, load)] * 24, "rise", cells.slews[0])
+    return (steps[-1].delay + steps[-2].delay) / 2, max(steps[-1].transition, steps[-2].transition)
+
+
+def chain_counts(stage_ps, scale, rest, words, targets, driver_ps=0.0):
+    """Chain stages to every event, and the condition that set the clear.
+
+    The eval net lags its chain tap by the eval driver (driver_ps at tt),
+    so the tap is counted for the net to rise near eval_ns and after the
+    words have settled at every corner.
+    """
+    fastest = min(scale.values())
+    settled = max(math.ceil(((words[corner] + targets.timing_margin_ps) / scale[corner] - driver_ps) / stage_ps)
+                  for corner in CORNERS)
+    counts = {"eval": max(1, round((targets.eval_ns * 1000 - driver_ps) / stage_ps), settled),
+              "latch": round(targets.latch_ns * 1000 / stage_ps)}
+    counts["valid"] = counts["latch"] + math.ceil(targets.valid_after_latch_ps / (stage_ps * fastest))
+    needs = {f"next CLK edge ({targets.clock_period_ns:g} ns)":
+             (targets.clock_period_ns * 1000 + targets.timing_margin_ps) / (stage_ps * fastest)}
+    for corner in CORNERS:
+        needs[f"line at rest at {corner} ({rest[corner] / 1000:.2f} ns)"] = \
+            (rest[corner] + targets.timing_margin_ps) / (stage_ps * scale[corner])
+    clear_set_by = max(needs, key=needs.get)
+    counts["clear"] = max(counts["valid"] + 1, math.ceil(needs[clear_set_by]))
+    if not counts["eval"] < counts["latch"]:
+        raise SizingError(f"latch_ns = {targets.latch_ns:g} ns leaves no chain stage after the evaluate at "
+                          f"stage {counts['eval']} (eval_ns = {targets.eval_ns:g} ns, words settled)")
+    return counts, clear_set_by
+
+
+@functools.lru_cache(maxsize=8)
+def timing(measured, targets):
+    cells = Inverter(measured)
+    number = measured.number
+    sampler = choose_sampler(measured, targets)
+    _, stage = calibration(measured, targets)
+    scale = unstarved_scale(measured)
+    edges = stage_edges(measured)
+    imbalance = {corner: number(f"stage_edge.output_imbalance_pct.{corner}", positive=False) / 100
+                 for corner in CORNERS}
+    factor = extraction_factor(measured)
+
+    # the input path's starved stages, matched on the stop side
+    stop_stages = LEAD_STAGES + 2
+    stop_side = sum(step.delay for step in sampler.steps[1:])
+    stop_buffer = sampler.steps[0]
+
+    # tap 1 against the stop buffer, which sees the same load
+    tap_fall = cells.edge("fall", number("stage.nmos_width_um"), number("stage.pmos_width_um"),
+                          sampler.input_ff, edges["rise"])[0]
+
+    # pulse gate, NOR2 of arm_b and stop, then an even count of smallest inverters into IN
+    line_input = cells.input_ff(2 * number("stage.nmos_width_um"), 2 * number("stage.pmos_width_um"))
+    gate = gate_inverter(MIN_NMOS_UM, 2 * MIN_PMOS_UM, 1, 2)
+    gate_drain = cells.drain_ff(MIN_NMOS_UM + 2 * MIN_PMOS_UM)
+    smallest = cells.input_ff(MIN_NMOS_UM, MIN_PMOS_UM)
+    best = None
+    for buffers in range(0, 21, 2):
+        stages = [("pulse gate", *gate, (smallest if buffers else line_input) + gate_drain)]
+        stages += [("IN buffer", MIN_NMOS_UM, MIN_PMOS_UM, smallest if index < buffers - 1 else line_input)
+                   for index in range(buffers)]
+        leading = sum(step.delay for step in walk(cells, stages, "rise", cells.slews[0]))
+        trailing = sum(step.delay for step in walk(cells, stages, "fall", cells.slews[0]))
+        lead, hold = {}, {}
+        for corner in CORNERS:
+            lead[corner] = (leading - stop_side) * scale[corner]
+            hold[corner] = ((trailing + tap_fall - stop_buffer.delay - stop_side) * scale[corner]
+                            - imbalance[corner] * stage[corner])
+        room, worst = code0_room(lead, hold, stage, targets.offset_code0_lsb)
+        if best is None or room > best[0]:
+            best = (room, worst, buffers, lead, hold, trailing)
+    room, worst, buffers, lead, hold, trailing = best
+    if room <= 0:
+        raise SizingError(f"no count of IN buffers keeps the code-0 bin inside offset_code0_lsb = "
+                          f"{targets.offset_code0_lsb} with a hold margin at every corner; the best "
+                          f"({buffers}) gives {lead[worst] / stage[worst]:.2f} LSB and "
+                          f"{hold[worst]:.1f} ps at {worst}")
+
+    # flip-flop output inverter, fan-out of four on the stop flip-flop's load
+    stop_load = line_input + cells.input_ff(MIN_NMOS_UM, 2 * MIN_PMOS_UM) + 2 * smallest
+    flip_flop = cells.sized(stop_load / 4)
+
+    # self-timed chain
+    chain_ps, chain_transition = chain_stage(cells, targets.chain_load_ff)
+    rest = {corner: trailing * scale[corner] + ROW_STAGES * stage[corner] * factor for corner in CORNERS}
+    one_hot = gate_inverter(4 * MIN_NMOS_UM, MIN_PMOS_UM, 4, 1)
+    settle = walk(cells, [("slave", MIN_NMOS_UM, MIN_PMOS_UM, smallest),
+                          ("output", MIN_NMOS_UM, MIN_PMOS_UM, 3 * cells.input_ff(4 * MIN_NMOS_UM, MIN_PMOS_UM)),
+                          ("one-hot", *one_hot, smallest + cells.drain_ff(4 * MIN_NMOS_UM + 4 * MIN_PMOS_UM))],
+                  "rise", sampler.steps[-1].transition)
+    unstarved = stop_buffer.delay + stop_side + sum(step.delay for step in settle)
+    words = {corner: stop_stages * stage[corner] + unstarved * scale[corner] for corner in CORNERS}
+    drivers = eval_drivers(measured, cells)
+    driver_ps = eval_net(measured, cells, drivers, MIN_PMOS_UM, chain_transition, "rise")[0]
+    counts, clear_set_by = chain_counts(chain_ps, scale, rest, words, targets, driver_ps)
+    return Timing(stop_stages, buffers, lead, hold, stop_side, flip_flop, chain_ps, chain_transition, counts,
+                  rest, words, clear_set_by, drivers, driver_ps)
 
 
 def stop_path(measured, targets):
-    return []
+    run = measured.run("stage")
+    cells = Inverter(measured)
+    sampler = choose_sampler(measured, targets)
+    _, stage = calibration(measured, targets)
+    scale = unstarved_scale(measured)
+    result = timing(measured, targets)
+    sizes = []
+
+    def add(name, value, unit, hand, source, spice=""):
+        sizes.append(Size("stop", name, value, unit, hand, source, simulated=False, spice=spice))
+
+    # starved stop delay
+    difference = abs(LEAD_STAGES + 2 - result.stop_stages)
+    add("stop_delay_stages", result.stop_stages, "stages",
+        f"input path {LEAD_STAGES} lead + replica + stage 1 = {LEAD_STAGES + 2} starved stages and the tap "
+        f"(5.7 to 5.9 stage delays); {result.stop_stages} row stages on VBN and VBP with their taps loaded "
+        f"alike, the last tap the stop buffer, starved parts {difference} stages apart",
+        "Design review, finding 33", spice="stop_stages")
+
+    # stop tree
+    tree = sampler.tree[1:]
+    _, effort = tree_stages(measured, cells, sampler.input_ff, cells.input_ff(*sampler.clock1))
+    for level, (name, nmos, pmos, load) in enumerate(tree, 1):
+        add(f"tree{level}_n_um", nmos, "um",
+            f"level {level} of {len(tree)}, fan-out {TREE_BRANCHES[level - 1]}, effort {effort:.2f}, "
+            f"{load:.2f} fF with wire" if level > 1 else
+            f"input {sampler.input_ff:.2f} fF, the sampler's, so the stop buffer loads as a tap; fan-out "
+            f"{TREE_BRANCHES[0]}, {load:.2f} fF with wire", f"{cells.label}; row layout",
+            spice=f"w_tree{level}_n")
+        add(f"tree{level}_p_um", pmos, "um", f"{cells.ratio:.2f} x the nfet", cells.label,
+            spice=f"w_tree{level}_p")
+    steps = ", ".join(f"{step.name} {step.delay:.1f}" for step in sampler.steps[1:])
+    add("stop_unstarved_ps", result.stop_unstarved_ps, "ps", f"tt: {steps} ps, the stop buffer matched by tap 1",
+        cells.label)
+
+    # residue generator
+    plan = "architecture plan, section 4.2"
+    add("pulse_gate_n_um", MIN_NMOS_UM, "um", "NOR2 of arm_b and stop, smallest nfets", plan, spice="w_pulse_n")
+    add("pulse_gate_p_um", 2 * MIN_PMOS_UM, "um", "two in series at twice the smallest pfet", plan,
+        spice="w_pulse_p")
+    low = min(CORNERS, key=lambda corner: result.lead[corner] / stage[corner])
+    high = max(CORNERS, key=lambda corner: result.lead[corner] / stage[corner])
+    tight = min(CORNERS, key=lambda corner: result.hold[corner])
+    add("in_buffers", result.buffers, "stages",
+        f"smallest inverters before IN, count with the most room: code-0 bin {result.lead[low] / stage[low]:.2f} "
+        f"LSB at {low} to {result.lead[high] / stage[high]:.2f} LSB at {high}, hold "
+        f"{result.hold[tight]:.1f} ps at {tight} (aperture and hold time taken as zero)",
+        f"{cells.label}; {run}", spice="in_buffers")
+
+    # arm and stop flip-flops, clock gate
+    add("flip_flop_out_n_um", result.flip_flop[0], "um",
+        "output inverter at fan-out 4 on stop delay, pulse gate, chain and STOP buffer", cells.label,
+        spice="w_ff_out_n")
+    add("flip_flop_out_p_um", result.flip_flop[1], "um", f"{cells.ratio:.2f} x the nfet", cells.label,
+        spice="w_ff_out_p")
+    add("flip_flop_n_um", MIN_NMOS_UM, "um", "arm and stop, the sampler's cell with clear nfets, smallest",
+        plan, spice="w_ff_n")
+    add("flip_flop_p_um", MIN_PMOS_UM, "um", "smallest", plan, spice="w_ff_p")
+    add("clock_gate_n_um", 2 * MIN_NMOS_UM, "um",
+        "NAND2 of CLK and the enable latched while CLK is low, two in series at twice the smallest", plan,
+        spice="w_cg_n")
+    add("clock_gate_p_um", MIN_PMOS_UM, "um", "smallest, latch and clock inverter alike", plan, spice="w_cg_p")
+
+    # self-timed chain
+    fastest = min(CORNERS, key=scale.get)
+    slowest = max(CORNERS, key=scale.get)
+    capacitor = math.ceil(targets.chain_load_ff / 1000 / gate_capacitance_pf("nmos", CHAIN_CAP_LENGTH_UM)
+                          / WIDTH_STEP_UM) * WIDTH_STEP_UM
+    add("chain_cap_w_um", capacitor, "um",
+        f"nmos gate of {targets.chain_load_ff:g} fF at L = {CHAIN_CAP_LENGTH_UM:g} um on every chain stage",
+        "kit models, toxo", spice="w_chain_cap")
+    add("chain_cap_l_um", CHAIN_CAP_LENGTH_UM, "um", "the length of the bias decoupling", "kit models, toxo",
+        spice="l_chain_cap")
+    load = targets.chain_load_ff + cells.input_ff(MIN_NMOS_UM, MIN_PMOS_UM)
+    note = sum(cells.edge(edge, MIN_NMOS_UM, MIN_PMOS_UM, load, cells.slews[0])[0] for edge in ("rise", "fall")) / 2
+    add("chain_stage_ps", result.chain_ps, "ps",
+        f"smallest inverter into {targets.chain_load_ff:g} fF and the next, {note:.0f} ps at the "
+        f"{cells.slews[0]:g} ps input of note 11 and {result.chain_ps:.0f} ps on its own "
+        f"{result.chain_transition_ps:.0f} ps edges; x {scale[fastest]:.3f} at {fastest}, "
+        f"x {scale[slowest]:.3f} at {slowest} (floor ratio)",
+        f"{cells.label} (Notes on the kit, note 11); {run}")
+    late = max(CORNERS, key=lambda corner: result.words[corner] / scale[corner])
+    for event, aim in (("eval", f"eval net about {targets.eval_ns:g} ns after its driver, after the words "
+                                f"({result.words[late] / 1000:.2f} ns at {late})"),
+                       ("latch", f"about {targets.latch_ns:g} ns"),
+                       ("valid", f"{targets.valid_after_latch_ps:g} ps after the latch at {fastest}"),
+                       ("clear", f"after the {result.clear_set_by}")):
+        lag = result.driver_ps if event == "eval" else 0.0
+        times = " / ".join(f"{(result.counts[event] * result.chain_ps + lag) * scale[corner] / 1000:.2f}"
+                           for corner in (fastest, TYPICAL, slowest))
+        add(f"chain_{event}_stages", result.counts[event], "stages",
+            f"{aim}: {times} ns at {fastest} / {TYPICAL} / {slowest}", f"{cells.label}; {run}",
+            spice=f"chain_{event}")
+    return sizes
+
+
+# ---------------------------------------------------------------- encoder
+
+@dataclass
+class Rom:
+    pulldown: float
+    precharge: float
+    bitline_ff: float
+    evaluate: list                    # Steps from the eval tap to the bit line
+    evaluate_ps: float
+    precharge_ps: float
+    window_ps: float
+    drivers: list                     # eval driver stages (nmos, pmos)
+    wordline: tuple
+
+
+def pulldowns():
+    """Pull-down nfets on each bit line: word line k drives the bits of code k."""
+    return [sum(word >> bit & 1 for word in range(1, STAGES + 1)) for bit in range(CODE_BITS)]
+
+
+def bitline_ff(measured, cells, pulldown, precharge):
+    wire = STAGES * gate_pitch_um(measured) * wire_ff_um(measured)
+    return (max(pulldowns()) * cells.drain_ff(pulldown) + cells.drain_ff(precharge)
+            + cells.input_ff(MIN_NMOS_UM, MIN_PMOS_UM) + wire)
+
+
+def eval_load_ff(measured, cells, precharge):
+    """One NAND4 input per word, the precharge gates and the wire along the ROM."""
+    return (STAGES * cells.input_ff(4 * MIN_NMOS_UM, MIN_PMOS_UM) + CODE_BITS * cells.gate_ff_um * precharge
+            + STAGES * gate_pitch_um(measured) * wire_ff_um(measured))
+
+
+def eval_drivers(measured, cells):
+    """Inverters of equal effort from a smallest one to the eval net, at fan-out near 4."""
+    load = eval_load_ff(measured, cells, MIN_PMOS_UM)
+    start = cells.input_ff(MIN_NMOS_UM, MIN_PMOS_UM)
+    count = max(1, round(math.log(load / start, 4)))
+    effort = (load / start) ** (1 / count)
+    return [(MIN_NMOS_UM, MIN_PMOS_UM)] + [cells.sized(start * effort ** index) for index in range(1, count)]
+
+
+def eval_net(measured, cells, drivers, precharge, slew_ps, edge):
+    """Delay and Step list from the chain tap to the eval net's given edge."""
+    loads = [cells.input_ff(*size) for size in drivers[1:]] + [eval_load_ff(measured, cells, precharge)]
+    stages = [(f"eval {index + 1}", *size, load) for index, (size, load) in enumerate(zip(drivers, loads))]
+    first = edge if len(drivers) % 2 else opposite(edge)
+    steps = walk(cells, stages, first, slew_ps)
+    return sum(step.delay for step in steps), steps
+
+
+def rom_design(measured, cells, chain, pulldown, precharge):
+    bitline = bitline_ff(measured, cells, pulldown, precharge)
+    one_hot = gate_inverter(4 * MIN_NMOS_UM, MIN_PMOS_UM, 4, 1)
+    wordline_load = max(bin(word).count("1") for word in range(1, STAGES + 1)) * cells.gate_ff_um * pulldown
+    wordline = cells.sized(wordline_load / 4)
+
+    # eval net rising, then the selected word and its bit lines
+    driver, drive = eval_net(measured, cells, chain.drivers, precharge, chain.chain_transition_ps, "rise")
+    stages = [("one-hot", *one_hot, cells.input_ff(*wordline) + cells.drain_ff(4 * MIN_NMOS_UM + 4 * MIN_PMOS_UM)),
+              ("word line", *wordline, wordline_load),
+              ("bit line", pulldown, MIN_PMOS_UM, bitline)]
+    steps = walk(cells, stages, "fall", drive[-1].transition)
+    evaluate = sum(step.delay for step in steps) + 0.5 * steps[-1].transition
+    window = (chain.counts["latch"] - chain.counts["eval"]) * chain.chain_ps - driver
+
+    # precharge from 0 V to 80 %, on the falling eval net
+    fall = eval_net(measured, cells, chain.drivers, precharge, chain.chain_transition_ps, "fall")[1][-1]
+    delay, transition = cells.edge("rise", MIN_NMOS_UM, precharge, bitline, fall.transition)
+    return Rom(pulldown, precharge, bitline, steps, evaluate, delay + 0.5 * transition, window, chain.drivers,
+               wordline)
+
+
+def precharge_stages(chain):
+    """Eval ends one stage after the latch closes, and the next stop comes after the clear at the earliest."""
+    counts = chain.counts
+    return counts["clear"] + counts["eval"] - counts["latch"] - 1
+
+
+@functools.lru_cache(maxsize=8)
+def choose_rom(measured, targets):
+    cells = Inverter(measured)
+    chain = timing(measured, targets)
+    precharge_window = precharge_stages(chain) * chain.chain_ps
+    best = None
+    for step in range(40):
+        pulldown = round(MIN_NMOS_UM + step * WIDTH_STEP_UM, 2)
+        design = rom_design(measured, cells, chain, pulldown, MIN_PMOS_UM)
+        if design.evaluate_ps + targets.timing_margin_ps <= design.window_ps:
+            break
+        if best is None or design.evaluate_ps - design.window_ps < best.evaluate_ps - best.window_ps:
+            best = design
+    else:
+        raise SizingError(f"no pull-down discharges a bit line within the {best.window_ps:.0f} ps from the "
+                          f"eval net to latch_ns = {targets.latch_ns:g} ns less timing_margin_ps; the best, "
+                          f"{best.pulldown:g} um, takes {best.evaluate_ps:.0f} ps")
+    for step in range(40):
+        precharge = round(MIN_PMOS_UM + step * WIDTH_STEP_UM, 2)
+        design = rom_design(measured, cells, chain, pulldown, precharge)
+        if design.precharge_ps + targets.timing_margin_ps <= precharge_window \
+                and design.evaluate_ps + targets.timing_margin_ps <= design.window_ps:
+            return design
+    raise SizingError(f"no precharge pfet restores a bit line within the {precharge_window:.0f} ps before the "
+                      f"next evaluate (eval_ns = {targets.eval_ns:g} ns) less timing_margin_ps")
 
 
 def encoder(measured, targets):
-    return []
+    cells = Inverter(measured)
+    chain = timing(measured, targets)
+    rom = choose_rom(measured, targets)
+    sizes = []
+
+    def add(name, value, unit, hand, source, spice=""):
+        sizes.append(Size("encoder", name, value, unit, hand, source, simulated=False, spice=spice))
+
+    # one-hot gates and word-line drivers
+    add("one_hot_n_um", 4 * MIN_NMOS_UM, "um",
+        "NAND4 of t_k, tb_(k+1), tb_(k+2) and eval, four in series at four times the smallest",
+        "architecture plan, section 4.7", spice="w_onehot_n")
+    add("one_hot_p_um", MIN_PMOS_UM, "um", "smallest", "architecture plan, section 4.7", spice="w_onehot_p")
+    add("wordline_n_um", rom.wordline[0], "um",
+        f"fan-out 4 on {max(bin(word).count('1') for word in range(1, STAGES + 1))} pull-down gates", cells.label,
+        spice="w_wl_n")
+    add("wordline_p_um", rom.wordline[1], "um", f"{cells.ratio:.2f} x the nfet", cells.label, spice="w_wl_p")
+    for index, (nmos, pmos) in enumerate(rom.drivers, 1):
+        add(f"eval{index}_n_um", nmos, "um",
+            f"stage {index} of {len(rom.drivers)} of equal effort into {STAGES} NAND4 inputs, "
+            f"{CODE_BITS} precharge gates and the wire", cells.label, spice=f"w_eval{index}_n")
+        add(f"eval{index}_p_um", pmos, "um", f"{cells.ratio:.2f} x the nfet", cells.label,
+            spice=f"w_eval{index}_p")
+
+    # ROM
+    counts = pulldowns()
+    wire = STAGES * gate_pitch_um(measured) * wire_ff_um(measured)
+    add("rom_pulldowns", max(counts), "nfets",
+        f"words 1 to {STAGES} on bit lines 0 to {CODE_BITS - 1}: {', '.join(map(str, counts))}",
+        "architecture plan, section 4.7")
+    add("rom_bitline_ff", rom.bitline_ff, "fF",
+        f"{max(counts)} drains x {rom.pulldown:g} um x {cells.drain_ff_um:.3f} fF/um + precharge drain "
+        f"{cells.drain_ff(rom.precharge):.2f} + output inverter {cells.input_ff(MIN_NMOS_UM, MIN_PMOS_UM):.2f} + "
+        f"{STAGES} x {gate_pitch_um(measured):.2f} um of metal2 {wire:.2f} fF", f"{cells.label}; kit wire")
+    add("rom_pulldown_um", rom.pulldown, "um",
+        f"narrowest in {WIDTH_STEP_UM:g} um steps that discharges the bit line within the window",
+        cells.label, spice="w_rom_pd")
+    add("rom_precharge_um", rom.precharge, "um",
+        f"narrowest that restores the bit line before the next evaluate", cells.label, spice="w_rom_pre")
+    steps = ", ".join(f"{step.name} {step.delay:.0f}" for step in rom.evaluate)
+    add("rom_evaluate_ps", rom.evaluate_ps, "ps",
+        f"tt: {steps} ps and half the bit line's {rom.evaluate[-1].transition:.0f} ps fall to 20 %, against "
+        f"{rom.window_ps:.0f} ps from evaluate to latch", cells.label)
+    add("rom_precharge_ps", rom.precharge_ps, "ps",
+        f"tt: 0 V to 80 % against {precharge_stages(chain) * chain.chain_ps:.0f} ps from the end of eval, "
+        f"one stage after the latch, to the earliest next evaluate", cells.label)
+    return sizes
 
 
 # ---------------------------------------------------------------- whole block

@@ -1,0 +1,2 @@
+# Overlay on measured.toml: no row layout figures at all.
+drop = ["row"]
