@@ -120,8 +120,8 @@ def test_a_resistor_run_on_other_segments_fails():
     (r'^"tt_27"  = 9\.987$', '"tt_27"  = "9.987 uA"', "not a number"),
     (r'^"tt_27"  = 9\.987$', '"tt_27"  = -9.987', "above zero"),
     (r'^"tt_27"   = \[113\.7, ', '"tt_27"   = [', "must be 8 numbers"),
-    (r'^run          = "trim-study-20261223-0728"$', "", "reference.run is missing"),
-    (r'^run          = "trim-study-20261223-0728"$', 'run          = ""', "names no run"),
+    (r'^run          = "trim-study-20261223-0733"$', "", "reference.run is missing"),
+    (r'^run          = "trim-study-20261223-0733"$', 'run          = ""', "names no run"),
     (r"^\[extraction\]$", "[extraction", "cannot read"),
 ])
 def test_a_missing_or_garbled_figure_fails(pattern, replacement, message):
