@@ -56,11 +56,12 @@ longer misses or if its ratio moves by more than 1 %.
 
 | Folder | Contents |
 |---|---|
-| `jiatap/` | `tech.py` (kit layers and rules), `pcell.py`, `route.py`, `cells.py` (cell families), `build.py` |
+| `jiatap/` | `tech.py` (kit layers and rules), `pcell.py`, `route.py`, `cells.py` (cell families), `build.py`, `sim.py` (the studies' ngspice run step: corner header, one thread and one folder a run) |
 | `jiatap/primitives/` | `row.py` (shared-diffusion strip), `buffer_row.py`, `mirror.py`, `diffpair.py`, `npn_pair.py`, `rings.py` |
+| `jiatap/tdc/` | the fine-stage TDC: `sizing.py` (every size of the block from `measured.toml`, `python -m jiatap.tdc.sizing` prints it), `calibration.py` (trim table and calibrated codes), `settling.py` (bias settling times) |
 | `jiatap/checks/` | `estimates.py` (hand estimates of the shared-diffusion area), `area.py` (estimate against the drawn and signed-off area), `ringcheck.py` (ring closure and contacts) |
-| `xschem/` | stage schematic and symbol; the other schematics written by `rows.py`, `mirrors.py`, `diffpairs.py`, `npn_pairs.py` and `rings.py` |
-| `benches/` | ngspice decks, the row bench and the stage study driver with its decks |
+| `xschem/` | stage schematic and symbols; the other schematics written by `rows.py`, `mirrors.py`, `diffpairs.py`, `npn_pairs.py`, `rings.py` and `bias.py` (the TDC's bias chain) |
+| `benches/` | ngspice decks, the row and trim mirror benches, the stage study and the trim study (`benches/trim_study.py`, outside CI) with their decks |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests, `cases/` (inputs written here), `faults/` (planted patches) |
 | `doc/`, `runs/` | design review, block description and summaries of long runs |
