@@ -24,9 +24,9 @@ SIGNED   := build/signoff/primitives
 
 export PDK_ROOT PDK
 
-.PHONY: all gds netlists test pytest ringcheck signoff secondcheck clean
+.PHONY: all gds netlists sizes test pytest ringcheck signoff secondcheck clean
 
-all: gds netlists
+all: gds netlists sizes
 
 # ---------------------------------------------------------------- layouts
 
@@ -69,6 +69,15 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/stage.sch)
 	cd xschem && $(XSCHEM) -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	  --tcl 'set top_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $*.sch
 	@grep -q '^\*\*\.subckt $* ' $@
+
+# ---------------------------------------------------------------- sizes
+
+# the block's sizes as SPICE parameters for the benches and as a table for the layout
+sizes: build/tdc/sizing.spice
+
+build/tdc/sizing.spice: $(SIZING) $(wildcard jiatap/tdc/*.py)
+	@mkdir -p build/tdc
+	python3 -m jiatap.tdc.sizing --spice $@ --table build/tdc/sizes.csv > build/tdc/sizing.txt
 
 # ---------------------------------------------------------------- checks
 

@@ -21,5 +21,10 @@ let vbp_v = v(vbp)
 echo "off_ua = $&off_ua"
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
+
+* the same current once more at the end of a transient from the operating point
+tran 1n 1u
+let off_tran_ua = -i(vdd)[length(i(vdd)) - 1] * 1e6
+echo "off_tran_ua = $&off_tran_ua"
 .endc
 .end

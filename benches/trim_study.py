@@ -151,7 +151,7 @@ def reference_figures(jobs, run):
 SETTLE_CORNERS = ("tt_27", "ss_-40", "ff_125")
 SETTLE_KEYS = tuple(f"{key}_{node}" for node in ("vbn", "vbp")
                     for key in ("start_v", "late_v", "below_s", "above_s", "final_v"))
-OFF_KEYS = ("off_ua", "vbn_v", "vbp_v")
+OFF_KEYS = ("off_ua", "off_tran_ua", "vbn_v", "vbp_v")
 RELEASE = 10e-9
 SETTLE_STOP = 2e-6
 RAMP = 100e-9
@@ -190,8 +190,10 @@ def settle_text(jobs):
 
 
 def off_text(jobs):
-    rows = ["| Corner | Bias chain with PD high (uA) | VBN (V) | VBP (V) |", "| --- | ---: | ---: | ---: |"]
-    rows += [f"| {job.corner.name} | {job.values['off_ua']:.4f} | {job.values['vbn_v']:.4f} | "
+    rows = ["| Corner | Bias chain with PD high (uA) | At the end of 1 us (uA) | VBN (V) | VBP (V) |",
+            "| --- | ---: | ---: | ---: | ---: |"]
+    rows += [f"| {job.corner.name} | {job.values['off_ua']:.4f} | {job.values['off_tran_ua']:.4f} | "
+             f"{job.values['vbn_v']:.4f} | "
              f"{job.values['vbp_v']:.4f} |" for job in jobs]
     return "\n".join(rows) + "\n"
 

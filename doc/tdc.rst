@@ -124,22 +124,28 @@ and 2 x 6 um pfets at L = 0.895 um in each of 38 stages). A schematic check of
 the bias pair with the row's gate loads, ratio 1 and 8.54 uA stepped at 1 ns,
 gave ``VBN`` within 1 % after 101 to 156 ns and ``VBP`` after 352 to 400 ns at
 the same three corners, and ``VBP`` was still at 1.10 V of its final 0.55 V
-after 50 ns at ss, -40 C (Design review, section 5, finding 36). The hold is
-therefore sized on these figures with the decoupling capacitors in place, or
-``VBP`` gets a start-up assist that pulls it towards its operating point, and
-the ``startup`` bench simulates the bias pair alone for the settling and
-starts the line from the settled operating point.
+after 50 ns at ss, -40 C (Design review, section 5, finding 36).
+
+The bias chain as drawn (Bias chain, section 4) has its decoupling devices in
+place and no start-up assist. From ``PD`` falling at code 0, the slowest code,
+with the row's gate loads, ``VBN`` settled after 163 to 269 ns and ``VBP``
+after 503 to 601 ns, the slowest at ff, 125 C, where code 0 draws the least
+current (run trim-study-20261223-0733). The ``startup`` bench simulates the
+bias chain with the row at rest for the settling and starts the line from the
+settled operating point.
 
 After ``PD`` falls, ``HIT`` stays blocked and both flip-flops stay cleared
-for a hold. The hold is sized at ss, -40 C on the later of the two settling
-times, plus the drain time of the line. A hold sized on ``VBN`` alone would
-release the block with the starving pfets nearly off, and every interval
-would then read code 0 with ``VALID`` raised.
+for a hold. The hold is sized on the later of the two settling times at the
+slowest of the bench's corners, which is ff, 125 C on the schematic, plus the
+drain time of the line. A hold sized on ``VBN`` alone would release the block
+with the starving pfets nearly off, and every interval would then read code 0
+with ``VALID`` raised.
 
 ``PD`` must be high while ``VDD`` ramps and whenever ``TRIM`` changes. The
 datasheet states both conditions.
 
-The ``startup`` bench runs at three corners, ss, -40 C among them. A node has
+The ``startup`` bench runs at three corners, ss, -40 C and ff, 125 C among
+them. A node has
 settled when it stays within 1 % of its final value. The bench measures the
 figures given in the table below, and those with a limit form the row
 ``startup_settling``.

@@ -1294,12 +1294,15 @@ def trim_mirror():
     return trim.reference, trim.base, trim.bits
 
 
+SI = {"um": 1e-6, "uA": 1e-6, "ps": 1e-12, "ns": 1e-9, "pF": 1e-12, "fF": 1e-15, "mV": 1e-3}
+
+
 def spice_parameters(sizing):
     lines = ["* sizing.spice : block sizes as parameters, written by jiatap/tdc/sizing.py"]
     named = [size for size in sizing.sizes if size.spice]
     width = max(len(size.spice) for size in named)
     for size in named:
-        scale = 1e-6 if size.unit == "um" else 1.0
+        scale = SI.get(size.unit, 1.0)
         lines.append(f".param {size.spice.ljust(width)} = {size.value * scale:.6g}")
     trim = sizing.trim
     lines.append(f".param {'trim_reference'.ljust(width)} = {trim.reference}")

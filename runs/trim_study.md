@@ -81,7 +81,9 @@ the mirror leg, and the chain is the whole bias chain's supply current.
 | 6 | 14.62 | 29.41 | 9.99 | 43.99 | 1.856 |
 | 7 | 16.08 | 32.21 | 9.99 | 46.78 | 1.814 |
 
-The reference gives 9.99 uA at tt 27 C and 8.61 to 10.69 uA over the nine corners. At the
+The reference gives 9.99 uA at tt 27 C and 8.61 to 10.69 uA over the nine corners. By
+hand, the sense nfet's 0.4214 V across four segments of the kit model's 140 ohm of heads and
+260 ohm a square over 40.5 squares (42.69 kohm) gives 9.87 uA, 1.2 % below the simulation. At the
 calibrated code 3 the chain draws 35.5 uA against the 40 uA of the plan. Codes 5 to 7 would
 draw 41.2 to 46.8 uA at tt 27 C, but the calibration does not choose them there. The bias
 current is 2.8 to 3.0 % above the unit count's share of the reference current, because the
@@ -106,24 +108,34 @@ table below gives the settling times after the release.
 | VDD ramp over 100 ns, PD high | ff 125 C | 0.0000 | 0.0 | 1.1999 | 99.1 |
 
 After `PD` falls the start-up branch starts the reference at every corner, and `VBP`
-settles last, after 503 to 601 ns. The slowest corner is ff 125 C, where code 0 draws the
+settles last, after 503 to 601 ns. By hand, the mirror leg's current at code 0 (5.11 to
+6.26 uA) pulls `VBP` down by 0.46 to 0.62 V against the row's 38 starving pfet gates
+(2 x 6 um by 0.895 um, 7.15 pF at the pmos oxide's 17.5 fF/um2) and the decoupling pfet
+(0.77 pF), which takes 719 ns at ff 125 C, 755 ns at tt 27 C and 781 ns at ss -40 C. The
+simulated times are 0.84, 0.70 and 0.64 of these, because a pfet gate near `VDD` holds less
+than its oxide's full charge and the diode pfet takes part of the current near the end. The slowest corner is ff 125 C, where code 0 draws the
 least current (5.11 uA), and not ss -40 C. With `PD` high during the ramp `VBN` stays
 within 12 mV of ground and `VBP` follows `VDD`.
 
 The bias chain alone draws the currents in the table below with `PD` high and `VDD` at
-1.2 V, at code 7.
+1.2 V, at code 7. They come from the off part rerun as trim-study-20261223-0742 with a
+second reading of the same supply current at the end of a 1 us transient from the
+operating point; the first reading of run trim-study-20261223-0733 gave the same figures.
 
-| Corner | Chain with PD high (uA) |
-| --- | ---: |
-| tt -40 C | 0.0002 |
-| tt 27 C | 0.0044 |
-| tt 125 C | 0.1843 |
-| ss -40 C | 0.0001 |
-| ss 27 C | 0.0010 |
-| ss 125 C | 0.0711 |
-| ff -40 C | 0.0008 |
-| ff 27 C | 0.0172 |
-| ff 125 C | 0.4599 |
+| Corner | Chain with PD high (uA) | At the end of 1 us (uA) |
+| --- | ---: | ---: |
+| tt -40 C | 0.0002 | 0.0002 |
+| tt 27 C | 0.0044 | 0.0044 |
+| tt 125 C | 0.1843 | 0.1843 |
+| ss -40 C | 0.0001 | 0.0001 |
+| ss 27 C | 0.0010 | 0.0010 |
+| ss 125 C | 0.0711 | 0.0711 |
+| ff -40 C | 0.0008 | 0.0008 |
+| ff 27 C | 0.0172 | 0.0172 |
+| ff 125 C | 0.4599 | 0.4599 |
+
+The two readings agree, which catches a slip of sign or scale in the bench, but both come
+from the same models, so no hand figure stands beside the leakage itself.
 
 The largest is 0.46 uA at ff 125 C, which leaves 0.54 uA of the 1 uA power-down row for
 the rest of the block. The line, the samplers and the logic are not in this figure.
