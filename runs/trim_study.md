@@ -82,8 +82,9 @@ the mirror leg, and the chain is the whole bias chain's supply current.
 | 7 | 16.08 | 32.21 | 9.99 | 46.78 | 1.814 |
 
 The reference gives 9.99 uA at tt 27 C and 8.61 to 10.69 uA over the nine corners. By
-hand, the sense nfet's 0.4214 V across four segments of the kit model's 140 ohm of heads and
-260 ohm a square over 40.5 squares (42.69 kohm) gives 9.87 uA, 1.2 % below the simulation. At the
+hand, the sense nfet's 0.4214 V across four segments, each of the kit model's 140 ohm of
+heads and 40.5 squares at 260 ohm (42.69 kohm in all), gives 9.87 uA, 1.2 % below the
+simulation. At the
 calibrated code 3 the chain draws 35.5 uA against the 40 uA of the plan. Codes 5 to 7 would
 draw 41.2 to 46.8 uA at tt 27 C, but the calibration does not choose them there. The bias
 current is 2.8 to 3.0 % above the unit count's share of the reference current, because the
