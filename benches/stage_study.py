@@ -5,22 +5,21 @@
 import argparse
 import csv
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-MODELS = KIT / "libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
+sys.path.insert(0, str(ROOT))
+
+from jiatap import sim  # noqa: E402
+from jiatap.sim import SimError, spice_number  # noqa: E402
+
 BENCHES = ROOT / "benches"
 DECKS = {name: BENCHES / f"{name}.sp" for name in
          ("stage", "stage_fault", "stage_settle", "stage_mirror", "stage_floor", "stage_current",
@@ -85,24 +84,14 @@ CEILING = 5e-12
 CHECK_CEILING = 1e-12
 OVERLAP_STAGES = 8
 
-WORKERS = 6
+WORKERS = sim.WORKERS
 COST_REPEATS = 3
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
-            "n": 1e-9, "p": 1e-12, "f": 1e-15}
 EDGES = {"falling": "nfet", "rising": "pfet"}
 
 
-class StudyError(Exception):
+class StudyError(SimError):
     pass
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpf])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise StudyError(f"cannot read '{text}' as a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def corner_name(corner):
@@ -292,85 +281,17 @@ def line_timing(ibias, ratio, stages, leads=LEADS, both=True, width_stages=None)
     return round(width, 11), round(stop, 11)
 
 
-class Run:
+class Run(sim.Job):
+    """One point of the study, in its own folder under its corner."""
+
     def __init__(self, corner, name, deck, keys, params, cells, bias="stage_mirror", section=None, seed=None):
-        self.corner, self.name, self.deck, self.keys = corner, name, deck, keys
-        self.params, self.cells, self.bias = dict(params), cells, bias
-        self.section, self.seed = section, seed
-        self.folder = STUDY / corner / name
-        self.values = {}
-
-    def header(self):
-        process, temperature = self.corner.split("_")
-        section = self.section or f"mos_{process}"
-        lines = [f"* {self.corner}/{self.name}",
-                 f".lib {MODELS} {section}",
-                 f".temp {temperature}"]
-        width = max(len(name) for name in self.params) if self.params else 0
-        lines += [f".param {name.ljust(width)} = {value:.6g}" for name, value in self.params.items()]
-        if self.seed is not None:
-            lines.append(f".option seed={self.seed}")
-        lines.append(f".include {self.cells}")
-        return "\n".join(lines) + "\n"
-
-    def execute(self, environment):
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
-        shutil.copy(SPICEINIT, self.folder / ".spiceinit")
-        (self.folder / "header.sp").write_text(self.header())
-        shutil.copy(DECKS[self.deck], self.folder / "run.sp")
-        if self.bias is not None:
-            shutil.copy(DECKS[self.bias], self.folder / "bias.sp")
-
-        log = self.folder / "ngspice.log"
-        with open(log, "w") as output:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=self.folder, env=environment,
-                                    stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        if status.returncode != 0:
-            raise StudyError(f"ngspice exited with {status.returncode} in {self.folder}, see {log}")
-        self.values = read_results(log, self.keys)
-        return self
-
-
-def read_results(log, keys):
-    if not log.is_file():
-        raise StudyError(f"{log} is missing")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.match(r"^(\w+) = ?(.*)$", line)
-        if match and match.group(1) in keys:
-            key, text = match.groups()
-            if key in found:
-                raise StudyError(f"{key} printed twice in {log}")
-            try:
-                value = float(text)
-            except ValueError:
-                raise StudyError(f"cannot read '{line.strip()}' in {log} (failed measurement?)") from None
-            if not math.isfinite(value):
-                raise StudyError(f"'{line.strip()}' in {log} is not finite")
-            found[key] = value
-    missing = [key for key in keys if key not in found]
-    if missing:
-        shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
-        raise StudyError(f"{shown} not printed in {log}")
-    return found
+        files = {"bias.sp": DECKS[bias]} if bias is not None else None
+        super().__init__(STUDY / corner / name, DECKS[deck], keys, corner, params, (cells,), section, seed, files)
+        self.name, self.bench, self.bias = name, deck, bias
 
 
 def simulate(runs, environment):
-    folders = [run.folder for run in runs]
-    if len(set(folders)) != len(folders):
-        raise StudyError("two runs share a folder")
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run.execute, environment) for run in runs]
-        try:
-            for future in futures:
-                future.result()
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    return runs
+    return sim.run(runs, environment, WORKERS)
 
 
 # ---------------------------------------------------------------- line figures
@@ -593,31 +514,20 @@ def row_cost(environment):
         if not path.exists():
             raise StudyError(f"{path} is missing, run 'signoff sim signoff/primitives.toml row "
                              f"--corner tt_27 --out {ROW_OUT}' from {ROOT} first")
-    folder = STUDY / "cost"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    for path in (deck, cells, SPICEINIT):
-        shutil.copy(path, folder / path.name)
-
     stop = re.search(r"^\s*tran\s+\S+\s+(\S+)", deck.read_text(), re.M)
     if not stop:
         raise StudyError(f"no tran line in {deck}")
     stop_ns = spice_number(stop.group(1)) * 1e9
 
     # Each repeat is timed alone, after the study runs, from its own rusage.
+    # The deck carries its own models, so the header beside it goes unread.
     seconds, stage_ps = [], []
     for repeat in range(COST_REPEATS):
-        log = folder / f"ngspice_{repeat + 1}.log"
-        with open(log, "w") as output:
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                       stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-        if process.returncode != 0:
-            raise StudyError(f"ngspice exited with {process.returncode} in {folder}, see {log}")
-        stage_ps.append(read_results(log, ("stage_ps",))["stage_ps"])
-        seconds.append(usage.ru_utime + usage.ru_stime)
+        job = sim.Job(STUDY / "cost" / str(repeat + 1), deck, ("stage_ps",), TYPICAL,
+                      files={cells.name: cells})
+        sim.run([job], environment, workers=1)
+        stage_ps.append(job.values["stage_ps"])
+        seconds.append(job.seconds)
     elements = [line[0].upper() for line in cells.read_text().splitlines() if line[:1].isalpha()]
     return {"stop_ns": stop_ns, "seconds": seconds, "stage_ps": stage_ps,
             "per_ns": float(np.median(seconds)) / stop_ns,
@@ -965,11 +875,11 @@ def write_table(facts, runs):
         writer.writerow(["run", "point", "process", "temperature_c", "deck", "section", "ibias_ua", "ratio",
                          "wp_um", "switch_fingers", "quantity", "value"])
         for run in runs:
-            process, temperature = run.corner.split("_")
+            process, temperature = run.corner.process, run.corner.temp
             section = run.section or f"mos_{process}"
             ibias = "" if run.bias == "stage_floor" else f"{run.params['ibias'] * 1e6:.3f}"
             for quantity, value in run_figures(run).items():
-                writer.writerow([facts["run"], f"{run.corner}/{run.name}", process, temperature, run.deck,
+                writer.writerow([facts["run"], f"{run.corner.name}/{run.name}", process, temperature, run.bench,
                                  section, ibias, f"{run.params['ratio']:g}", f"{run.params['wp'] * 1e6:.3f}",
                                  f"{run.params['nswitch']:g}", quantity, f"{value:.6g}"])
 
@@ -1626,12 +1536,12 @@ def main(argv=None):
                         help="also time the extracted row left by 'signoff sim ... row --out build/study/row'")
     options = parser.parse_args(argv)
 
-    for path in [MODELS, SPICEINIT] + list(DECKS.values()):
+    for path in [sim.SPICEINIT] + list(DECKS.values()):
         if not path.exists():
             raise StudyError(f"{path} is missing")
     if shutil.which("ngspice") is None:
         raise StudyError("ngspice is not on the PATH")
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment = sim.environment()
     facts = provenance(environment)
     started = time.time()
 
@@ -1655,5 +1565,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except StudyError as error:
+    except SimError as error:
         sys.exit(f"stage_study: {error}")

@@ -9,6 +9,9 @@ import statistics
 
 import pytest
 
+from jiatap import sim
+from jiatap.sim import SimError
+
 from .conftest import CASES, ROOT
 
 
@@ -77,14 +80,14 @@ def crossings(stages, fall, rise, tap_rise, tap_fall, edges=("lead", "trail"), c
     (" 1.2V ",    1.2),
 ])
 def test_spice_number_with_suffix(text, value):
-    assert study.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert sim.spice_number(text) == pytest.approx(value, rel=1e-12)
 
 
 @pytest.mark.parametrize("text", ["", "   ", "abc", "u", "e5", "1 u", "nan", "inf", "{wnb}",
                                   "1.2.3u", ".", "-.", "4.0u,"])
 def test_garbled_spice_number_fails(text):
-    with pytest.raises(StudyError):
-        study.spice_number(text)
+    with pytest.raises(SimError):
+        sim.spice_number(text)
 
 
 # ---------------------------------------------------------------- result lines
@@ -96,7 +99,7 @@ def test_result_lines_are_read(tmp_path):
                    "lead                =  1.234e-10\n"
                    "vbn_v = -1.5e-02  \n"
                    "other_ps = 1.0\n")
-    assert study.read_results(log, ("lead_l5", "vbn_v")) == {"lead_l5": 7.412e-10, "vbn_v": -0.015}
+    assert sim.read_figures(log, ("lead_l5", "vbn_v")) == {"lead_l5": 7.412e-10, "vbn_v": -0.015}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -114,26 +117,26 @@ def test_result_lines_are_read(tmp_path):
 def test_bad_result_lines_fail(tmp_path, text, message):
     log = tmp_path / "ngspice.log"
     log.write_text(text)
-    with pytest.raises(StudyError, match=message):
-        study.read_results(log, ("nfet_ua", "vbn_v"))
+    with pytest.raises(SimError, match=message):
+        sim.read_figures(log, ("nfet_ua", "vbn_v"))
 
 
 def test_missing_log_fails(tmp_path):
-    with pytest.raises(StudyError, match="missing"):
-        study.read_results(tmp_path / "ngspice.log", ("vbn_v",))
+    with pytest.raises(SimError, match="missing"):
+        sim.read_figures(tmp_path / "ngspice.log", ("vbn_v",))
 
 
 def test_garbled_line_log_fails():
-    with pytest.raises(StudyError, match="cannot read 'lead_l2"):
-        study.read_results(CASES / "stage_study_garbled_log.txt", study.LINE_KEYS)
+    with pytest.raises(SimError, match="cannot read 'lead_l2"):
+        sim.read_figures(CASES / "stage_study_garbled_log.txt", study.LINE_KEYS)
 
 
 def test_cut_line_log_fails(tmp_path):
     log = tmp_path / "ngspice.log"
     text = (CASES / "stage_study_garbled_log.txt").read_text().replace("2.80513e-1O", "2.80513e-10")
     log.write_text(text)
-    with pytest.raises(StudyError, match="not printed"):
-        study.read_results(log, study.LINE_KEYS)
+    with pytest.raises(SimError, match="not printed"):
+        sim.read_figures(log, study.LINE_KEYS)
 
 
 # ---------------------------------------------------------------- line figures
@@ -737,7 +740,7 @@ def test_unknown_form_fails(models):
 def test_bad_netlist_fails(models, body, stale, message):
     if body is not None:
         write_netlist(models, body, stale)
-    with pytest.raises(StudyError, match=message):
+    with pytest.raises(SimError, match=message):
         study.read_stage()
 
 
@@ -755,7 +758,7 @@ def folders(tmp_path, monkeypatch):
     spiceinit = tmp_path / "spiceinit"
     spiceinit.write_text("set ngbehavior=hsa\n")
     monkeypatch.setattr(study, "STUDY", tmp_path / "study")
-    monkeypatch.setattr(study, "SPICEINIT", spiceinit)
+    monkeypatch.setattr(sim, "SPICEINIT", spiceinit)
     return tmp_path
 
 
@@ -767,8 +770,9 @@ def test_header_sets_corner_parameters_and_seed(folders):
     run = study.Run("ss_-40", "strip/match", "stage_match", study.MATCH_KEYS, design().params(8e-6),
                     folders / "cells.spice", section="mos_tt_mismatch", seed=1)
     lines = run.header().splitlines()
-    assert lines[1] == f".lib {study.MODELS} mos_tt_mismatch"
-    assert lines[2] == ".temp -40"
+    assert lines[1:5] == [f".lib {sim.MODELS}/cornerMOSlv.lib mos_tt_mismatch",
+                          f".lib {sim.MODELS}/cornerRES.lib res_wcs", f".lib {sim.MODELS}/cornerCAP.lib cap_wcs",
+                          ".temp -40"]
     assert ".param ibias   = 8e-06" in lines and ".param wp      = 8e-07" in lines
     assert ".param ratio   = 1.5" in lines and ".param nswitch = 2" in lines
     assert lines[-2:] == [".option seed=1", f".include {folders / 'cells.spice'}"]
@@ -825,14 +829,14 @@ def test_failed_run_fails(folders, output, status, message):
     environment = fake_ngspice(folders, output, status)
     run = study.Run("tt_27", "current", "stage_current", study.CURRENT_KEYS, design().params(8e-6),
                     folders / "cells.spice")
-    with pytest.raises(StudyError, match=message):
+    with pytest.raises(SimError, match=message):
         study.simulate([run], environment)
 
 
 def test_runs_sharing_a_folder_fail(folders):
     runs = [study.Run("tt_27", "current", "stage_current", study.CURRENT_KEYS, {}, folders / "cells.spice")
             for _ in range(2)]
-    with pytest.raises(StudyError, match="share a folder"):
+    with pytest.raises(SimError, match="share the folder"):
         study.simulate(runs, dict(os.environ))
 
 
@@ -943,8 +947,7 @@ TAP_FALL_PS = 22.0
 
 
 def made_up_edges(run):
-    process, temperature = run.corner.split("_")
-    scale = SCALES[process] * (1 + 0.002 * (int(temperature) - 27))
+    scale = SCALES[run.corner.process] * (1 + 0.002 * (run.corner.temp - 27))
     params = run.params
     wp = params["wp"] * 1e6
     fall_floor, rise_floor = 40.0 - 5.0 * (params["nswitch"] - 2), 27.0 / wp
@@ -963,22 +966,22 @@ def settling_extra(ratio, leads):
 def made_up_simulate(runs, environment):
     for run in runs:
         params = run.params
-        if run.deck in ("stage", "stage_fault", "stage_settle"):
+        if run.bench in ("stage", "stage_fault", "stage_settle"):
             fall, rise, tap_rise, tap_fall, starved = made_up_edges(run)
             changes = {}
-            if run.deck == "stage_fault" and params["wfault"] > 6.01e-6:
+            if run.bench == "stage_fault" and params["wfault"] > 6.01e-6:
                 changes = {("lead", 17): fall - starved * 2 / 3}
-            if run.deck == "stage_settle":
+            if run.bench == "stage_settle":
                 extra = settling_extra(params["ratio"], params["leads"])
                 changes = {("lead", 1): fall + extra, ("trail", 1): rise + extra}
-            edges = ("lead",) if run.deck == "stage_fault" else ("lead", "trail")
-            stages = study.LINE_STAGES if run.deck == "stage" else study.ROW_STAGES
+            edges = ("lead",) if run.bench == "stage_fault" else ("lead", "trail")
+            stages = study.LINE_STAGES if run.bench == "stage" else study.ROW_STAGES
             run.values = crossings(stages, fall, rise, tap_rise, tap_fall, edges, changes)
-        elif run.deck == "stage_current":
+        elif run.bench == "stage_current":
             current = params["ibias"] * 1e6
             run.values = {"nfet_ua": 4 * current, "pfet_ua": 4 * current * params["ratio"],
                           "vbn_v": 0.45, "vbp_v": 0.6}
-        elif run.deck == "stage_charge":
+        elif run.bench == "stage_charge":
             # 5 and 6 fF outputs, 2 and 4 fF drains, over 0.6 V
             run.values = {"out_fc": 0.0, "x_fc": 0.0, "y_fc": 0.0}
             if params["finish"] != params["start"]:
@@ -987,12 +990,12 @@ def made_up_simulate(runs, environment):
                 run.values["x_fc"] = 1.2
             else:
                 run.values["y_fc"] = -2.4
-        elif run.deck == "stage_match":
+        elif run.bench == "stage_match":
             current = params["ibias"] * 1e6
             run.values = {f"{kind}_{index:02d}": 4 * current * (1 + 0.01 * ((index % 5) - 2))
                           for kind in ("nfet", "pfet") for index in range(1, study.SAMPLES + 1)}
         else:
-            raise AssertionError(f"no made-up values for {run.deck}")
+            raise AssertionError(f"no made-up values for {run.bench}")
     return runs
 
 
@@ -1017,10 +1020,9 @@ def tables(body):
 
 def whole_study(root, cost=None):
     with pytest.MonkeyPatch.context() as patch:
-        for name in ("MODELS", "SPICEINIT"):
-            path = root / name.lower()
-            path.write_text("* stand-in\n")
-            patch.setattr(study, name, path)
+        spiceinit = root / "spiceinit"
+        spiceinit.write_text("* stand-in\n")
+        patch.setattr(sim, "SPICEINIT", spiceinit)
         write_netlist(root, f"* buffer_row_4\n{STAGE}.end\n")
         patch.setattr(study, "ROOT", root)
         patch.setattr(study, "NETLIST", root / "build" / "xschem" / "buffer_row_4.spice")

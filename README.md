@@ -55,7 +55,7 @@ longer misses or if its ratio moves by more than 1 %.
 
 | Folder | Contents |
 |---|---|
-| `jiatap/` | `tech.py` (kit layers and rules), `pcell.py`, `route.py`, `cells.py` (cell families), `build.py` |
+| `jiatap/` | `tech.py` (kit layers and rules), `pcell.py`, `route.py`, `cells.py` (cell families), `build.py`, `sim.py` (the ngspice run step of the studies) |
 | `jiatap/primitives/` | `row.py` (shared-diffusion strip), `buffer_row.py`, `mirror.py`, `diffpair.py`, `npn_pair.py`, `rings.py` |
 | `jiatap/checks/` | `estimates.py` (hand estimates of the shared-diffusion area), `area.py` (estimate against the drawn and signed-off area), `ringcheck.py` (ring closure and contacts) |
 | `xschem/` | stage schematic and symbol; the other schematics written by `rows.py`, `mirrors.py`, `diffpairs.py`, `npn_pairs.py` and `rings.py` |
