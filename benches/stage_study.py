@@ -284,9 +284,11 @@ def line_timing(ibias, ratio, stages, leads=LEADS, both=True, width_stages=None)
 class Run(sim.Job):
     """One point of the study, in its own folder under its corner."""
 
-    def __init__(self, corner, name, deck, keys, params, cells, bias="stage_mirror", section=None, seed=None):
+    def __init__(self, corner, name, deck, keys, params, cells, bias="stage_mirror", section=None, seed=None,
+                 root=None):
         files = {"bias.sp": DECKS[bias]} if bias is not None else None
-        super().__init__(STUDY / corner / name, DECKS[deck], keys, corner, params, (cells,), section, seed, files)
+        folder = (STUDY if root is None else root) / corner / name
+        super().__init__(folder, DECKS[deck], keys, corner, params, (cells,), section, seed, files)
         self.name, self.bench, self.bias = name, deck, bias
 
 
@@ -572,8 +574,8 @@ class Design:
 
 
 class Study:
-    def __init__(self, environment, stage, cells):
-        self.environment, self.stage, self.cells = environment, stage, cells
+    def __init__(self, environment, stage, cells, root=None):
+        self.environment, self.stage, self.cells, self.root = environment, stage, cells, root
         self.runs = []
 
     def simulate(self, runs):
@@ -596,7 +598,7 @@ class Study:
             params["leads"] = leads
         elif leads != LEADS:
             raise StudyError(f"{DECKS[deck].name} has {LEADS} lead stages, not {leads}")
-        return Run(corner, name, deck, keys, params, self.cells[form], bias)
+        return Run(corner, name, deck, keys, params, self.cells[form], bias, root=self.root)
 
     def search(self, designs, corner=TYPICAL, form="strip", prefix="balance"):
         """Bias for a TARGET_PS stage at every design, by secant steps in 1/I."""

@@ -791,6 +791,14 @@ def test_line_run_copies_its_deck_and_bias(folders):
     assert ".param wfault  = 6e-06" in (run.folder / "header.sp").read_text()
 
 
+def test_line_run_in_another_root(folders):
+    runner = study.Study(dict(os.environ), {"starving_n": {"w": 6e-6}}, {"strip": folders / "cells.spice"},
+                         root=folders / "ring")
+    run = runner.line("ff_-40", "line", design(), 8.2e-6)
+    assert run.folder == folders / "ring" / "ff_-40" / "line"
+    assert run.corner == sim.corner("ff_-40") and run.bench == "stage"
+
+
 def test_line_timing_leaves_room_for_a_slow_line():
     # three lead stages, the replica, 20 stages and two end stages
     width, stop = study.line_timing(4e-6, 0.5, study.LINE_STAGES)
