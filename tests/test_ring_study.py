@@ -219,3 +219,42 @@ def test_decoupling_text_follows_the_bias_recovery(decap_vbp, slower):
     assert "VBP lies -0.200 mV from its operating point without the capacitors" in text
     assert ("recovers more slowly with them." in text) is slower
     assert ("recovers no more slowly with them." in text) is not slower
+
+
+# ---------------------------------------------------------------- recorded run
+
+RECORDED = ROOT / "runs" / "ring_oscillator.md"
+
+
+def recorded_rows():
+    if not RECORDED.is_file():
+        pytest.fail(f"{RECORDED} is missing")
+    body = RECORDED.read_text().split("## 2 Stage delay")[1].split("## 3")[0]
+    rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+            for line in body.splitlines() if line.startswith("| ") and not line.startswith(("| Corner", "| ---"))}
+    names = {ring.study.corner_name(corner) for corner in ring.CORNERS}
+    if set(rows) != names:
+        pytest.fail(f"stage delay table of {RECORDED} has rows {sorted(rows)}")
+    return rows
+
+
+@pytest.mark.parametrize("corner", ring.CORNERS)
+def test_recorded_ring_within_the_limit(corner):
+    cells = recorded_rows()[ring.study.corner_name(corner)]
+    figures = ring.compare(float(cells[2]), float(cells[0]))
+    assert figures["met"] and cells[-1] == "met"
+    assert abs(float(cells[4])) <= ring.DRIFT_LIMIT * 100
+
+
+# The issue quotes an earlier check (Notes on the kit and the sign-off
+# command, note 14) in which period / 62 agreed with the line within 2.3 %
+# at these three corners. Run ring-study-20261223-0736 does not repeat that
+# at ff, -40 C.
+@pytest.mark.parametrize("corner", [
+    "tt_27", "ss_125",
+    pytest.param("ff_-40", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the ring stage lies 2.85 % above the line at ff, -40 C, past 2.3 %")),
+])
+def test_recorded_ring_within_the_earlier_agreement(corner):
+    cells = recorded_rows()[ring.study.corner_name(corner)]
+    assert abs(float(cells[3])) <= 2.3
