@@ -43,7 +43,10 @@ build/gds/%.gds: $(SOURCES)
 
 netlists: $(CELLS:%=build/xschem/%.spice) $(BLOCK:%=build/xschem/%.spice)
 
-xschem/buffer_row_%.sch: xschem/rows.py
+xschem/stage.sch: xschem/stage.py $(SIZING)
+	python3 xschem/stage.py
+
+xschem/buffer_row_%.sch: xschem/rows.py $(SIZING)
 	python3 xschem/rows.py $*
 
 xschem/mirror_%.sch: xschem/mirrors.py jiatap/primitives/mirror.py $(SIZING)
@@ -64,7 +67,7 @@ xschem/npn_pair_%.sch: xschem/npn_pairs.py jiatap/primitives/npn_pair.py
 	python3 xschem/npn_pairs.py $*
 
 # xschem exits without a netlist where HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/stage.sch)
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/stage.sch
 	@mkdir -p build/xschem "$(or $(HOME),/tmp)/.xschem"
 	cd xschem && $(XSCHEM) -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	  --tcl 'set top_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $*.sch

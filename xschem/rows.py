@@ -5,15 +5,24 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from jiatap.pcell import microns  # noqa: E402
+from jiatap.tdc.sizing import row_strips  # noqa: E402
+
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 PINS = {"IN": (-60, 0), "OUT": (60, -20), "TAP": (60, 20), "VBP": (-20, -80),
         "VBN": (-20, 80), "VDD": (20, -80), "VSS": (20, 80)}
 
-# end dummies of the four strips: kind, width, length, rail
-DUMMIES = [("pmos", "6u", "0.895u", "VDD"), ("pmos", "6u", "0.895u", "VDD"),
-           ("pmos", "0.775u", "0.13u", "VDD"), ("pmos", "0.775u", "0.13u", "VDD"),
-           ("nmos", "0.3u", "0.13u", "VSS"), ("nmos", "0.3u", "0.13u", "VSS"),
-           ("nmos", "3u", "0.895u", "VSS"), ("nmos", "3u", "0.895u", "VSS")]
+
+def dummies(strips):
+    """Two end dummies of each strip, top to bottom: kind, width, length and rail."""
+    ends = [("pmos", strips.pstarving_width, strips.starving_length, "VDD"),
+            ("pmos", strips.pmos_width,      strips.length,          "VDD"),
+            ("nmos", strips.nmos_width,      strips.length,          "VSS"),
+            ("nmos", strips.nstarving_width, strips.starving_length, "VSS")]
+    return [(kind, microns(width), microns(length), rail)
+            for kind, width, length, rail in ends for _ in range(2)]
 
 
 def label(x, y, net):
@@ -29,7 +38,8 @@ def fet(kind, name, x, y, width, length, drain, gate, source, bulk):
     return lines
 
 
-def schematic(stages):
+def schematic(stages, strips=None):
+    strips = strips or row_strips()
     lines = [f"T {{buffer_row_{stages}.sch : {stages} delay stages, written by rows.py}} 0 -300 0 0 0.4 0.4 {{}}",
              "T {Three lead stages, the replica with TAP0, the stages and two end stages.} 0 -260 0 0 0.25 0.25 {}"]
 
@@ -47,7 +57,7 @@ def schematic(stages):
 
     # end dummies of the strips, gate and diffusions on their rail
     x = 200 * len(names)
-    for number, (kind, width, length, rail) in enumerate(DUMMIES):
+    for number, (kind, width, length, rail) in enumerate(dummies(strips)):
         lines += fet(kind, f"MD{number}", x + 200 * number, 200, width, length, rail, rail, rail, rail)
 
     # ports

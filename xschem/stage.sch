@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {stage.sch : inverting current-starved delay stage} -200 -620 0 0 0.4 0.4 {}
+T {stage.sch : inverting current-starved delay stage, written by stage.py} -200 -620 0 0 0.4 0.4 {}
 T {MPL, MPI, MNL and MNI are the isolation fingers of the shared strips.} -200 -580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPB
 l=0.895u

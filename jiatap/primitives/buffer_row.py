@@ -1,22 +1,28 @@
 # ============================================================================
 # buffer_row.py : inverting current-starved delay stages on four strips
 # ============================================================================
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ..pcell import ParameterError, check_mos, overrides
 from ..route import Router
+from ..tdc.sizing import row_strips
 from ..tech import Tech
 from .row import Device, gate_pitch, row
+
+
+def sized(name):
+    """A default taken from the line's strips in the block's sizing when first needed."""
+    return field(default_factory=lambda: getattr(row_strips(), name))
 
 
 @dataclass
 class BufferRowParams:
     stages: int
-    pmos_width: float = 0.775           # finger width of the switch, isolation and tap pfets
-    nmos_width: float = 0.3             # finger width of the switch, isolation and tap nfets
-    pstarving_width: float = 6.0        # finger width of the two starving pfet fingers
-    nstarving_width: float = 3.0        # finger width of the two starving nfet fingers
-    length: float = 0.13
+    pmos_width: float = sized("pmos_width")             # finger width of the switch, isolation and tap pfets
+    nmos_width: float = sized("nmos_width")             # finger width of the switch, isolation and tap nfets
+    pstarving_width: float = sized("pstarving_width")   # finger width of the two starving pfet fingers
+    nstarving_width: float = sized("nstarving_width")   # finger width of the two starving nfet fingers
+    length: float = sized("length")
     kit: str = "ihp-sg13g2"
 
     def check(self, tech):
@@ -28,6 +34,17 @@ class BufferRowParams:
         starving = starving_length(tech, self.length)
         check_mos(tech, self.pstarving_width, starving, 1, "pmos")
         check_mos(tech, self.nstarving_width, starving, 1)
+
+        # The stage schematic takes its starving fingers and length from the
+        # sizing, so a sizing that these strips cannot draw is refused here.
+        sizing = row_strips()
+        if sizing.starving_fingers != STARVING_FINGERS:
+            raise ParameterError(f"the sizing gives {sizing.starving_fingers} starving fingers a stage, "
+                                 f"the row draws {STARVING_FINGERS}")
+        if abs(self.length - sizing.length) < 1e-9 and abs(starving - sizing.starving_length) > 1e-9:
+            raise ParameterError(f"the sizing gives a starving length of {sizing.starving_length:g} um at "
+                                 f"L = {sizing.length:g} um, the row draws {starving:g} um to fill one "
+                                 f"stage pitch")
 
 
 def params_from(name, text=""):

@@ -1294,6 +1294,37 @@ def trim_mirror():
     return trim.reference, trim.base, trim.bits
 
 
+@dataclass(frozen=True)
+class RowStrips:
+    """Finger widths of the buffer row's four strips and their two gate lengths (um)."""
+    nstarving_width: float
+    nmos_width: float
+    pmos_width: float
+    pstarving_width: float
+    length: float
+    starving_length: float
+    starving_fingers: int
+
+
+def line_strips(measured):
+    """The line's strips of the sizing, named as the buffer row's parameters."""
+    fingers = measured.number("stage.starving_fingers")
+    if fingers != int(fingers):
+        raise SizingError(f"measured figure stage.starving_fingers = {fingers:g} is not a whole number")
+    _, strips = line(measured, Targets())
+    named = {strip.name: strip for strip in strips}
+    nstarving, nmos, pmos, pstarving = (named[name] for name in (
+        "starving nfet", "switch and tap nfets", "switch and tap pfets", "starving pfet"))
+    return RowStrips(nstarving.width_um, nmos.width_um, pmos.width_um, pstarving.width_um,
+                     nmos.length_um, nstarving.length_um, nstarving.fingers)
+
+
+@functools.lru_cache(maxsize=1)
+def row_strips():
+    """Strips of the buffer row primitive and the stage schematic, from measured.toml."""
+    return line_strips(Measured(MEASURED))
+
+
 def spice_parameters(sizing):
     lines = ["* sizing.spice : block sizes as parameters, written by jiatap/tdc/sizing.py"]
     named = [size for size in sizing.sizes if size.spice]
