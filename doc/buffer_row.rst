@@ -67,9 +67,12 @@ edge reversed.
 =========
 
 Each strip holds one finger width and one gate length, so the devices of one
-stage differ only in their finger counts. The table below gives the default
-sizes (``BufferRowParams``), which the stage schematic (``xschem/stage.sch``)
-repeats device for device.
+stage differ only in their finger counts. The default sizes
+(``BufferRowParams``) are the line's strips in the block's sizing, read from
+its measured figures when a row is first made. The stage schematic
+(``xschem/stage.sch``) and the end dummies of the row schematics are written
+from the same strips, so the schematic repeats the layout device for device.
+The table below gives these sizes.
 
 .. list-table::
    :header-rows: 1
@@ -108,10 +111,11 @@ repeats device for device.
 
 A stage takes five gate pitches (2.55 um) on the 0.13 um strips. The two
 starving fingers fill the same pitch, so their gate length follows from the
-row's (0.895 um at L = 0.13 um) and every stage of every strip lines up. The
-isolation fingers are devices of the stage, so every diffusion is shared and
-LVS matches device for device. Each strip ends in one dummy finger at each end,
-tied to its rail.
+row's (0.895 um at L = 0.13 um) and every stage of every strip lines up. A
+row is refused when the sizing gives another count of starving fingers, or
+another starving length at the sized gate length. The isolation fingers are
+devices of the stage, so every diffusion is shared and LVS matches device for
+device. Each strip ends in one dummy finger at each end, tied to its rail.
 
 The tap inverter shares the strips' finger widths with the switch pair, so its
 pfet to nfet ratio and the switch's are the same parameter (``pmos_width``

@@ -59,7 +59,7 @@ longer misses or if its ratio moves by more than 1 %.
 | `jiatap/` | `tech.py` (kit layers and rules), `pcell.py`, `route.py`, `cells.py` (cell families), `build.py` |
 | `jiatap/primitives/` | `row.py` (shared-diffusion strip), `buffer_row.py`, `mirror.py`, `diffpair.py`, `npn_pair.py`, `rings.py` |
 | `jiatap/checks/` | `estimates.py` (hand estimates of the shared-diffusion area), `area.py` (estimate against the drawn and signed-off area), `ringcheck.py` (ring closure and contacts) |
-| `xschem/` | stage schematic and symbol; the other schematics written by `rows.py`, `mirrors.py`, `diffpairs.py`, `npn_pairs.py` and `rings.py` |
+| `xschem/` | stage and trim mirror symbols; the schematics written by `stage.py`, `rows.py`, `mirrors.py`, `bias.py`, `diffpairs.py`, `npn_pairs.py` and `rings.py` |
 | `benches/` | ngspice decks, the row bench and the stage study driver with its decks |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests, `cases/` (inputs written here), `faults/` (planted patches) |
