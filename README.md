@@ -60,7 +60,7 @@ longer misses or if its ratio moves by more than 1 %.
 | `jiatap/primitives/` | `row.py` (shared-diffusion strip), `buffer_row.py`, `mirror.py`, `diffpair.py`, `npn_pair.py`, `rings.py` |
 | `jiatap/tdc/` | the fine-stage TDC: `sizing.py` (every size of the block from `measured.toml`, `python -m jiatap.tdc.sizing` prints it), `calibration.py` (trim table and calibrated codes), `settling.py` (bias settling times) |
 | `jiatap/checks/` | `estimates.py` (hand estimates of the shared-diffusion area), `area.py` (estimate against the drawn and signed-off area), `ringcheck.py` (ring closure and contacts) |
-| `xschem/` | stage schematic and symbols; the other schematics written by `rows.py`, `mirrors.py`, `diffpairs.py`, `npn_pairs.py`, `rings.py` and `bias.py` (the TDC's bias chain) |
+| `xschem/` | stage and trim mirror symbols; the schematics written by `stage.py`, `rows.py`, `mirrors.py`, `bias.py`, `diffpairs.py`, `npn_pairs.py` and `rings.py` |
 | `benches/` | ngspice decks, the row and trim mirror benches, the stage study, the trim study (`benches/trim_study.py`) and the ring oscillator check (`benches/ring_study.py`), both run by hand outside `make test`, with their decks |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests, `cases/` (inputs written here), `faults/` (planted patches) |
