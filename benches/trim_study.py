@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jiatap import sim  # noqa: E402
+from jiatap.primitives.mirror import UNITS  # noqa: E402
 from jiatap.tdc import calibration, settling  # noqa: E402
 from jiatap.tdc.sizing import CORNERS, TYPICAL, VDD, Measured, Targets, size  # noqa: E402
 
@@ -21,11 +22,9 @@ STUDY = ROOT / "build/trim"
 TABLE = ROOT / "runs/trim_table.csv"
 CELLS = ("bias", "buffer_row_32")
 
-# pmos unit of the trim mirror: fingers, finger width and length (um), and
-# units for each unit of weight
+# fingers of the trim mirror's pmos unit, and units for each unit of weight
 UNIT_FINGERS = 2
-UNIT_WIDTH = 2.0
-UNIT_LENGTH = 1.0
+UNIT_WIDTH, UNIT_LENGTH = UNITS["pmos"]
 UNITS_PER_WEIGHT = 2
 
 LINE_KEYS = ("reference_ua", "vgs_v", "loop_ua", "kick_ua", "ibias_ua", "branches_ua", "chain_ua", "vbn_v", "vbp_v",

@@ -885,3 +885,134 @@ reader's. The table below lists them.
      - minor
      - The datasheet describes the pending row and its ratio.
      - Rings, section 3.
+
+
+7 Bias chain and trim
+=====================
+
+The bias chain, its trim and the sizing of the block were built from the
+plan's section 4.5 and measured on the schematic at all nine corners (runs
+trim-study-20261223-0733 and trim-study-20261223-0742), and the stage delay
+was simulated a second time in a ring oscillator (run
+ring-study-20261223-0736). Findings 54 to 64 are faults that the build and
+its runs showed. Findings 58 and 59 come from the
+first sizes of the samplers and the residue generator, which no simulation has
+checked yet. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 54
+     - The plan sizes the start-up hold at ss, -40 C. With the bias chain as
+       drawn at code 0, ``VBP`` settles after 502.9 ns at ss, -40 C but
+       after 601.2 ns at ff, 125 C, where code 0 draws the least current
+       (5.11 uA). A hold sized at ss, -40 C would release the block about
+       100 ns early at ff, 125 C.
+     - major
+     - Fine-stage TDC, section 4 sizes the hold on the slowest of the
+       ``startup`` bench's corners, and the bench runs at ff, 125 C as well.
+     - Run trim-study-20261223-0733, part settle (Trim study, section 5).
+   * - 55
+     - ``VBP`` takes 503 to 601 ns to settle after ``PD`` falls with the
+       drawn chain, against 352 to 400 ns with the ideal current step of
+       finding 36, because the chain's code 0 current (5.1 to 6.3 uA) is
+       below that step's 8.54 uA. The hold after ``PD`` falls is then above
+       0.6 us.
+     - minor
+     - No start-up assist is built. The hold is sized on the measured
+       figure, and an assist is left to the residue generator's issue,
+       where the hold's timer is built.
+     - Run trim-study-20261223-0733, part settle. Hand slew estimate 719 to
+       781 ns (Trim study, section 5).
+   * - 56
+     - The reference of kit note 9 (a sense nfet of 4 um / 1 um in weak
+       inversion) falls from 7.93 to 3.38 uA over the corners, and the
+       stage's 72 ps bias over its current spreads by 2.47, which a trim of
+       base 4 and 7 units (range 2.75) covers with no room left for the
+       extraction's slow-down.
+     - major
+     - The sense nfet is 0.8 um / 1 um, the smallest spread (1.894) of the
+       eight sizes tried, with at least 0.257 V of headroom on the loop leg.
+     - Run trim-study-20261223-0733, part reference (Trim study, section 6).
+   * - 57
+     - The trim mirror of the plan's estimate (base 4.35 units) does not
+       exist, since units are whole, and a base of 4 shares its weight with
+       bit 2, which named its port by weight. The mirror generator refused
+       equal weights.
+     - minor
+     - The generator takes named outputs (``BASE``, ``OUT1``, ``OUT2``,
+       ``OUT4``). The sizing chooses base 4 and reference 7 by the widest
+       room for the unit current (-29 % / +38 %) among bases 1 to 8 and
+       references 2 to 12.
+     - Sizing tests (the pick in both search orders, each rule just past
+       reach). Trim bench and its hand check on the extracted cell (run
+       trim-final-20261223-0721).
+   * - 58
+     - At the least devices the sampler's input loads its tap with 3.56 fF,
+       1.78 times the 2 fF with which the stage study balanced the taps and
+       finding 33 worked the input path.
+     - major
+     - None yet. The samplers' issue measures the load and the line's tap
+       balance and input path are run again with it.
+     - Sizing of the samplers (hand, not simulated).
+   * - 59
+     - The plan sizes the timing chain's clear at ff for the next ``CLK``
+       edge and checks it at ss, -40 C for the line's rest. With the line
+       calibrated at every corner (2.01 to 2.28 ns), the rest condition
+       binds at ff, -40 C, where the unstarved chain is quickest.
+     - minor
+     - The sizing places the clear by the later of both conditions at every
+       corner (stage 48 of the chain, 3.01 ns at ff, -40 C).
+     - Sizing of the stop path (hand, not simulated).
+   * - 60
+     - LVS cannot see a swap of the trim mirror's ``OUT1`` and ``OUT2``
+       weights, because the schematic is written from the same cell entry.
+       In a scratch copy with the weights exchanged LVS passed.
+     - major
+     - The extracted trim bench and its row ``trim_code_error`` (at most
+       4 %) read 22.63 % there, and the hand check counts each code's units
+       from its bits.
+     - Runs trim-swap-20261223-0706 and trim-swap-lvs-20261223-0716. Hand
+       check tests with the swapped log.
+   * - 61
+     - At tt, 27 C the bias chain draws 41.2 to 46.8 uA at codes 5 to 7,
+       above the 40 uA of the plan. The ss corners calibrate on code 7 and
+       draw 43.4 to 46.9 uA there.
+     - minor
+     - The limit is the plan's at tt, 27 C, where the calibration takes
+       code 3 (35.5 uA). The supply budget of the plan's section 7 counts
+       at most 40 uA at tt only.
+     - Trim table, run trim-study-20261223-0733.
+   * - 62
+     - The ss corners calibrate on the last code, 7, at 2.20 to 2.22 ns on
+       the schematic. The extracted line is about 8 % slower at ss, -40 C,
+       so no faster code is left there.
+     - minor
+     - The sizing's rule for the fastest code takes the extracted
+       slow-down, and the unit current can still fall by 29 % before the
+       rule fails. The extracted line is judged in the block's ``taps``
+       bench.
+     - Sizing (room of the trim). Trim table.
+   * - 63
+     - At ff, 125 C the calibrated LSB is 71.14 ps, 1.14 ps above the 70 ps
+       that the study prints beside the limit. The specification's limit is
+       85 ps, met with 13.86 ps.
+     - minor
+     - None. A finer trim step at the fast corners would need a larger base
+       group, which leaves less room at ss.
+     - Trim table, run trim-study-20261223-0733.
+   * - 64
+     - The ring oscillator of 31 stages on the line's bias gave a stage
+       2.85 % longer than the line's at ff, -40 C, past the 2.3 % agreement
+       of kit note 14, though inside the 5 % limit of the check.
+     - minor
+     - None. The limit is 5 %, and the stricter agreement stays in as a
+       listed miss.
+     - Run ring-study-20261223-0736. Strict xfail
+       ``test_recorded_ring_within_the_earlier_agreement[ff_-40]``.

@@ -7,26 +7,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from jiatap.primitives.mirror import UNITS  # noqa: E402
 from jiatap.tdc.sizing import TRIM_BITS, size  # noqa: E402
 from mirrors import HEADER, fet, label  # noqa: E402
 
-# mirror unit of the trim mirror primitive: fingers, finger width and length
-# (um), and units for each unit of weight, since the pattern holds two
-UNIT = (2, 2.0, 1.0)
+# fingers of the trim mirror's unit, and units for each unit of weight, since
+# the pattern holds two
+UNIT_FINGERS = 2
 UNITS_PER_WEIGHT = 2
 
 # trim mirror symbol pins and their offsets
 MIRROR_PINS = {"IN": (-80, -40), "BASE": (80, -40), "OUT1": (80, -20), "OUT2": (80, 0),
                "OUT4": (80, 20), "VDD": (0, -80)}
 
-# small switches and the power-down inverter (um)
-SWITCH_N = (0.3, 0.13)
-SWITCH_P = (0.5, 0.13)
-PULL_N = (1.0, 0.13)
-PULL_P = (1.0, 0.13)
-STARTUP_SENSE = (2.0, 0.5)
-STARTUP_KICK = (0.3, 0.5)
-STARTUP_PULL_WIDTH = 0.15
 
 
 def rppd(name, x, y, width, length, plus, minus, body):
@@ -46,7 +39,8 @@ def schematic():
     sizing = size()
     value = sizing.value
     trim = sizing.trim
-    fingers, finger, unit_length = UNIT
+    fingers = UNIT_FINGERS
+    finger, unit_length = UNITS["pmos"]
     starving_length = value("diode_length_um")
     lines = ["T {bias.sch : Vgs/R reference, trim mirror and bias pair, written by bias.py} "
              "0 -500 0 0 0.4 0.4 {}",
@@ -70,26 +64,31 @@ def schematic():
 
     # start-up: a weak pull-up against a sense of the resistor node
     pull = value("startup_pull_l_um")
-    lines += fet("pmos", "MPULL1", 0, 300, STARTUP_PULL_WIDTH, pull, 1, "SA", "PD", "VDD", "VDD")
-    lines += fet("pmos", "MPULL2", 160, 300, STARTUP_PULL_WIDTH, pull, 1, "S", "PD", "SA", "VDD")
-    lines += fet("nmos", "MSTART", 320, 300, *STARTUP_SENSE, 1, "S", "X", "VSS", "VSS")
-    lines += fet("nmos", "MKICK", 480, 300, *STARTUP_KICK, 1, "P", "S", "VSS", "VSS")
+    width = value("startup_pull_w_um")
+    lines += fet("pmos", "MPULL1", 0, 300, width, pull, 1, "SA", "PD", "VDD", "VDD")
+    lines += fet("pmos", "MPULL2", 160, 300, width, pull, 1, "S", "PD", "SA", "VDD")
+    lines += fet("nmos", "MSTART", 320, 300, value("startup_sense_w_um"), value("startup_sense_l_um"), 1,
+                 "S", "X", "VSS", "VSS")
+    lines += fet("nmos", "MKICK", 480, 300, value("startup_kick_w_um"), value("startup_kick_l_um"), 1,
+                 "P", "S", "VSS", "VSS")
 
     # power-down
-    lines += fet("pmos", "MPDP", 0, 600, *SWITCH_P, 1, "PDB", "PD", "VDD", "VDD")
-    lines += fet("nmos", "MPDN", 160, 600, *SWITCH_N, 1, "PDB", "PD", "VSS", "VSS")
-    lines += fet("pmos", "MOFFP", 320, 600, *SWITCH_P, 1, "P", "PDB", "VDD", "VDD")
-    lines += fet("nmos", "MOFFY", 480, 600, *SWITCH_N, 1, "Y", "PD", "VSS", "VSS")
-    lines += fet("nmos", "MOFFS", 640, 600, *SWITCH_N, 1, "S", "PD", "VSS", "VSS")
-    lines += fet("nmos", "MOFFN", 800, 600, *PULL_N, 1, "VBN", "PD", "VSS", "VSS")
-    lines += fet("pmos", "MOFFB", 960, 600, *PULL_P, 1, "VBP", "PDB", "VDD", "VDD")
+    short = value("pd_length_um")
+    switch_n, switch_p = value("pd_switch_n_um"), value("pd_switch_p_um")
+    lines += fet("pmos", "MPDP", 0, 600, switch_p, short, 1, "PDB", "PD", "VDD", "VDD")
+    lines += fet("nmos", "MPDN", 160, 600, switch_n, short, 1, "PDB", "PD", "VSS", "VSS")
+    lines += fet("pmos", "MOFFP", 320, 600, switch_p, short, 1, "P", "PDB", "VDD", "VDD")
+    lines += fet("nmos", "MOFFY", 480, 600, switch_n, short, 1, "Y", "PD", "VSS", "VSS")
+    lines += fet("nmos", "MOFFS", 640, 600, switch_n, short, 1, "S", "PD", "VSS", "VSS")
+    lines += fet("nmos", "MOFFN", 800, 600, value("pd_pull_n_um"), short, 1, "VBN", "PD", "VSS", "VSS")
+    lines += fet("pmos", "MOFFB", 960, 600, value("pd_pull_p_um"), short, 1, "VBP", "PDB", "VDD", "VDD")
 
     # trim mirror and its switches
     groups = [f"G{bit}" for bit in range(TRIM_BITS)]
     lines += mirror(0, 900, {"IN": "P", "BASE": "VBN", "OUT1": groups[0], "OUT2": groups[1],
                              "OUT4": groups[2], "VDD": "VDD"})
     for bit, group in enumerate(groups):
-        lines += fet("nmos", f"MTRIM{bit}", 320 + 160 * bit, 900, value("trim_switch_um"), 0.13, 1,
+        lines += fet("nmos", f"MTRIM{bit}", 320 + 160 * bit, 900, value("trim_switch_um"), short, 1,
                      group, f"TRIM{bit}", "VBN", "VSS")
 
     # bias pair and decoupling

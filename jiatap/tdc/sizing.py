@@ -472,6 +472,21 @@ def bias_devices(measured, targets, trim):
     sizes.append(Size("bias", "decap_length_um", 1.0, "um", "long enough that its channel resistance is "
                       "far below the bias node's 1 / gm", "decoupling of section 4.5", spice="l_decap"))
 
+    # power-down and start-up devices
+    for name, value, reason in (
+            ("pd_switch_n_um", 0.3, "least nfet; it holds a static node of the reference at VSS"),
+            ("pd_switch_p_um", 0.5, "small pfet; it holds the mirror's gate at VDD"),
+            ("pd_pull_n_um", 1.0, f"pulls VBN's {loads['vbn']:.1f} pF to VSS within tens of ns"),
+            ("pd_pull_p_um", 1.0, f"pulls VBP's {loads['vbp']:.1f} pF to VDD within tens of ns"),
+            ("pd_length_um", 0.13, "the kit's least gate length"),
+            ("startup_sense_w_um", 2.0, "takes the start node low once the resistor carries current"),
+            ("startup_sense_l_um", 0.5, "longer than least, so its threshold matches the sense nfet's"),
+            ("startup_kick_w_um", 0.3, "pulls the mirror's gate down from VDD while the start node is high"),
+            ("startup_kick_l_um", 0.5, "weak, so a start node left a little high draws little"),
+            ("startup_pull_w_um", 0.15, "the kit's least width for the start-up pull-up")):
+        sizes.append(Size("bias", name, value, "um", reason, "start-up and power-down of section 4.5",
+                          spice=name.removesuffix("_um")))
+
     # switches
     sizes.append(Size("bias", "trim_switch_um", 1.0, "um",
                       f"nmos at L = 0.13 um in series with each trim group, gate on TRIM, at most "
