@@ -26,6 +26,18 @@ Xbias pd trim0 trim1 trim2 vbn vbp vdd vss bias
 Xrow vss vbp vbn vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 buffer_row_32
 
+* Replicas of one starving nfet and one starving pfet, drains held at VDD/2,
+* read the starving currents. Their settling is what a hit after the hold
+* sees, since 1 % of VBP is several percent of the pfet current. The two
+* currents are carried as node voltages in uA.
+Emid  mid  0 vol='v(vdd) / 2'
+Vnprobe mid dn 0
+Vpprobe dp  mid 0
+XMNR  dn vbn vss vss sg13_lv_nmos w={w_starving_n} l={l_diode} ng=2
+XMPR  dp vbp vdd vdd sg13_lv_pmos w={w_starving_p} l={l_diode} ng=2
+Bnua  nua  0 v=i(vnprobe) * 1e6
+Bpua  pua  0 v=i(vpprobe) * 1e6
+
 .control
 set num_threads=1
 tran 10p $&stop 0 $&ceiling
@@ -40,7 +52,7 @@ let vdd_final = v(vdd)[length(v(vdd)) - 1]
 * within 0.1 V of ground the band is 1 % of VDD. The value at the release
 * and one late in the run let the study tell a node that never left the
 * band from one that never reached it.
-foreach node vbn vbp
+foreach node vbn vbp nua pua
   let final = v($node)[length(v($node)) - 1]
   let band = 0.01 * final
   if final < 0.1

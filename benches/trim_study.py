@@ -148,7 +148,7 @@ def reference_figures(jobs, run):
 # ---------------------------------------------------------------- start-up and power-down
 
 SETTLE_CORNERS = ("tt_27", "ss_-40", "ff_125")
-SETTLE_KEYS = tuple(f"{key}_{node}" for node in ("vbn", "vbp")
+SETTLE_KEYS = tuple(f"{key}_{node}" for node in ("vbn", "vbp", "nua", "pua")
                     for key in ("start_v", "late_v", "below_s", "above_s", "final_v"))
 OFF_KEYS = ("off_ua", "off_tran_ua", "vbn_v", "vbp_v")
 RELEASE = 10e-9
@@ -157,11 +157,14 @@ RAMP = 100e-9
 PD_FALL = 100e-12
 
 
-def settle_jobs(netlist, code=0):
+def settle_jobs(netlist, sizing, code=0):
     jobs = []
     for ramp in (0, 1):
         for corner in SETTLE_CORNERS:
             params = {"vdd": VDD, "ramp": ramp, "release": RELEASE, "rise": RAMP if ramp else 1e-12,
+                      "w_starving_n": sizing.value("starving_nfet_um") * 1e-6,
+                      "w_starving_p": sizing.value("starving_pfet_um") * 1e-6,
+                      "l_diode": sizing.value("diode_length_um") * 1e-6,
                       "fall": PD_FALL, "stop": SETTLE_STOP, "late": 0.8 * SETTLE_STOP, "ceiling": 1e-9,
                       **bits(code)}
             folder = STUDY / "settle" / ("ramp" if ramp else "release") / corner
@@ -176,14 +179,19 @@ def off_jobs(netlist, code=7):
 
 
 def settle_text(jobs):
-    rows = ["| Started by | Corner | VBN final (V) | VBN settles (ns) | VBP final (V) | VBP settles (ns) |",
-            "| --- | --- | ---: | ---: | ---: | ---: |"]
+    rows = ["| Started by | Corner | VBN final (V) | VBN settles (ns) | VBP final (V) | VBP settles (ns) "
+            "| nfet current (uA) | settles (ns) | pfet current (uA) | settles (ns) |",
+            "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
     for job in jobs:
-        start = "VDD ramp, PD high" if job.params["ramp"] else "PD falling"
+        ramp = job.params["ramp"]
         cells = []
-        for node in ("vbn", "vbp"):
+        for node in ("vbn", "vbp", "nua", "pua"):
+            if ramp and node in ("nua", "pua"):
+                cells += ["off", "-"]
+                continue
             cells += [f"{job.values[f'final_v_{node}']:.4f}",
                       f"{settling.settle_time(job.values, node, RELEASE, VDD) * 1e9:.1f}"]
+        start = "VDD ramp, PD high" if ramp else "PD falling"
         rows.append(f"| {start} | {job.corner.name} | " + " | ".join(cells) + " |")
     return "\n".join(rows) + "\n"
 
@@ -230,7 +238,7 @@ def main(argv=None):
             print(calibration.summary(table, sizing, Targets()))
             print("Figures for measured.toml:\n\n" + reference_figures(jobs, run))
         elif part == "settle":
-            jobs = sim.run(settle_jobs(netlist), workers=options.workers)
+            jobs = sim.run(settle_jobs(netlist, sizing), workers=options.workers)
             print(settle_text(jobs))
         else:
             jobs = sim.run(off_jobs(netlist), workers=options.workers)

@@ -46,7 +46,7 @@ The sense nfet's gate sits on the top of four rppd segments in series, and its
 drain drives the gate of a follower nfet, whose source holds the resistor at
 the sense nfet's gate-source voltage. The follower's drain current is the
 reference current, and it flows in the trim mirror's diode group. A loop leg
-of the same pmos unit feeds the sense nfet at 3/7 of the reference current.
+of the same pmos unit feeds the sense nfet at 2/7 of the reference current.
 
 The loop also has a state with no current. A weak pull-up of two long pfets
 in series raises a start node while the resistor carries no current, and an
@@ -61,13 +61,13 @@ where its units carry no current. The sizes are given in the table below.
 ========================  ==============================  ===================================
 Device                    Size                            Reason
 ========================  ==============================  ===================================
-sense nfet                0.8 um / 1 um                   least corner spread of need / Iref
+sense nfet                1 um / 2 um                     least corner spread of need / Iref
 follower nfet             2 x 4 um / 1 um                 Vgs near threshold, for headroom
-rppd                      4 x 0.5 um by 20.5 um           9.99 uA at tt, 27 C
+rppd                      4 x 0.5 um by 19.8 um           9.94 uA at tt, 27 C
 trim mirror unit          pmos, 2 x 2 um / 1 um           the mirror primitive's unit
 trim mirror groups        reference 7, base 4, 1, 2, 4    widest room for the unit current
-loop leg                  3 units of weight               headroom of the loop pfet
-trim switches             nmos 1 um / 0.13 um             one per switched group
+loop leg                  2 units of weight               chain budget at tt, 27 C
+trim switches             nmos 4 um / 0.13 um             headroom of the trim units at ss
 bias nfet diode and leg   1.5 um / 0.895 um               a quarter of the starving nfet
 bias pfet diode           3 um / 0.895 um                 a quarter of the starving pfet
 ``VBN`` decoupling        nmos 24 um / 1 um, 4 fingers    a tenth of the row's gate load
@@ -78,8 +78,10 @@ A unit of weight is two units of the mirror, one on each side of its centre.
 The sizing chooses the base and reference groups with binary groups of 1, 2
 and 4 by the trim rules of the architecture plan, section 4.5. Of those that
 meet every rule at all nine corners, it takes the one whose unit current can
-move furthest before a rule fails, from 29 % lower to 38 % higher for base 4
-and reference 7 (``python -m jiatap.tdc.sizing``).
+move furthest before a rule fails, from 28 % lower to 37 % higher for base 4
+and reference 7 (``python -m jiatap.tdc.sizing``). The loop leg takes the
+most units, up to half the reference group, that keep the chain within 40 uA
+at the code that the extracted line would calibrate on at tt, 27 C.
 
 
 3 Trim
@@ -89,33 +91,41 @@ A code K draws (4 + K) / 7 of the reference current into the bias nfet. The
 calibrated code is the largest code whose 32-stage line delay is at least
 2.0 ns. The table below gives it at every corner on the schematic, with the
 line delay from tap 0 to tap 32 and its 32nd, the LSB, without the samplers'
-apertures (run trim-study-20261223-0733, runs/trim_table.csv).
+apertures (run trim-study-20261223-0910, runs/trim_table.csv).
 
 ==========  ====  ===============  ========  ======================
 Corner      Code  Line delay (ns)  LSB (ps)  Chain current (uA)
 ==========  ====  ===============  ========  ======================
-tt, -40 C   3     2.113            66.03     37.5
-tt, 27 C    3     2.083            65.09     35.5
-tt, 125 C   3     2.063            64.47     32.2
-ss, -40 C   7     2.202            68.82     46.9
-ss, 27 C    7     2.199            68.73     46.8
-ss, 125 C   7     2.215            69.23     43.4
-ff, -40 C   2     2.006            62.70     34.6
-ff, 27 C    1     2.216            69.27     29.6
-ff, 125 C   1     2.276            71.14     26.3
+tt, -40 C   4     2.004            62.62     38.6
+tt, 27 C    3     2.087            65.20     34.0
+tt, 125 C   3     2.061            64.39     31.0
+ss, -40 C   7     2.173            67.91     46.9
+ss, 27 C    7     2.202            68.81     45.1
+ss, 125 C   7     2.218            69.31     41.8
+ff, -40 C   2     2.008            62.75     33.1
+ff, 27 C    1     2.207            68.95     28.4
+ff, 125 C   1     2.245            70.16     25.5
 ==========  ====  ===============  ========  ======================
 
 Every corner meets the specification's 2.0 ns line and 85 ps LSB, the least
-margin being 13.86 ps at ff, 125 C. Two adjacent codes differ by at most 1.214
+margin being 14.84 ps at ff, 125 C. Two adjacent codes differ by at most 1.211
 in delay (ff, 125 C, codes 0 and 1). The ss corners calibrate on the last
 code. The sizing's rule for the fastest code already takes the extracted
 row's slow-down of 8.1 % at ss, -40 C (run primitives-20261223), and the unit
-current can still fall by 29 % before that rule fails.
+current can still fall by 28 % before that rule fails. At tt, 27 C the
+extracted row's 5.9 % would move the calibration to code 5, where the chain
+draws 39.6 uA.
 
-The reference current is 9.99 uA at tt, 27 C and 8.61 to 10.69 uA over the
+The trim switches' sources sit on ``VBN``, so at ss, -40 C they have little
+overdrive. With 1 um switches the top code there fell 7.6 % short of its
+share, and with best-case resistors code 4 barely passed code 3 (Design
+review, section 7). At 4 um every code lies 1.7 to 2.5 % above its share at
+ss, -40 C.
+
+The reference current is 9.94 uA at tt, 27 C and 8.77 to 10.50 uA over the
 nine corners. It falls with temperature by about as much as the stage's own
-need does, so its spread over the stage's need is 1.89 against 2.16 for an
-ideal current. The bias current is 2.8 to 3.0 % above the unit count's share,
+need does, so its spread over the stage's need is 1.93 against 2.16 for an
+ideal current. The bias current is 2.5 to 3.1 % above the unit count's share,
 because the trim units' drains sit lower than the diode group's.
 
 
@@ -124,20 +134,24 @@ because the trim units' drains sit lower than the diode group's.
 
 With ``PD`` high the reference is stopped (the mirror's gate at ``VDD``, the
 follower's gate at ground), ``VBN`` is pulled to ``VSS`` and ``VBP`` to
-``VDD``. After ``PD`` falls, the start-up branch starts the reference and the
-two bias nodes settle as given in the table below (code 0, the slowest, with
-the row's gate loads, run trim-study-20261223-0733). A node has settled once it
-stays within 1 % of its final value.
+``VDD``. After ``PD`` falls, the start-up branch starts the reference. The
+table below gives the settling at code 0, the slowest, with the row's gate
+loads (run trim-study-20261223-0910). A quantity has settled once it stays
+within 1 % of its final value. The starving currents are read on a replica of
+each starving device with its drain at ``VDD``/2, because 1 % of ``VBP`` is
+several percent of the pfet's current.
 
-==========  ==================  ==================
-Corner      ``VBN`` (ns)        ``VBP`` (ns)
-==========  ==================  ==================
-tt, 27 C    189.7               526.9
-ss, -40 C   163.1               502.9
-ff, 125 C   268.8               601.2
-==========  ==================  ==================
+==========  ============  ============  ==================  ==================
+Corner      ``VBN`` (ns)  ``VBP`` (ns)  nfet current (ns)   pfet current (ns)
+==========  ============  ============  ==================  ==================
+tt, 27 C    192.7         536.5         243.7               697.9
+ss, -40 C   163.8         512.2         216.2               652.3
+ff, 125 C   271.7         608.1         319.3               797.7
+==========  ============  ============  ==================  ==================
 
-``VBP`` is last at every corner, and ff, 125 C is the slowest corner, because
-code 0 draws the least current there. The block's hold after ``PD`` falls is
-therefore sized on ff, 125 C. With ``PD`` high the bias chain draws at most
-0.46 uA (ff, 125 C) and ``VBN`` and ``VBP`` stay within 0.1 mV of their rails.
+The starving pfet's current is last at every corner, and ff, 125 C is the
+slowest corner, because code 0 draws the least current there. The block's
+hold after ``PD`` falls is therefore sized on the pfet current at ff, 125 C.
+With ``PD`` high the bias chain draws at most 0.46 uA (ff, 125 C), and
+``VBN`` and ``VBP`` stay within 0.1 mV of their rails. The row at rest adds
+about 0.95 uA at ff, 125 C (Design review, section 7).

@@ -891,13 +891,17 @@ reader's. The table below lists them.
 =====================
 
 The bias chain, its trim and the sizing of the block were built from the
-plan's section 4.5 and measured on the schematic at all nine corners (runs
-trim-study-20261223-0733 and trim-study-20261223-0742), and the stage delay
-was simulated a second time in a ring oscillator (run
-ring-study-20261223-0736). Findings 54 to 64 are faults that the build and
-its runs showed. Findings 58 and 59 come from the
-first sizes of the samplers and the residue generator, which no simulation has
-checked yet. The table below lists them.
+plan's section 4.5 and measured on the schematic at all nine corners, and the
+stage delay was simulated a second time in a ring oscillator (run
+ring-study-20261223-0736). One reader who had no part in the change then read
+the requirements, the plan and the bias chain as built, and worked its cases
+at the nine corners, the crossings of the plan's section 6.5 and 1.08 V (run
+review-20261223-0746, the reader's own decks on the schematic netlists).
+Findings 54, 58 and 65 to 68 are the reader's, and the others came from the
+build and its runs. The mended chain was run again as trim-study-20261223-0910,
+which gives the figures below where no other run is named. Findings 58 and 59
+come from the first sizes of the samplers and the residue generator, which no
+simulation has checked yet. The table below lists them.
 
 .. list-table::
    :header-rows: 1
@@ -909,37 +913,41 @@ checked yet. The table below lists them.
      - Fix or reason for none
      - Test or run
    * - 54
-     - The plan sizes the start-up hold at ss, -40 C. With the bias chain as
-       drawn at code 0, ``VBP`` settles after 502.9 ns at ss, -40 C but
-       after 601.2 ns at ff, 125 C, where code 0 draws the least current
-       (5.11 uA). A hold sized at ss, -40 C would release the block about
-       100 ns early at ff, 125 C.
+     - The plan sizes the start-up hold at ss, -40 C. At code 0 ``VBP``
+       settles after 512 ns at ss, -40 C but after 608 ns at ff, 125 C, 675 ns
+       at ff, 125 C with worst-case passives and 648 ns at ff, 125 C and
+       1.08 V, because code 0 draws the least current there. A first hit
+       released on the ss, -40 C hold read 0.99 LSB slow at tap 32 at ff,
+       125 C, code 0 (review-20261223-0746, part firsthit).
      - major
      - Fine-stage TDC, section 4 sizes the hold on the slowest of the
-       ``startup`` bench's corners, and the bench runs at ff, 125 C as well.
-     - Run trim-study-20261223-0733, part settle (Trim study, section 5).
+       ``startup`` bench's corners, and the bench runs at ff, 125 C as well,
+       with worst-case passives and 1.08 V in the study outside CI. The
+       pending row ``tdc:spec:startup_settling`` keeps its locked reason,
+       which names ss, -40 C.
+     - Run trim-study-20261223-0910, part settle (Trim study, section 5).
    * - 55
-     - ``VBP`` takes 503 to 601 ns to settle after ``PD`` falls with the
-       drawn chain, against 352 to 400 ns with the ideal current step of
-       finding 36, because the chain's code 0 current (5.1 to 6.3 uA) is
-       below that step's 8.54 uA. The hold after ``PD`` falls is then above
-       0.6 us.
-     - minor
-     - No start-up assist is built. The hold is sized on the measured
-       figure, and an assist is left to the residue generator's issue,
-       where the hold's timer is built.
-     - Run trim-study-20261223-0733, part settle. Hand slew estimate 719 to
-       781 ns (Trim study, section 5).
+     - A node within 1 % of its voltage is not settled. On ``VBP`` 1 % is 5 to
+       7.7 mV, which is 2.8 to 7.4 % of the pfet's current. With the hold on
+       ``VBP``'s band at ff, 125 C a first hit at code 0 still read 0.35 LSB
+       slow, and a ``startup`` bench that starts the line from the settled
+       operating point could not see it.
+     - major
+     - The settling is judged on the starving currents, read on a replica of
+       each starving device (652 to 798 ns for the pfet current against 512
+       to 608 ns for ``VBP``). The ``startup`` bench takes the first hit at
+       the end of the hold in the same transient as the release.
+     - Settling tests (band edges in both orders, a node still moving).
+       Run trim-study-20261223-0910, part settle.
    * - 56
      - The reference of kit note 9 (a sense nfet of 4 um / 1 um in weak
-       inversion) falls from 7.93 to 3.38 uA over the corners, and the
-       stage's 72 ps bias over its current spreads by 2.47, which a trim of
-       base 4 and 7 units (range 2.75) covers with no room left for the
-       extraction's slow-down.
+       inversion) falls from 7.54 to 2.41 uA over the corners with the loop
+       leg at two units, and the stage's 72 ps bias over its current spreads
+       by 2.66, against 2.16 for an ideal current.
      - major
-     - The sense nfet is 0.8 um / 1 um, the smallest spread (1.894) of the
-       eight sizes tried, with at least 0.257 V of headroom on the loop leg.
-     - Run trim-study-20261223-0733, part reference (Trim study, section 6).
+     - The sense nfet is 1 um / 2 um, the smallest spread (1.926) of the
+       eight sizes tried, with at least 0.293 V of headroom on the loop leg.
+     - Run trim-study-20261223-0910, part reference (Trim study, section 6).
    * - 57
      - The trim mirror of the plan's estimate (base 4.35 units) does not
        exist, since units are whole, and a base of 4 shares its weight with
@@ -948,7 +956,7 @@ checked yet. The table below lists them.
      - minor
      - The generator takes named outputs (``BASE``, ``OUT1``, ``OUT2``,
        ``OUT4``). The sizing chooses base 4 and reference 7 by the widest
-       room for the unit current (-29 % / +38 %) among bases 1 to 8 and
+       room for the unit current (-28 % / +37 %) among bases 1 to 8 and
        references 2 to 12.
      - Sizing tests (the pick in both search orders, each rule just past
        reach). Trim bench and its hand check on the extracted cell (run
@@ -958,13 +966,13 @@ checked yet. The table below lists them.
        1.78 times the 2 fF with which the stage study balanced the taps and
        finding 33 worked the input path.
      - major
-     - None yet. The samplers' issue measures the load and the line's tap
+     - None yet. The samplers' issue measures the load, and the line's tap
        balance and input path are run again with it.
      - Sizing of the samplers (hand, not simulated).
    * - 59
      - The plan sizes the timing chain's clear at ff for the next ``CLK``
        edge and checks it at ss, -40 C for the line's rest. With the line
-       calibrated at every corner (2.01 to 2.28 ns), the rest condition
+       calibrated at every corner (2.00 to 2.22 ns), the rest condition
        binds at ff, -40 C, where the unstarved chain is quickest.
      - minor
      - The sizing places the clear by the later of both conditions at every
@@ -981,32 +989,36 @@ checked yet. The table below lists them.
      - Runs trim-swap-20261223-0706 and trim-swap-lvs-20261223-0716. Hand
        check tests with the swapped log.
    * - 61
-     - At tt, 27 C the bias chain draws 41.2 to 46.8 uA at codes 5 to 7,
-       above the 40 uA of the plan. The ss corners calibrate on code 7 and
-       draw 43.4 to 46.9 uA there.
+     - The sizing checked the chain's 40 uA at the schematic's calibrated
+       code 3, but the extracted line, 5.9 % slower at tt, 27 C, calibrates
+       on code 5, where the chain with a loop leg of three units drew
+       41.2 uA (run trim-study-20261223-0733). The hand formula also left
+       out the mirror's gain and the leg's current over ``ibias``.
      - minor
-     - The limit is the plan's at tt, 27 C, where the calibration takes
-       code 3 (35.5 uA). The supply budget of the plan's section 7 counts
-       at most 40 uA at tt only.
-     - Trim table, run trim-study-20261223-0733.
+     - The sizing judges the chain at the extracted line's code with the
+       measured gains, and the loop leg takes the most units that fit: two,
+       39.58 uA by hand and 39.60 uA simulated at code 5. The ss corners
+       calibrate on code 7 and draw 41.8 to 46.9 uA, where the plan sets no
+       limit.
+     - Sizing tests (the loop leg at the budget's edge). Trim table.
    * - 62
-     - The ss corners calibrate on the last code, 7, at 2.20 to 2.22 ns on
+     - The ss corners calibrate on the last code, 7, at 2.17 to 2.22 ns on
        the schematic. The extracted line is about 8 % slower at ss, -40 C,
        so no faster code is left there.
      - minor
      - The sizing's rule for the fastest code takes the extracted
-       slow-down, and the unit current can still fall by 29 % before the
+       slow-down, and the unit current can still fall by 28 % before the
        rule fails. The extracted line is judged in the block's ``taps``
        bench.
      - Sizing (room of the trim). Trim table.
    * - 63
-     - At ff, 125 C the calibrated LSB is 71.14 ps, 1.14 ps above the 70 ps
+     - At ff, 125 C the calibrated LSB is 70.16 ps, 0.16 ps above the 70 ps
        that the study prints beside the limit. The specification's limit is
-       85 ps, met with 13.86 ps.
+       85 ps, met with 14.84 ps.
      - minor
      - None. A finer trim step at the fast corners would need a larger base
        group, which leaves less room at ss.
-     - Trim table, run trim-study-20261223-0733.
+     - Trim table, run trim-study-20261223-0910.
    * - 64
      - The ring oscillator of 31 stages on the line's bias gave a stage
        2.85 % longer than the line's at ff, -40 C, past the 2.3 % agreement
@@ -1016,3 +1028,45 @@ checked yet. The table below lists them.
        listed miss.
      - Run ring-study-20261223-0736. Strict xfail
        ``test_recorded_ring_within_the_earlier_agreement[ff_-40]``.
+   * - 65
+     - The nmos trim switches (1 um) sit with their sources on ``VBN``. At
+       ss, -40 C, code 7 a switch had 0.07 V of overdrive and dropped
+       0.589 V, which left the ``OUT4`` units at 0.062 V against a 0.098 V
+       saturation voltage. The top code fell 7.6 % short of its share, with
+       best-case resistors the step from code 3 to 4 was 1.009 in delay, and
+       a 50 mV supply step moved the bias current there by -15.9 / +7.5 %.
+     - major
+     - The switches are 4 um. Every code then lies 1.7 to 2.5 % above its
+       share at ss, -40 C, and the reader measured the supply step there at
+       -1.2 / +0.65 %.
+     - Run review-20261223-0746, parts line, switch_4u and switchvdd_4u.
+       Trim table.
+   * - 66
+     - With ``PD`` high the row at rest draws 0.95 uA at ff, 125 C and the
+       bias chain 0.43 to 0.46 uA, 1.38 to 1.41 uA in all, above the 1 uA of
+       the specification's stretch row for power-down current before the
+       samplers and the logic. The trim study had said that the chain left
+       0.54 uA for the rest of the block.
+     - minor
+     - None cheap, since the leakage is in the row's unstarved 0.13 um
+       devices. The stretch row stays open under ``tdc:spec:*``, and the
+       trim study states the figure.
+     - Run review-20261223-0746, parts op_pd_in0 and off3.
+   * - 67
+     - The sizing printed the gate loads and the decoupling from the bare
+       oxide capacitance. The models give 57 to 68 % of it at each device's
+       bias (the ``VBN`` decoupling 0.21 to 0.25 pF against 0.37 pF
+       printed).
+     - minor
+     - The printed hand figure says so. The decoupling stays near a tenth of
+       the load either way, so no size changes.
+     - Run review-20261223-0746, part op.
+   * - 68
+     - With ``PD`` high at cold, the line's nodes float once the bias is
+       cut, and the reader's operating points with ``rshunt`` gave 3 to
+       148 uA, which a 50 us transient did not settle.
+     - minor
+     - Not resolved whether this is numerical. The ``powerdown`` bench of
+       the block must show the current after it settles in a transient, and
+       the case is noted for it.
+     - Run review-20261223-0746, parts op_pd_in1 and off2.

@@ -128,35 +128,39 @@ after 50 ns at ss, -40 C (Design review, section 5, finding 36).
 
 The bias chain as drawn (Bias chain, section 4) has its decoupling devices in
 place and no start-up assist. From ``PD`` falling at code 0, the slowest code,
-with the row's gate loads, ``VBN`` settled after 163 to 269 ns and ``VBP``
-after 503 to 601 ns, the slowest at ff, 125 C, where code 0 draws the least
-current (run trim-study-20261223-0733). The ``startup`` bench simulates the
-bias chain with the row at rest for the settling and starts the line from the
-settled operating point.
+with the row's gate loads, ``VBP`` came within 1 % after 512 to 608 ns, but
+the starving pfet's current only after 652 to 798 ns, because 1 % of ``VBP``
+is several percent of that current. The slowest corner is ff, 125 C, where
+code 0 draws the least current (run trim-study-20261223-0910). Settling is
+therefore judged on the starving currents, read on replica devices.
 
 After ``PD`` falls, ``HIT`` stays blocked and both flip-flops stay cleared
-for a hold. The hold is sized on the later of the two settling times at the
-slowest of the bench's corners, which is ff, 125 C on the schematic, plus the
-drain time of the line. A hold sized on ``VBN`` alone would release the block
-with the starving pfets nearly off, and every interval would then read code 0
-with ``VALID`` raised.
+for a hold. The hold is sized on the later of the two starving currents'
+settling at the slowest of the bench's corners, which is ff, 125 C on the
+schematic, plus the drain time of the line. A hold sized at ss, -40 C would
+release the block early at ff, 125 C, where a first hit at code 0 then read
+0.99 LSB slow at tap 32 (Design review, section 7, finding 54). A hold sized
+on ``VBN`` alone would release the block with the starving pfets nearly off,
+and every interval would then read code 0 with ``VALID`` raised.
 
 ``PD`` must be high while ``VDD`` ramps and whenever ``TRIM`` changes. The
 datasheet states both conditions.
 
 The ``startup`` bench runs at three corners, ss, -40 C and ff, 125 C among
-them. A node has
-settled when it stays within 1 % of its final value. The bench measures the
-figures given in the table below, and those with a limit form the row
-``startup_settling``.
+them, and also at ff, 125 C with worst-case passives and at 1.08 V in the
+study outside CI. A quantity has settled when it stays within 1 % of its
+final value. The bench releases ``PD`` and takes the first hit at the end of
+the hold in the same transient, so that an early release shows in its code.
+It measures the figures given in the table below, and those with a limit form
+the row ``startup_settling``.
 
 ======================================  =========================  ==============================================
 Figure                                  Started by                 Limit
 ======================================  =========================  ==============================================
 ``VBN`` settling time                   ``VDD`` ramp, ``PD`` high  printed
 ``VBP`` settling time                   ``VDD`` ramp, ``PD`` high  printed
-``VBN`` settling time                   ``PD`` falling             at most the hold less the drain time of the line
-``VBP`` settling time                   ``PD`` falling             at most the hold less the drain time of the line
+nfet current settling time              ``PD`` falling             at most the hold less the drain time of the line
+pfet current settling time              ``PD`` falling             at most the hold less the drain time of the line
 code of a hit just after the hold ends  ``PD`` falling             equal to the code that the model predicts
 ======================================  =========================  ==============================================
 

@@ -7,8 +7,8 @@ E {}
 T {bias.sch : Vgs/R reference, trim mirror and bias pair, written by bias.py} 0 -500 0 0 0.4 0.4 {}
 T {Trim mirror of 7 reference, 4 base and 1, 2, 4 switched units. Sizes from jiatap/tdc/sizing.py.} 0 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSENSE
-l=1u
-w=0.8u
+l=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -32,8 +32,8 @@ C {lab_pin.sym} 180 30 0 0 {name=l180_30 lab=X}
 C {lab_pin.sym} 180 0 0 0 {name=l180_0 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MLOOP
 l=1u
-w=24u
-ng=12
+w=16u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -44,7 +44,7 @@ C {lab_pin.sym} 340 30 0 0 {name=l340_30 lab=Y}
 C {lab_pin.sym} 340 0 0 0 {name=l340_0 lab=VDD}
 C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=XR1
 w=0.5u
-l=20.5u
+l=19.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -55,7 +55,7 @@ C {lab_pin.sym} 480 -30 0 0 {name=l480_-30 lab=X}
 C {lab_pin.sym} 480 30 0 0 {name=l480_30 lab=R1}
 C {sg13g2_pr/rppd.sym} 580 0 0 0 {name=XR2
 w=0.5u
-l=20.5u
+l=19.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -66,7 +66,7 @@ C {lab_pin.sym} 580 -30 0 0 {name=l580_-30 lab=R1}
 C {lab_pin.sym} 580 30 0 0 {name=l580_30 lab=R2}
 C {sg13g2_pr/rppd.sym} 680 0 0 0 {name=XR3
 w=0.5u
-l=20.5u
+l=19.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -77,7 +77,7 @@ C {lab_pin.sym} 680 -30 0 0 {name=l680_-30 lab=R2}
 C {lab_pin.sym} 680 30 0 0 {name=l680_30 lab=R3}
 C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=XR4
 w=0.5u
-l=20.5u
+l=19.8u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -227,7 +227,7 @@ C {lab_pin.sym} 80 920 0 0 {name=l80_920 lab=G2}
 C {lab_pin.sym} 0 820 0 0 {name=l0_820 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 900 0 0 {name=MTRIM0
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -239,7 +239,7 @@ C {lab_pin.sym} 340 930 0 0 {name=l340_930 lab=VBN}
 C {lab_pin.sym} 340 900 0 0 {name=l340_900 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 900 0 0 {name=MTRIM1
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -251,7 +251,7 @@ C {lab_pin.sym} 500 930 0 0 {name=l500_930 lab=VBN}
 C {lab_pin.sym} 500 900 0 0 {name=l500_900 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 900 0 0 {name=MTRIM2
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -25,7 +25,8 @@ TRIM_BITS = 3
 RPPD_HEAD_OHM_UM = 70.0
 RPPD_SHEET_OHM = 260.0
 RPPD_WIDTH_DELTA_UM = 0.006
-RESISTOR_STEP_UM = 0.5
+RESISTOR_STEP_UM = 0.1
+REFERENCE_TOLERANCE = 0.01
 
 
 class SizingError(ValueError):
@@ -384,12 +385,14 @@ def bias(measured, targets, line_sizes):
     estimate = rppd_length(resistance / segments, width)
     drawn = number("reference.segment_um")
     current = number(f"reference.current_ua.{TYPICAL}")
-    segment = round(drawn * current / targets.reference_ua / RESISTOR_STEP_UM) * RESISTOR_STEP_UM
-    if abs(drawn - segment) > RESISTOR_STEP_UM / 2:
-        raise SizingError(f"the reference run {run} drew {drawn:g} um segments for {current:.2f} uA, the "
-                          f"sizing gives {segment:g} um for {targets.reference_ua:g} uA; run the trim study again")
+    if abs(current / targets.reference_ua - 1) > REFERENCE_TOLERANCE:
+        segment = round(drawn * current / targets.reference_ua / RESISTOR_STEP_UM) * RESISTOR_STEP_UM
+        raise SizingError(f"the reference run {run} drew {drawn:g} um segments for {current:.2f} uA, more than "
+                          f"{REFERENCE_TOLERANCE:.0%} from {targets.reference_ua:g} uA; draw {segment:.1f} um and "
+                          f"run the trim study again")
+    segment = drawn
     sizes.append(Size("bias", "r_segment_um", segment, "um",
-                      f"{drawn:g} um x {current:.3f} / {targets.reference_ua:g} uA; hand: R = Vgs / Iref = "
+                      f"{drawn:g} um gave {current:.3f} uA, within {REFERENCE_TOLERANCE:.0%}; hand: R = Vgs / Iref = "
                       f"{vgs:.4f} V / {targets.reference_ua:g} uA in {segments} segments of {width:g} um, "
                       f"{estimate:.2f} um each", run, spice="l_rref"))
     sizes.append(Size("bias", "r_width_um", width, "um", "rppd spread 10 % against 25 % for rhigh",
@@ -413,22 +416,40 @@ def bias(measured, targets, line_sizes):
                       f"{trim.units(7) / trim.base:.2f}", run))
     sizes.append(Size("bias", "unit_ua", unit, "uA",
                       f"Iref / {trim.reference} at tt, 27 C", run))
-    code = trim.calibrated(TYPICAL, targets.line_min_ns)
-    if code is None:
+    # The chain is judged at the code that the extracted line calibrates on at
+    # tt, 27 C, with the mirror's measured gain. The loop leg takes the most
+    # units, up to half the reference group, that keep it inside the budget.
+    slow = (measured.number(f"extraction.extracted_ps.{TYPICAL}") /
+            measured.number(f"extraction.schematic_ps.{TYPICAL}"))
+    delays = [delay * slow for delay in line_delays(measured, TYPICAL, trim)]
+    codes = [code for code in trim.codes if delays[code] >= targets.line_min_ns]
+    if not codes:
         raise SizingError(f"no code reaches line_min_ns = {targets.line_min_ns:g} ns at {TYPICAL}")
-    ibias = unit * trim.units(code)
-    loop = trim.reference // 2
+    code = max(codes)
+    gain = number("reference.mirror_gain")
+    leg = number("reference.leg_gain")
+    other = number("reference.other_ua", positive=False)
+    ibias = unit * trim.units(code) * gain
     reference = number(f"reference.current_ua.{TYPICAL}")
     ratio = number("stage.ratio")
-    chain = reference * (1 + loop / trim.reference) + ibias * (1 + ratio)
-    if chain > targets.chain_max_ua:
-        raise SizingError(f"bias chain {chain:.1f} uA at tt, 27 C misses chain_max_ua = "
-                          f"{targets.chain_max_ua:g} uA")
+    budget = targets.chain_max_ua
+    for loop in range(trim.reference // 2, 0, -1):
+        chain = reference * (1 + loop / trim.reference) + ibias * (1 + ratio * leg) + other
+        if chain <= budget:
+            break
+    else:
+        raise SizingError(f"bias chain {chain:.1f} uA at tt, 27 C with a loop leg of one unit misses "
+                          f"chain_max_ua = {targets.chain_max_ua:g} uA")
+    drawn = number("reference.loop_units")
+    if drawn != loop:
+        raise SizingError(f"the reference run {run} drew a loop leg of {drawn:g} units, the sizing gives "
+                          f"{loop}; run the trim study again")
     sizes.append(Size("bias", "loop_units", loop, "units",
-                      f"sense nfet at {loop}/{trim.reference} of Iref for headroom", run))
+                      f"most units up to {trim.reference // 2} inside the chain budget", run))
     sizes.append(Size("bias", "chain_ua", chain, "uA",
-                      f"{reference:.2f} x (1 + {loop}/{trim.reference}) + {ibias:.2f} x (1 + {ratio:g}) at code "
-                      f"{code}, at most {targets.chain_max_ua:g} uA", run))
+                      f"{reference:.2f} x (1 + {loop}/{trim.reference}) + {unit:.3f} x {trim.units(code)} x "
+                      f"{gain:.3f} x (1 + {ratio:g} x {leg:.3f}) + {other:.2f} at code {code}, the extracted "
+                      f"line's code at tt ({slow:.4f} slower), at most {budget:.1f} uA", run))
     return sizes, trim
 
 
@@ -458,7 +479,8 @@ def bias_devices(measured, targets, trim):
         loads[node] = gate_capacitance_pf(kind, area)
         sizes.append(Size("bias", f"{node}_gate_load_pf", loads[node], "pF",
                           f"{units} x {fingers} x {width:g} um x {starving:g} um = {area:.0f} um2 of "
-                          f"{kind} gate oxide", "kit models, toxo"))
+                          f"{kind} gate oxide; the models give 57 to 68 % of it at the bias",
+                          "kit models, toxo"))
 
     # decoupling, a tenth of the gate load, which already ties each node to its rail
     for node, kind in (("vbn", "nmos"), ("vbp", "pmos")):
@@ -488,9 +510,10 @@ def bias_devices(measured, targets, trim):
                           spice=name.removesuffix("_um")))
 
     # switches
-    sizes.append(Size("bias", "trim_switch_um", 1.0, "um",
-                      f"nmos at L = 0.13 um in series with each trim group, gate on TRIM, at most "
-                      f"{max(trim.bits)} units through it", run, spice="w_trim_switch"))
+    sizes.append(Size("bias", "trim_switch_um", 4.0, "um",
+                      f"nmos at L = 0.13 um in series with each trim group; its source sits on VBN, so at "
+                      f"ss -40 C code 7 it has 0.07 V of overdrive and a 1 um switch dropped 0.589 V, "
+                      f"starving its {max(trim.bits)} units", "review-20261223-0746", spice="w_trim_switch"))
     sizes.append(Size("bias", "startup_pull_l_um", 10.0, "um",
                       "two 0.15 um pfets of this length in series keep the start-up pull-up near 0.1 uA",
                       run, spice="l_startup"))

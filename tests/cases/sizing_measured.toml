@@ -74,29 +74,36 @@ schematic_ps     = {"tt_27" = 71.83, "ss_-40" = 87.5, "ff_125" = 59.2}
 # (benches/trim_study.py, part reference). need / Iref is the 72 ps bias of
 # the stage over the reference current; its spread is what the trim covers.
 [reference_study]
-run           = "trim-study-20261223-0733"
-sense_w_um    = 0.8
-sense_l_um    = 1.0
+run           = "trim-study-20261223-0910"
+sense_w_um    = 1.0
+sense_l_um    = 2.0
 follower_w_um = 8.0
 follower_l_um = 1.0
-spread        = 1.894
+spread        = 1.926
 
-# The bias chain as drawn, at code 0 of the trim table's line runs.
+# The bias chain as drawn, at code 0 of the trim table's line runs. The
+# mirror's gain over the unit count, the leg's current over ibias and the
+# rest of the chain (start-up and power-down devices) are those at tt, 27 C,
+# code 5.
 [reference]
-run          = "trim-study-20261223-0733"
-segment_um   = 20.5
-vgs_v        = 0.4214
+run          = "trim-study-20261223-0910"
+segment_um   = 19.8
+loop_units   = 2
+vgs_v        = 0.4055
+mirror_gain  = 1.026
+leg_gain     = 1.021
+other_ua     = 0.29
 
 [reference.current_ua]
-"tt_-40" = 10.522
-"tt_27"  = 9.987
-"tt_125" = 9.006
-"ss_-40" = 10.686
-"ss_27"  = 10.223
-"ss_125" = 9.374
-"ff_-40" = 10.362
-"ff_27"  = 9.749
-"ff_125" = 8.611
+"tt_-40" = 10.412
+"tt_27"  = 9.943
+"tt_125" = 9.037
+"ss_-40" = 10.501
+"ss_27"  = 10.091
+"ss_125" = 9.304
+"ff_-40" = 10.350
+"ff_27"  = 9.815
+"ff_125" = 8.767
 
 # ---------------------------------------------------------------- stage edges
 
