@@ -446,8 +446,8 @@ below is stated from the change of the plan. The table below lists them.
      - minor
      - The rest time counts all of them and is about 3.0 ns after the stop
        at the slowest corner and code.
-     - Timing chain, checked at ss, with the TDC block, which is not built
-       yet. Pending row ``sizing:tdc``.
+     - Timing chain in the sizing of the stop path (hand, not simulated),
+       simulated with the residue generator, which is not built yet.
    * - 23
      - The clear was timed on one condition. The line comes to rest last at
        ss, but the unstarved chain is quickest at ff, where the clear must
@@ -455,8 +455,8 @@ below is stated from the change of the plan. The table below lists them.
      - minor
      - The clear must follow both the rest time at ss and the next ``CLK``
        edge at ff. The chain is sized at ff and checked at ss.
-     - Timing chain, sized at ff and checked at ss, with the TDC block,
-       which is not built yet. Pending row ``sizing:tdc``.
+     - Timing chain in the sizing of the stop path (hand, not simulated),
+       simulated with the residue generator, which is not built yet.
    * - 24
      - The hold inequality did not name the trailing edge's path, which with
        an inverting stage passes the replica, stage 1 on its rising output
@@ -490,8 +490,9 @@ below is stated from the change of the plan. The table below lists them.
        stage in the same way.
      - minor
      - Both starving currents are held under 5 % mismatch (1 sigma).
-     - Sizing as code and ``mc``, with the TDC block, which is not built
-       yet. Pending rows ``sizing:tdc`` and ``corners:montecarlo``.
+     - Sizing as code (both starving mismatches against the 5 % target,
+       sizing tests) and ``mc``, with the TDC block, which is not built yet.
+       Pending row ``corners:montecarlo``.
    * - 28
      - The line's area was estimated for three strips (the first row's 32
        stages took 627 um2), but the inverting stage puts the starving pfets
@@ -669,8 +670,7 @@ The table below lists them.
        extracted line with the samplers.
      - Row bench, ``edge_imbalance_pct`` printed at three corners, run
        primitives-20261223. Extracted variants at 0.9 and 1.0 um, run
-       tap-balance-20261223. Pending rows ``tdc:spec:*`` (``dnl_typical``)
-       and ``sizing:tdc``.
+       tap-balance-20261223. Pending row ``tdc:spec:*`` (``dnl_typical``).
    * - 40
      - The starved nodes hold about as much charge as the stage output
        (5.3 fF at x and 9.4 fF at y against 6.2 and 6.4 fF at the output on
@@ -699,9 +699,10 @@ The table below lists them.
        about 2.6, which a 3-bit trim on a base of about 4.35 units gives
        with adjacent delay ratios of at most 1.22 (the reader's
        arithmetic).
-     - Stage study, section 5, run stage-study-20261223-0217. The trim
-       table at nine corners comes with the bias and trim, which are not
-       built yet. Pending row ``sizing:tdc``.
+     - Stage study, section 5, run stage-study-20261223-0217. Trim table at
+       nine corners on the bias chain, run trim-study-20261223-0910 (base 4
+       and reference 7, a current range of 2.75, adjacent codes at most
+       1.211 apart).
 
 The reader also raised two questions that this change does not answer and
 that stand with the parts they concern. Stage 17's starving nfet at three
