@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from jiatap import sim  # noqa: E402
 from jiatap.primitives.mirror import params_from  # noqa: E402
 
 # hand ratio against the simulated one
@@ -71,24 +72,10 @@ def counts(cell):
 
 def read_figures(text):
     """The bench's 'name = value' lines; every figure of the hand check must be there once."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise HandError(f"figure {name} is printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise HandError(f"figure {name} = '{value}' is not a number") from None
-        if not math.isfinite(found[name]):
-            raise HandError(f"figure {name} = {value} is not finite")
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise HandError(f"bench log has no {', '.join(missing)}")
-    return found
+    try:
+        return sim.parse_figures(text, FIGURES, "the bench log")
+    except sim.SimError as error:
+        raise HandError(str(error)) from None
 
 
 def compare(figures, unit=NMOS_UNIT, cell="mirror_1x4"):

@@ -8,6 +8,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from jiatap import sim  # noqa: E402
+
 # units of weight of the reference and the base group, and of TRIM bits 0 to 2
 REFERENCE = 7
 BASE = 4
@@ -64,24 +68,10 @@ def compare(figures):
 
 def read_figures(text):
     """The bench's 'name = value' lines; every figure of the hand check must be there once."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise HandError(f"figure {name} is printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise HandError(f"figure {name} = '{value}' is not a number") from None
-        if not math.isfinite(found[name]):
-            raise HandError(f"figure {name} = {value} is not finite")
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise HandError(f"bench log has no {', '.join(missing)}")
-    return found
+    try:
+        return sim.parse_figures(text, FIGURES, "the bench log")
+    except sim.SimError as error:
+        raise HandError(str(error)) from None
 
 
 def check(path):

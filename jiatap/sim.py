@@ -128,9 +128,14 @@ def read_figures(log, keys):
     log = Path(log)
     if not log.is_file():
         raise SimError(f"{log} is missing")
+    return parse_figures(log.read_text(errors="replace"), keys, log)
+
+
+def parse_figures(text, keys, log="the log"):
+    """Every key's 'name = value' line, once each, as a finite number."""
     wanted = set(keys)
     found = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = re.match(r"^(\w+) = ?(.*)$", line)
         if not match or match.group(1) not in wanted:
             continue

@@ -135,7 +135,7 @@ def test_missing_garbled_doubled_and_cut_logs_fail(tmp_path, capsys):
     assert hand.main(["check", str(cut)]) == 1
     out = capsys.readouterr().out
     assert out.count("error:") == 4
-    assert "no bench log" in out and "not a number" in out and "twice" in out and "no code7_ua" in out
+    assert "no bench log" in out and "cannot read" in out and "twice" in out and "code7_ua not printed" in out
 
 
 def test_non_finite_figure_is_refused(tmp_path):
