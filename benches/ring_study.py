@@ -58,15 +58,20 @@ def positive(value, name):
     return float(value)
 
 
-def ring_periods(values, count):
-    """Periods in s between successive rising crossings of r0."""
-    periods = []
+def series(values, prefix, count, label):
+    """Figures prefix_1 to prefix_count, each a positive number."""
+    found = []
     for index in range(1, count + 1):
-        key = f"period_{index}"
+        key = f"{prefix}_{index}"
         if key not in values:
             raise RingError(f"{key} is missing")
-        periods.append(positive(values[key], f"period {index}"))
-    return periods
+        found.append(positive(values[key], f"{label} {index}"))
+    return found
+
+
+def ring_periods(values, count):
+    """Periods in s between successive rising crossings of r0."""
+    return series(values, "period", count, "period")
 
 
 def settled_period(periods, skip=SKIP, cycles=CYCLES):
@@ -110,22 +115,13 @@ def worst(comparisons):
     return max(comparisons, key=lambda corner: abs(comparisons[corner]["deviation"]))
 
 
-def bias_values(values, node, count):
-    found = []
-    for index in range(1, count + 1):
-        key = f"{node}_{index}"
-        if key not in values:
-            raise RingError(f"{key} is missing")
-        found.append(positive(values[key], f"{node.upper()} over period {index}"))
-    return found
-
-
 def ring_figures(values, line_ps, stages=STAGES, skip=SKIP, cycles=CYCLES):
     periods = ring_periods(values, skip + cycles)
     period = settled_period(periods, skip, cycles)
     figures = compare(period / (2 * stages) * 1e12, line_ps)
     figures.update({"period_ns": period * 1e9, "periods": periods, "drift": drift(periods, skip, cycles),
-                    "vbn": bias_values(values, "vbn", skip + cycles), "vbp": bias_values(values, "vbp", skip + cycles)})
+                    "vbn": series(values, "vbn", skip + cycles, "VBN over period"),
+                    "vbp": series(values, "vbp", skip + cycles, "VBP over period")})
     for key in ("vbn_start", "vbp_start"):
         if key not in values:
             raise RingError(f"{key} is missing")

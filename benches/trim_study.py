@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jiatap import sim  # noqa: E402
-from jiatap.primitives.mirror import UNITS  # noqa: E402
+from jiatap.primitives.mirror import weight_device  # noqa: E402
 from jiatap.tdc import calibration, settling  # noqa: E402
 from jiatap.tdc.sizing import CORNERS, TYPICAL, VDD, Measured, Targets, size  # noqa: E402
 
@@ -22,10 +22,6 @@ STUDY = ROOT / "build/trim"
 TABLE = ROOT / "runs/trim_table.csv"
 CELLS = ("bias", "buffer_row_32")
 
-# fingers of the trim mirror's pmos unit, and units for each unit of weight
-UNIT_FINGERS = 2
-UNIT_WIDTH, UNIT_LENGTH = UNITS["pmos"]
-UNITS_PER_WEIGHT = 2
 
 LINE_KEYS = ("reference_ua", "vgs_v", "loop_ua", "kick_ua", "ibias_ua", "branches_ua", "chain_ua", "vbn_v", "vbp_v",
              "line_delay_ns", "lsb_ps")
@@ -79,13 +75,13 @@ REFERENCE_KEYS = ("reference_ua", "vgs_v", "headroom_v")
 def reference_jobs(sizing):
     trim = sizing.trim
     value = sizing.value
-    diode = trim.reference * UNITS_PER_WEIGHT * UNIT_FINGERS
-    loop = int(value("loop_units")) * UNITS_PER_WEIGHT * UNIT_FINGERS
+    diode, unit_length, diode_fingers = weight_device("pmos", trim.reference)
+    loop, _, loop_fingers = weight_device("pmos", int(value("loop_units")))
     jobs = []
     for width, length, segment in SENSE_SIZES:
         for corner in CORNERS:
-            params = {"vdd": VDD, "w_diode": diode * UNIT_WIDTH * 1e-6, "ng_diode": diode,
-                      "w_loop": loop * UNIT_WIDTH * 1e-6, "ng_loop": loop, "l_unit": UNIT_LENGTH * 1e-6,
+            params = {"vdd": VDD, "w_diode": diode * 1e-6, "ng_diode": diode_fingers,
+                      "w_loop": loop * 1e-6, "ng_loop": loop_fingers, "l_unit": unit_length * 1e-6,
                       "w_sense": width * 1e-6, "l_sense": length * 1e-6,
                       "w_follow": value("follower_n_w_um") * 1e-6, "l_follow": value("follower_n_l_um") * 1e-6,
                       "w_r": value("r_width_um") * 1e-6, "l_r": segment * 1e-6}

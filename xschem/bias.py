@@ -7,14 +7,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from jiatap.primitives.mirror import UNITS  # noqa: E402
+from jiatap.primitives.mirror import weight_device  # noqa: E402
 from jiatap.tdc.sizing import TRIM_BITS, size  # noqa: E402
 from mirrors import HEADER, fet, label  # noqa: E402
 
-# fingers of the trim mirror's unit, and units for each unit of weight, since
-# the pattern holds two
-UNIT_FINGERS = 2
-UNITS_PER_WEIGHT = 2
 
 # trim mirror symbol pins and their offsets
 MIRROR_PINS = {"IN": (-80, -40), "BASE": (80, -40), "OUT1": (80, -20), "OUT2": (80, 0),
@@ -39,8 +35,6 @@ def schematic():
     sizing = size()
     value = sizing.value
     trim = sizing.trim
-    fingers = UNIT_FINGERS
-    finger, unit_length = UNITS["pmos"]
     starving_length = value("diode_length_um")
     lines = ["T {bias.sch : Vgs/R reference, trim mirror and bias pair, written by bias.py} "
              "0 -500 0 0 0.4 0.4 {}",
@@ -53,9 +47,7 @@ def schematic():
     lines += fet("nmos", "MSENSE", 0, 0, value("sense_n_w_um"), value("sense_n_l_um"), 1, "Y", "X", "VSS", "VSS")
     lines += fet("nmos", "MFOLLOW", 160, 0, value("follower_n_w_um"), value("follower_n_l_um"), 2,
                  "P", "Y", "X", "VSS")
-    loop_fingers = loop * UNITS_PER_WEIGHT * fingers
-    lines += fet("pmos", "MLOOP", 320, 0, loop_fingers * finger, unit_length, loop_fingers,
-                 "Y", "P", "VDD", "VDD")
+    lines += fet("pmos", "MLOOP", 320, 0, *weight_device("pmos", loop), "Y", "P", "VDD", "VDD")
     segments = [f"R{number}" for number in range(1, 4)]
     nodes = ["X"] + segments + ["VSS"]
     for number in range(len(nodes) - 1):

@@ -29,6 +29,9 @@ CELLS = {
 # the trim mirror's unit counts come from the block's sizing
 SIZED = ("mirror_trim",)
 
+# every unit of weight is drawn as two units, one on each side of the centre
+UNITS_PER_WEIGHT = 2
+
 # ratios above this go on two rows, unless the rows are given
 ONE_ROW_RATIO = 2
 
@@ -155,6 +158,13 @@ def pattern(params):
     if params.rows == 1:
         return [half + half[::-1]]
     return [half, half[::-1]]
+
+
+def weight_device(kind, weights, fingers=MirrorParams.fingers):
+    """Width, length and fingers of one device equal to so many units of weight."""
+    finger_width, length = UNITS[kind]
+    count = weights * UNITS_PER_WEIGHT * fingers
+    return round(count * finger_width, 4), length, count
 
 
 def devices(params, order):

@@ -259,9 +259,13 @@ class Trim:
         return self.reference + self.base + sum(self.bits)
 
     def calibrated(self, corner, line_min_ns):
-        """The largest code whose line delay is at least line_min_ns, or None."""
-        codes = [code for code in self.codes if self.delays[corner][code] >= line_min_ns]
-        return max(codes) if codes else None
+        return calibrated_code(self.delays[corner], line_min_ns)
+
+
+def calibrated_code(delays, line_min_ns):
+    """The largest code whose line delay is at least line_min_ns, or None."""
+    codes = [code for code, delay in enumerate(delays) if delay >= line_min_ns]
+    return max(codes) if codes else None
 
 
 def extraction_factor(measured):
@@ -319,6 +323,9 @@ def gain_edge(measured, targets, trim, factor, toward):
     return abs(inside - 1.0)
 
 
+# Kept per Measured object and Targets, as calibration() below is, so a
+# Measured must not be changed after its first use.
+@functools.lru_cache(maxsize=8)
 def choose_trim(measured, targets):
     """Base and reference groups that leave the widest room for the unit current.
 
@@ -371,7 +378,7 @@ def rppd_length(resistance_ohm, width_um):
     return body * (width_um + RPPD_WIDTH_DELTA_UM) / RPPD_SHEET_OHM
 
 
-def bias(measured, targets, line_sizes):
+def bias(measured, targets):
     run = measured.run("reference")
     number = measured.number
     sizes = []
@@ -408,7 +415,8 @@ def bias(measured, targets, line_sizes):
 
     # trim mirror
     trim = choose_trim(measured, targets)
-    unit = number(f"reference.current_ua.{TYPICAL}") / trim.reference
+    reference = number(f"reference.current_ua.{TYPICAL}")
+    unit = reference / trim.reference
     sizes.append(Size("bias", "reference_units", trim.reference, "units",
                       f"widest room for the unit current: -{trim.down:.0%} / +{trim.up:.0%}", run))
     sizes.append(Size("bias", "base_units", trim.base, "units",
@@ -421,16 +429,13 @@ def bias(measured, targets, line_sizes):
     # units, up to half the reference group, that keep it inside the budget.
     slow = (measured.number(f"extraction.extracted_ps.{TYPICAL}") /
             measured.number(f"extraction.schematic_ps.{TYPICAL}"))
-    delays = [delay * slow for delay in line_delays(measured, TYPICAL, trim)]
-    codes = [code for code in trim.codes if delays[code] >= targets.line_min_ns]
-    if not codes:
+    code = calibrated_code([delay * slow for delay in trim.delays[TYPICAL]], targets.line_min_ns)
+    if code is None:
         raise SizingError(f"no code reaches line_min_ns = {targets.line_min_ns:g} ns at {TYPICAL}")
-    code = max(codes)
     gain = number("reference.mirror_gain")
     leg = number("reference.leg_gain")
     other = number("reference.other_ua", positive=False)
     ibias = unit * trim.units(code) * gain
-    reference = number(f"reference.current_ua.{TYPICAL}")
     ratio = number("stage.ratio")
     budget = targets.chain_max_ua
     for loop in range(trim.reference // 2, 0, -1):
@@ -459,7 +464,8 @@ OXIDE_PERMITTIVITY = 3.9 * 8.854e-12
 
 
 def gate_capacitance_pf(kind, area_um2):
-    return OXIDE_PERMITTIVITY / (OXIDE_NM[kind] * 1e-9) * area_um2 * 1e-12 * 1e12
+    """Oxide capacitance: F/m2 times um2 is pF."""
+    return OXIDE_PERMITTIVITY / (OXIDE_NM[kind] * 1e-9) * area_um2
 
 
 def bias_devices(measured, targets, trim):
@@ -1316,7 +1322,7 @@ def size(measured=None, targets=None):
     sizes, strips = line(measured, targets)
     sizing.sizes += sizes
     sizing.strips += strips
-    sizes, trim = bias(measured, targets, sizes)
+    sizes, trim = bias(measured, targets)
     sizing.sizes += sizes
     sizing.trim = trim
     sizing.sizes += bias_devices(measured, targets, trim)
