@@ -56,7 +56,8 @@ pull-up is off and the start node is held at ground.
 
 The trim mirror's trim groups reach ``VBN`` through nmos switches whose gates
 are the ``TRIM`` bits. An open switch leaves its group's drain at ``VDD``,
-where its units carry no current. The sizes are given in the table below.
+where its units carry no current. The sizes are given in the table below,
+with the reference current of run trim-study-20261223-0910.
 
 ========================  ==============================  ===================================
 Device                    Size                            Reason
@@ -79,9 +80,10 @@ The sizing chooses the base and reference groups with binary groups of 1, 2
 and 4 by the trim rules of the architecture plan, section 4.5. Of those that
 meet every rule at all nine corners, it takes the one whose unit current can
 move furthest before a rule fails, from 28 % lower to 37 % higher for base 4
-and reference 7 (``python -m jiatap.tdc.sizing``). The loop leg takes the
-most units, up to half the reference group, that keep the chain within 40 uA
-at the code that the extracted line would calibrate on at tt, 27 C.
+and reference 7 (``python -m jiatap.tdc.sizing`` on the figures of run
+trim-study-20261223-0910). The loop leg takes the most units, up to half the
+reference group, that keep the chain within 40 uA at the code that the
+extracted line would calibrate on at tt, 27 C.
 
 
 3 Trim
@@ -113,20 +115,22 @@ in delay (ff, 125 C, codes 0 and 1). The ss corners calibrate on the last
 code. The sizing's rule for the fastest code already takes the extracted
 row's slow-down of 8.1 % at ss, -40 C (run primitives-20261223), and the unit
 current can still fall by 28 % before that rule fails. At tt, 27 C the
-extracted row's 5.9 % would move the calibration to code 5, where the chain
-draws 39.6 uA.
+extracted row's 5.9 % (run primitives-20261223) would move the calibration to
+code 5, where the chain draws 39.6 uA.
 
 The trim switches' sources sit on ``VBN``, so at ss, -40 C they have little
 overdrive. With 1 um switches the top code there fell 7.6 % short of its
-share, and with best-case resistors code 4 barely passed code 3 (Design
-review, section 7). At 4 um every code lies 1.7 to 2.5 % above its share at
-ss, -40 C.
+share, and with best-case resistors code 4 barely passed code 3 (run
+review-20261223-0746, Design review, section 7). At 4 um every code lies 1.7
+to 2.5 % above its share at ss, -40 C (run trim-study-20261223-0910).
 
 The reference current is 9.94 uA at tt, 27 C and 8.77 to 10.50 uA over the
-nine corners. It falls with temperature by about as much as the stage's own
-need does, so its spread over the stage's need is 1.93 against 2.16 for an
-ideal current. The bias current is 2.5 to 3.1 % above the unit count's share,
-because the trim units' drains sit lower than the diode group's.
+nine corners (run trim-study-20261223-0910). It falls with temperature by
+about as much as the stage's own need does, so its spread over the stage's
+need is 1.93 (reference part of the same run) against 2.16 for an ideal
+current (run stage-study-20261223-0217). The bias current is 2.5 to 3.1 %
+above the unit count's share, because the trim units' drains sit lower than
+the diode group's.
 
 
 4 Start-up and power-down
@@ -154,4 +158,4 @@ slowest corner, because code 0 draws the least current there. The block's
 hold after ``PD`` falls is therefore sized on the pfet current at ff, 125 C.
 With ``PD`` high the bias chain draws at most 0.46 uA (ff, 125 C), and
 ``VBN`` and ``VBP`` stay within 0.1 mV of their rails. The row at rest adds
-about 0.95 uA at ff, 125 C (Design review, section 7).
+about 0.95 uA at ff, 125 C (run review-20261223-0746).

@@ -924,8 +924,8 @@ simulation has checked yet. The table below lists them.
      - Fine-stage TDC, section 4 sizes the hold on the slowest of the
        ``startup`` bench's corners, and the bench runs at ff, 125 C as well,
        with worst-case passives and 1.08 V in the study outside CI. The
-       pending row ``tdc:spec:startup_settling`` keeps its locked reason,
-       which names ss, -40 C.
+       reason of the pending row ``tdc:spec:startup_settling`` names the
+       slowest corner.
      - Run trim-study-20261223-0910, part settle (Trim study, section 5).
    * - 55
      - A node within 1 % of its voltage is not settled. On ``VBP`` 1 % is 5 to
