@@ -160,7 +160,7 @@ def test_aperture_is_the_root_sum_of_its_terms():
     design = sizing.sampler_design(measured(), Targets(), 0.3)
     cells = sizing.Inverter(measured())
     for data, terms in design.terms.items():
-        assert [name for name, _, _ in terms] == ["input pair", "input gate", "clock 1", "clock 2"]
+        assert [name for name, _, _ in terms] == ["input inverter", "input gate", "clock 1", "clock 2"]
         assert terms[0][2] == pytest.approx(720.0 / design.taps[data].transition)
         assert design.aperture[data] == pytest.approx(math.sqrt(sum((sigma / slope) ** 2
                                                                     for _, sigma, slope in terms)))

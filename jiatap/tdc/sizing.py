@@ -754,7 +754,7 @@ def stage_edges(measured):
 
 @dataclass
 class Sampler:
-    input: tuple                      # input pair, nfet and pfet (um)
+    input: tuple                      # input inverter, nfet and pfet (um)
     clock1: tuple
     clock2: tuple
     input_ff: float
@@ -763,11 +763,6 @@ class Sampler:
     steps: list                       # Steps from the stop buffer to the second clock inverter
     terms: dict                       # data edge: [(name, sigma mV, slope mV/ps)]
     aperture: dict                    # data edge: sigma (ps)
-
-
-def feedback_drain_ff(cells):
-    """The master's feedback gate, whose drains also sit on the tap while the master is open."""
-    return cells.drain_ff(MIN_NMOS_UM + MIN_PMOS_UM)
 
 
 def tree_stages(measured, cells, root_ff, leaf_ff):
@@ -800,8 +795,9 @@ def sampler_design(measured, targets, nmos):
     number = measured.number
     pmos = width(nmos * cells.ratio, MIN_PMOS_UM)
 
-    # tap load: input pair gates, both sides of the input gate, the feedback gate's drains
-    input_ff = cells.input_ff(nmos, pmos) + cells.drain_ff(2 * (nmos + pmos)) + feedback_drain_ff(cells)
+    # The tap drives only the input inverter's gates. The master's input gate
+    # sits behind it, so its drains and its clock kick never load the tap.
+    input_ff = cells.input_ff(nmos, pmos)
     edges = stage_edges(measured)
     tap_n, tap_p = number("stage.nmos_width_um"), number("stage.pmos_width_um")
     taps = {}
@@ -827,7 +823,7 @@ def sampler_design(measured, targets, nmos):
     terms, aperture = {}, {}
     for data, tap in taps.items():
         terms[data] = [
-            ("input pair", threshold_sigma_mv(measured, nmos, pmos), cells.slope(tap.transition)),
+            ("input inverter", threshold_sigma_mv(measured, nmos, pmos), cells.slope(tap.transition)),
             ("input gate", threshold_sigma_mv(measured, nmos, pmos),
              cells.slope(max(first.transition, second.transition))),
             ("clock 1", threshold_sigma_mv(measured, *clock1), cells.slope(leaf.transition)),
@@ -839,7 +835,7 @@ def sampler_design(measured, targets, nmos):
 
 @functools.lru_cache(maxsize=8)
 def choose_sampler(measured, targets):
-    """Narrowest input pair whose aperture sigma meets the budget on both data edges."""
+    """Narrowest input inverter whose aperture sigma meets the budget on both data edges."""
     budget, _ = aperture_budget(measured, targets)
     best = None
     for step in range(60):
@@ -849,7 +845,7 @@ def choose_sampler(measured, targets):
             return design
         if best is None or worst < max(best.aperture.values()):
             best = design
-    raise SizingError(f"no input pair meets the aperture budget of {budget:.2f} ps set by linearity_yield = "
+    raise SizingError(f"no input inverter meets the aperture budget of {budget:.2f} ps set by linearity_yield = "
                       f"{targets.linearity_yield:g}, dnl_limit_lsb = {targets.dnl_limit_lsb:g}, "
                       f"dnl_systematic_lsb = {targets.dnl_systematic_lsb:g} and aperture_lsb_ps = "
                       f"{targets.aperture_lsb_ps:g}; the best, {best.input[0]:g} / {best.input[1]:g} um, "
@@ -887,12 +883,12 @@ def samplers(measured, targets):
             f"in {edges[stage_edge]:.0f} ps (I / (C_out + C_drain)), tap {data}s in {tap.transition:.1f} ps",
             f"{cells.label}; {edge_run}")
 
-    # input pair and input gate
+    # input inverter and input gate
     sigma = threshold_sigma_mv(measured, nmos, pmos)
     for name, spice in (("input", "w_sampler_in"), ("input_gate", "w_sampler_tg")):
         add(f"{name}_n_um", nmos, "um",
             f"narrowest in {WIDTH_STEP_UM:g} um steps that meets {budget:.2f} ps, sigma(Vt) = {sigma:.1f} mV"
-            if name == "input" else "as the input pair", "aperture budget", spice=f"{spice}_n")
+            if name == "input" else "as the input inverter", "aperture budget", spice=f"{spice}_n")
         add(f"{name}_p_um", pmos, "um", f"{cells.ratio:.2f} x the nfet, as the kit cell", "aperture budget",
             spice=f"{spice}_p")
     add("storage_n_um", MIN_NMOS_UM, "um", "other gates, latches and output at the smallest width",
@@ -919,9 +915,9 @@ def samplers(measured, targets):
 
     # tap load against the line's study
     add("input_ff", design.input_ff, "fF",
-        f"gates {cells.input_ff(nmos, pmos):.2f} + input gate drains {cells.drain_ff(2 * (nmos + pmos)):.2f} + "
-        f"feedback drains {feedback_drain_ff(cells):.2f} fF = {design.input_ff / studied:.2f} x the "
-        f"{studied:g} fF of the stage study, wire not counted", f"{cells.label}; {run}")
+        f"input inverter gates {cells.input_ff(nmos, pmos):.2f} fF = {design.input_ff / studied:.2f} x the "
+        f"{studied:g} fF of the stage study, which leaves {studied - design.input_ff:.2f} fF for the strap",
+        f"{cells.label}; {run}")
     return sizes
 
 
