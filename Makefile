@@ -16,7 +16,7 @@ RINGS    := ring_psub_4 ring_psub_8 ring_psub_16 ring_nwell_4 ring_nwell_8 ring_
 PAIRS    := diffpair_2 diffpair_4 diffpair_8
 NPNS     := npn_pair_1 npn_pair_2 npn_pair_4
 CELLS    := $(ROWS) $(MIRRORS) $(RINGS) $(PAIRS) $(NPNS)
-BLOCK    := bias
+BLOCK    := bias sampler flop residue
 SIZING   := jiatap/tdc/sizing.py jiatap/tdc/measured.toml
 CONFIGS  := primitives
 SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py) $(SIZING)
@@ -56,6 +56,14 @@ xschem/bias.sch: xschem/bias.py xschem/mirrors.py $(SIZING)
 	python3 xschem/bias.py
 
 build/xschem/bias.spice: xschem/mirror_trim.sch
+
+xschem/sampler.sch xschem/flop.sch xschem/sampler.sym xschem/flop.sym &: xschem/logic.py xschem/mirrors.py $(SIZING)
+	python3 xschem/logic.py
+
+xschem/residue.sch xschem/residue.sym &: xschem/residue.py xschem/logic.py xschem/rows.py $(SIZING)
+	python3 xschem/residue.py
+
+build/xschem/residue.spice: xschem/sampler.sch xschem/flop.sch
 
 xschem/ring_%.sch: xschem/rings.py xschem/mirrors.py jiatap/primitives/rings.py
 	python3 xschem/rings.py $*

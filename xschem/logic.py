@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jiatap.tdc.sizing import LENGTH_UM, size  # noqa: E402
-from mirrors import HEADER, fet  # noqa: E402
+from mirrors import HEADER, fet, label  # noqa: E402
 
 FOLDER = Path(__file__).resolve().parent
 PITCH = 160
@@ -62,6 +62,18 @@ class Sheet:
         self.device("nmos", f"MN{name}", nmos, b, on_high, a, row=1)
         self.next()
 
+    def instance(self, cell, name, offsets, nets, row=0):
+        """A symbol instance below the gates, every pin labelled with its net."""
+        if name in self.names:
+            raise ValueError(f"instance {name} placed twice")
+        if set(nets) != set(offsets):
+            raise ValueError(f"instance {name} of {cell} names pins {sorted(nets)}")
+        self.names.add(name)
+        x, y = 300 * self.column, 700 + 300 * row
+        self.lines.append(f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}")
+        for pin, (dx, dy) in offsets.items():
+            self.lines.append(label(x + dx, y + dy, nets[pin]))
+
     def ports(self, pins):
         for number, (net, direction) in enumerate(pins):
             symbol = {"in": "ipin", "out": "opin", "inout": "iopin"}[direction]
@@ -73,35 +85,44 @@ class Sheet:
 
 # ---------------------------------------------------------------- symbols
 
-def symbol(pins, width=160):
-    """Box symbol: inputs on the left, outputs on the right, supplies on top and bottom."""
+def places(pins, width=160):
+    """Pin positions of a box symbol: inputs left, outputs right, supplies on top and bottom."""
     left = [net for net, direction in pins if direction == "in"]
     right = [net for net, direction in pins if direction == "out"]
     rails = [net for net, direction in pins if direction == "inout"]
     half = 20 * max(len(left), len(right), 2)
+    found = {}
+    for index, net in enumerate(left):
+        found[net] = (-20, -half + 20 + 40 * index, 0)
+    for index, net in enumerate(right):
+        found[net] = (width + 20, -half + 20 + 40 * index, width)
+    for index, net in enumerate(rails):
+        found[net] = (40 + 40 * index, -half - 20 if index % 2 == 0 else half + 20, None)
+    return found, half
+
+
+def offsets(pins):
+    found, _ = places(pins)
+    return {net: (x, y) for net, (x, y, _) in found.items()}
+
+
+def symbol(pins, width=160):
+    found, half = places(pins, width)
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
              f"L 4 0 {-half} {width} {-half} {{}}", f"L 4 0 {half} {width} {half} {{}}",
              f"L 4 0 {-half} 0 {half} {{}}", f"L 4 {width} {-half} {width} {half} {{}}"]
-    places = {}
-    for index, net in enumerate(left):
-        places[net] = (-20, -half + 20 + 40 * index, 0)
-    for index, net in enumerate(right):
-        places[net] = (width + 20, -half + 20 + 40 * index, width)
-    for index, net in enumerate(rails):
-        x = 40 + 40 * index
-        places[net] = (x, -half - 20 if index % 2 == 0 else half + 20, None)
 
     # pins in the order of the schematic's ports, so the subcircuit line and the instances agree
     for net, direction in pins:
-        x, y, edge = places[net]
+        x, y, edge = found[net]
         if edge is None:
             lines.append(f"L 4 {x} {y} {x} {-half if y < 0 else half} {{}}")
         else:
             lines.append(f"L 4 {x} {y} {edge} {y} {{}}")
         lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={net} dir={direction}}}")
         lines.append(f"T {{{net}}} {x + (5 if x < width else -45)} {y - 5} 0 0 0.15 0.15 {{}}")
-    lines += [f"T {{@symname}} 10 {-10} 0 0 0.25 0.25 {{}}", f"T {{@name}} 10 {-half + 5} 0 0 0.2 0.2 {{}}"]
+    lines += ["T {@symname} 10 -10 0 0 0.25 0.25 {}", f"T {{@name}} 10 {-half + 5} 0 0 0.2 0.2 {{}}"]
     return "\n".join(lines) + "\n"
 
 

@@ -61,6 +61,7 @@ class Targets:
     valid_after_latch_ps: float = 100.0  # at ff
     timing_margin_ps: float = 100.0      # on every condition of the timing chain
     chain_load_ff: float = 5.0           # capacitor on each chain stage
+    hold_margin: float = 1.25            # start-up hold over the schematic's settling and drain
 
 
 # ---------------------------------------------------------------- measured figures
@@ -937,6 +938,7 @@ class Timing:
     rest: dict                        # corner: line at rest after the stop (ps)
     words: dict                       # corner: one-hot words settled after the stop (ps)
     clear_set_by: str
+    measured_bin: tuple               # schematic code-0 bin (ps), its count, aim (ps), buffer (ps)
     drivers: list                     # eval driver stages (nmos, pmos)
     driver_ps: float                  # eval tap to eval net, rising, tt
 
@@ -988,6 +990,30 @@ def chain_counts(stage_ps, scale, rest, words, targets, driver_ps=0.0):
     return counts, clear_set_by
 
 
+def schematic_buffers(measured, targets, scale):
+    """IN buffer count moved by whole pairs from the schematic's code-0 bin at tt.
+
+    The bin is all unstarved, so it scales with the floor over the corners.
+    It is aimed at half the least of every corner's fastest-code LSB over
+    that corner's floor ratio, which centres it at the corner where it is
+    tightest.
+    """
+    measured.run("stop_path")
+    number = measured.number
+    count = number("stop_path.in_buffers")
+    if count != int(count) or int(count) % 2:
+        raise SizingError(f"stop_path.in_buffers = {count:g} must be an even count")
+    bin_ps = number("stop_path.code0_bin_ps", positive=False)
+    inverter_ps = number("stop_path.buffer_ps")
+    trim, _ = calibration(measured, targets)
+    room = {corner: min(trim.delays[corner]) * 1000 / STAGES / scale[corner] for corner in CORNERS}
+    aim = 0.5 * min(room.values())
+    buffers = int(count) + 2 * round((aim - bin_ps) / (2 * inverter_ps))
+    if buffers < 0:
+        raise SizingError(f"the code-0 bin of {bin_ps:g} ps at {int(count)} IN buffers needs fewer than none")
+    return buffers, (bin_ps, int(count), aim, inverter_ps)
+
+
 @functools.lru_cache(maxsize=8)
 def timing(measured, targets):
     cells = Inverter(measured)
@@ -1030,7 +1056,10 @@ def timing(measured, targets):
         if best is None or room > best[0]:
             best = (room, worst, buffers, lead, hold, trailing)
     room, worst, buffers, lead, hold, trailing = best
-    if room <= 0:
+    measured_bin = None
+    if "stop_path" in measured.data:
+        buffers, measured_bin = schematic_buffers(measured, targets, scale)
+    elif room <= 0:
         raise SizingError(f"no count of IN buffers keeps the code-0 bin inside offset_code0_lsb = "
                           f"{targets.offset_code0_lsb} with a hold margin at every corner; the best "
                           f"({buffers}) gives {lead[worst] / stage[worst]:.2f} LSB and "
@@ -1054,7 +1083,28 @@ def timing(measured, targets):
     driver_ps = eval_net(measured, cells, drivers, MIN_PMOS_UM, chain_transition, "rise")[0]
     counts, clear_set_by = chain_counts(chain_ps, scale, rest, words, targets, driver_ps)
     return Timing(stop_stages, buffers, lead, hold, stop_side, flip_flop, chain_ps, chain_transition, counts,
-                  rest, words, clear_set_by, drivers, driver_ps)
+                  rest, words, clear_set_by, measured_bin, drivers, driver_ps)
+
+
+def hold_bits(measured, targets, rest):
+    """Counter bits of the start-up hold, counted in CLK periods after PD falls.
+
+    The hold covers the later starving current's settling at the slowest
+    corner of the start-up figures and the line's rest time, with a margin
+    for extraction. A counter of CLK edges does not move with the corner.
+    """
+    run = measured.run("startup")
+    settled = {}
+    for device in ("nfet", "pfet"):
+        table = measured.table(f"startup.{device}_settle_ns")
+        if not isinstance(table, dict) or not table:
+            raise SizingError(f"startup.{device}_settle_ns must be a table of corners")
+        for corner in table:
+            settled[(device, corner)] = measured.number(f"startup.{device}_settle_ns.{corner}")
+    worst = max(settled, key=settled.get)
+    need_ns = (settled[worst] + max(rest.values()) / 1000) * targets.hold_margin
+    bits = max(1, math.ceil(math.log2(need_ns / targets.clock_period_ns)))
+    return bits, need_ns, worst, settled[worst], run
 
 
 def stop_path(measured, targets):
@@ -1101,11 +1151,18 @@ def stop_path(measured, targets):
     low = min(CORNERS, key=lambda corner: result.lead[corner] / stage[corner])
     high = max(CORNERS, key=lambda corner: result.lead[corner] / stage[corner])
     tight = min(CORNERS, key=lambda corner: result.hold[corner])
-    add("in_buffers", result.buffers, "stages",
-        f"smallest inverters before IN, count with the most room: code-0 bin {result.lead[low] / stage[low]:.2f} "
-        f"LSB at {low} to {result.lead[high] / stage[high]:.2f} LSB at {high}, hold "
-        f"{result.hold[tight]:.1f} ps at {tight} (aperture and hold time taken as zero)",
-        f"{cells.label}; {run}", spice="in_buffers")
+    if result.measured_bin is not None:
+        bin_ps, count, aim, inverter_ps = result.measured_bin
+        add("in_buffers", result.buffers, "stages",
+            f"code-0 bin {bin_ps:g} ps at tt with {count} buffers on the schematic, aimed at {aim:.1f} ps "
+            f"(half the least fastest-code LSB over its floor ratio), {inverter_ps:g} ps a buffer",
+            measured.run("stop_path"), spice="in_buffers")
+    else:
+        add("in_buffers", result.buffers, "stages",
+            f"smallest inverters before IN, count with the most room: code-0 bin {result.lead[low] / stage[low]:.2f} "
+            f"LSB at {low} to {result.lead[high] / stage[high]:.2f} LSB at {high}, hold "
+            f"{result.hold[tight]:.1f} ps at {tight} (aperture and hold time taken as zero)",
+            f"{cells.label}; {run}", spice="in_buffers")
 
     # arm and stop flip-flops, clock gate
     add("flip_flop_out_n_um", result.flip_flop[0], "um",
@@ -1120,6 +1177,13 @@ def stop_path(measured, targets):
         "NAND2 of CLK and the enable latched while CLK is low, two in series at twice the smallest", plan,
         spice="w_cg_n")
     add("clock_gate_p_um", MIN_PMOS_UM, "um", "smallest, latch and clock inverter alike", plan, spice="w_cg_p")
+
+    # start-up hold
+    bits, need_ns, (device, corner), settle, startup_run = hold_bits(measured, targets, result.rest)
+    add("hold_bits", bits, "bits",
+        f"{device} current settles {settle:g} ns after PD falls at {corner}, plus the line's rest "
+        f"{max(result.rest.values()) / 1000:.2f} ns, x {targets.hold_margin:g} = {need_ns:.0f} ns; "
+        f"2^{bits} CLK periods = {2 ** bits * targets.clock_period_ns:g} ns", startup_run, spice="hold_bits")
 
     # self-timed chain
     fastest = min(CORNERS, key=scale.get)

@@ -1,0 +1,34 @@
+* stop_path.sp : does sampler 3 capture the pulse at this interval
+* ============================================================================
+.include header.sp
+.include stop_path_circuit.sp
+.csparam tstop={tstop}
+
+.control
+set num_threads=1
+tran 1p $&tstop 0 4p
+let half = v(vdd)[0] / 2
+let last = length(time) - 1
+
+* start states
+let done_v = v(xres.done)[0]
+let arm_v = v(xres.arm)[0]
+let start_v = v(xres.start)[0]
+let stop_v = v(xres.stopq)[0]
+echo "done_v = $&done_v"
+echo "arm_v = $&arm_v"
+echo "start_v = $&start_v"
+echo "stop_v = $&stop_v"
+
+* sampler 3's bit once it has been clocked; no stop means the interval was
+* too short for this CLK edge, and the sampler then holds its old zero
+meas tran hit_s when v(hit)=half rise=1
+meas tran clk_s when v(clk)=half rise=1
+let interval_ps = (clk_s - hit_s) * 1e12
+let stopped = vecmax(v(xres.stopq)) gt half
+let captured = v(q3)[last] gt half
+echo "interval_ps = $&interval_ps"
+echo "stopped = $&stopped"
+echo "captured = $&captured"
+.endc
+.end
