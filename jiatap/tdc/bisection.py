@@ -29,7 +29,10 @@ class Bracket:
 
 
 def per_case(value, case, name):
-    value = value[case] if isinstance(value, dict) else value
+    if isinstance(value, dict):
+        if case not in value:
+            raise sim.SimError(f"no {name} end given for case {case}")
+        value = value[case]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise sim.SimError(f"{name} of case {case} is {value!r}, not a finite number")
     return float(value)

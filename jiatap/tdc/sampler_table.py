@@ -79,7 +79,7 @@ def read_monte_carlo(path=MONTE_CARLO, samples=40):
     """Apertures by seed; the seeds must run from 1 to samples."""
     run, rows = read_rows(path, MC_COLUMNS)
     seeds = [row["seed"] for _, row in rows]
-    if seeds != [float(seed) for seed in range(1, samples + 1)]:
+    if seeds != [str(seed) for seed in range(1, samples + 1)]:
         raise TableError(f"{path} does not hold seeds 1 to {samples} in order")
     return {"run": run, "samples": {int(row.pop("seed")): row for _, row in rows}}
 
