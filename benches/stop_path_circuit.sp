@@ -3,16 +3,13 @@
 .include cells.spice
 .option rshunt=1e12
 
-* ---------------------------------------------------------------- supplies and inputs
+* ---------------------------------------------------------------- supplies
 
 Vdd    vdd   0 {vdd}
 Vss    vss   0 0
-Vpd    pd    0 0
 Vtrim0 trim0 0 {vdd * bit0}
 Vtrim1 trim1 0 {vdd * bit1}
 Vtrim2 trim2 0 {vdd * bit2}
-Vhit   hit   0 pwl(0 0 {thit} 0 {thit + 30p} {vdd})
-Vclk   clk   0 pwl(0 0 {tclk} 0 {tclk + 30p} {vdd})
 
 * ---------------------------------------------------------------- block
 

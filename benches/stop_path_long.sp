@@ -2,6 +2,11 @@
 * ============================================================================
 .include header.sp
 .include stop_path_circuit.sp
+
+* one hit and one CLK edge
+Vpd    pd    0 0
+Vhit   hit   0 pwl(0 0 {thit} 0 {thit + 30p} {vdd})
+Vclk   clk   0 pwl(0 0 {tclk} 0 {tclk + 30p} {vdd})
 .csparam tstop={tstop}
 
 .control

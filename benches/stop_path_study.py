@@ -106,7 +106,7 @@ def case_name(corner, code=None):
 
 def accept(cells, codes, workers):
     """Shortest interval whose conversion ends on the CLK edge, by bisection at every corner."""
-    cases = {case_name(corner): corner for corner in CORNERS}
+    cases = {case_name(corner): corner for corner in codes}
     brackets = bisect(cases, lambda case, value, folder: flop_job(cells, cases[case], codes[cases[case]], value,
                                                                   folder),
                       lambda job: flag(job, "captured"), *ACCEPT_BRACKET_PS, RESOLUTION_PS, workers,
@@ -150,19 +150,47 @@ def thresholds(cells, cases, estimates, workers):
 
 def curve(cells, codes, accepted, workers):
     jobs = []
-    for corner in CURVE_CORNERS:
+    corners = [corner for corner in CURVE_CORNERS if corner in accepted]
+    for corner in corners:
         for delta in CURVE_DELTAS_PS:
             jobs.append(flop_job(cells, corner, codes[corner], accepted[corner].high + delta,
                                  STUDY / "curve" / corner / f"delta_{delta:g}"))
     sim.run(jobs, workers=workers)
     rows = []
-    for job, (corner, delta) in zip(jobs, [(corner, delta) for corner in CURVE_CORNERS
-                                           for delta in CURVE_DELTAS_PS]):
+    for job, (corner, delta) in zip(jobs, [(corner, delta) for corner in corners for delta in CURVE_DELTAS_PS]):
         if not flag(job, "captured"):
             raise StudyError(f"{job.folder}: the stop flip-flop did not capture {delta:g} ps past its edge")
         rows.append((corner, job.values["interval_ps"], job.values["interval_ps"] - accepted[corner].low,
                      job.values["stop_ps"]))
     return rows
+
+
+# conversions on a running CLK, and PD raised with a pulse in the line
+CONVERSION_KEYS = ("done_v", "arm_v", "start_v", "stop_v", "stop_ns", "eval_ns", "latch_ns", "valid_ns",
+                   "clear_ns", "stop_end_ns", "valid_end_ns", "dead_ns", "ignored", "second_ns", "ones")
+CONVERSION_HITS_NS = (1.5, 5.0, 13.5)
+CONVERSION_STOP_NS = 22.0
+POWERDOWN_KEYS = ("done_v", "arm_v", "start_v", "stop_v", "pulse_ns", "clear_ps", "in_end_ps", "rest_ns",
+                  "cut_ns", "drain_ps", "stop_v_end")
+POWERDOWN_TIMES_NS = (0.3, 2.3, 2.8, 11.0)  # hit, PD, CLK edge after PD, end
+
+
+def sequences(cells, calibrated, workers):
+    """One conversion sequence at tt, 27 C and the power-down with a pulse in the line at every corner."""
+    files = {"cells.spice": cells, "stop_path_circuit.sp": BENCHES / "stop_path_circuit.sp"}
+    first, second, third = (time_ns * 1e-9 for time_ns in CONVERSION_HITS_NS)
+    jobs = [sim.Job(STUDY / "conversion" / TYPICAL, BENCHES / "conversion.sp", CONVERSION_KEYS, TYPICAL,
+                    {"vdd": VDD, **bits(calibrated[TYPICAL]), "thit1": first, "thit2": second, "thit3": third,
+                     "tstop": CONVERSION_STOP_NS * 1e-9}, files=files)]
+    hit, pd, clock, end = (time_ns * 1e-9 for time_ns in POWERDOWN_TIMES_NS)
+    for corner in calibrated:
+        jobs.append(sim.Job(STUDY / "powerdown" / corner, BENCHES / "powerdown_sequence.sp", POWERDOWN_KEYS, corner,
+                            {"vdd": VDD, **bits(calibrated[corner]), "thit": hit, "tpd": pd, "tclk": clock,
+                             "tstop": end}, files=files))
+    sim.run(jobs, workers=workers)
+    for job in jobs:
+        started_clear(job)
+    return jobs[0], {job.corner.name: job for job in jobs[1:]}
 
 
 # ---------------------------------------------------------------- results
@@ -191,7 +219,7 @@ def offsets(cases, accepted, bounds, longs, samplers):
     return rows
 
 
-def summary(run, rows, longs, accepted, curve_rows, trim_run, sampler_run, seconds):
+def summary(run, rows, longs, accepted, curve_rows, conversion, powerdown, trim_run, sampler_run, seconds):
     lines = [f"Stop path on the schematic ({run})", "=" * 60, "",
              f"Written by benches/stop_path_study.py. Trim codes from {trim_run}, sampler hold times from "
              f"{sampler_run}.", ""]
@@ -214,6 +242,22 @@ def summary(run, rows, longs, accepted, curve_rows, trim_run, sampler_run, secon
                      f"{value['valid_ns']:.3f} | {value['clear_ns']:.3f} | {value['rest_ns']:.3f} | "
                      f"{value['clear_after_rest_ps']:.0f} | {value['clear_after_clock_ps']:.0f} | "
                      f"{value['valid_after_latch_ps']:.0f} |")
+    if conversion is not None:
+        value = conversion.values
+        lines += ["", f"Conversion at {TYPICAL}, hits at {', '.join(f'{hit:g}' for hit in CONVERSION_HITS_NS)} ns "
+                  f"on a 500 MHz CLK: stop {value['stop_ns']:.3f} ns after the hit, EVALN {value['eval_ns']:.3f}, "
+                  f"LATCHN {value['latch_ns']:.3f}, VALID {value['valid_ns']:.3f} and the clear "
+                  f"{value['clear_ns']:.3f} ns after the stop; STOP falls {value['stop_end_ns']:.3f} and VALID "
+                  f"{value['valid_end_ns']:.3f} ns after it rose; dead time {value['dead_ns']:.3f} ns from the hit; "
+                  f"the hit in the dead time {'was ignored' if value['ignored'] == 1 else 'WAS NOT IGNORED'}, and "
+                  f"the third hit stopped {value['second_ns']:.3f} ns after it; {value['ones']:.0f} ones latched."]
+    if powerdown:
+        lines += ["", "| Corner | Pulse before PD (ns) | Clear after PD (ps) | Line at rest after PD (ns) | "
+                  "Bias cut after PD (ns) | Cut after rest (ps) |", "| --- | ---: | ---: | ---: | ---: | ---: |"]
+        for corner, job in powerdown.items():
+            value = job.values
+            lines.append(f"| {corner} | {value['pulse_ns']:.3f} | {value['clear_ps']:.1f} | {value['rest_ns']:.3f} | "
+                         f"{value['cut_ns']:.3f} | {value['drain_ps']:.0f} |")
     if curve_rows:
         lines += ["", "| Corner | Interval (ps) | Past the accepted edge (ps) | CLK to stop (ps) |",
                   "| --- | ---: | ---: | ---: |"]
@@ -239,12 +283,14 @@ def main(argv=None):
     path_cells = netlist.write(PATH_CELLS, NETLISTS, STUDY / "cells.spice")
     flop_cells = netlist.write(FLOP_CELLS, NETLISTS, STUDY / "cells_flop.spice")
 
-    accepted = accept(flop_cells, calibrated, options.workers)
+    accepted = accept(flop_cells, {corner: calibrated[corner] for corner in options.corners}, options.workers)
     longs = long_runs(path_cells, cases, options.workers)
     corners = samplers["corners"]
     estimates = {case: estimate(job.values, corners[case[0]], "lead3_ps") for case, job in longs.items()}
     bounds = thresholds(path_cells, cases, estimates, options.workers)
     curve_rows = curve(flop_cells, calibrated, accepted, options.workers)
+    conversion, powerdown = sequences(path_cells, {corner: calibrated[corner] for corner in options.corners},
+                                      options.workers)
 
     rows = offsets(cases, accepted, bounds, longs, corners)
     stop_path.write_table(TABLE, rows, run)
@@ -253,8 +299,9 @@ def main(argv=None):
                      + "".join(f"{corner},{interval:.3f},{past:.3f},{delay:.2f}\n"
                                for corner, interval, past, delay in curve_rows))
     seconds = sum(bracket.seconds for bracket in list(accepted.values()) + list(bounds.values()))
-    seconds += sum(job.seconds for job in longs.values())
-    SUMMARY.write_text(summary(run, rows, longs, accepted, curve_rows, trim["run"], samplers["run"], seconds))
+    seconds += sum(job.seconds for job in list(longs.values()) + [conversion] + list(powerdown.values()))
+    SUMMARY.write_text(summary(run, rows, longs, accepted, curve_rows, conversion, powerdown, trim["run"],
+                               samplers["run"], seconds))
     for corner, code, reason in stop_path.misses(rows):
         print(f"miss: {corner} code {code}: {reason}")
     print(f"{run}: {len(rows)} rows in {TABLE.relative_to(ROOT)}, {seconds:.0f} core-seconds")

@@ -135,11 +135,10 @@ def test_own_capacitance_takes_the_larger_edge_in_both_orders():
 
 
 def test_sampler_input_capacitance_by_hand():
-    # gates 1.54164 x (0.3 + 0.46) = 1.17165 fF
-    # drains 1.04623 x (2 x 0.76 + 0.76) = 2.38541 fF, so 3.55706 fF against the studied 2 fF
+    # the input inverter's gates only: 1.54164 x (0.3 + 0.46) = 1.17165 fF
     design = sizing.sampler_design(measured(), Targets(), 0.3)
     assert design.input == (0.3, 0.46)
-    assert design.input_ff == pytest.approx(3.55706, abs=1e-4)
+    assert design.input_ff == pytest.approx(1.17165, abs=1e-4)
 
 
 def test_tree_effort_by_hand():
@@ -208,8 +207,15 @@ def test_code0_room_by_hand():
     assert sizing.code0_room({"a": -0.5}, {"a": 30.0}, {"a": 64.0}, (0.0, 1.0))[0] == pytest.approx(-0.5)
 
 
-def test_offset_window_just_past_reach_fails():
+def hand_model():
+    """The measured figures without the schematic's code-0 bin, so the IN buffers come from the hand model."""
     figures = measured()
+    del figures.data["stop_path"]
+    return figures
+
+
+def test_offset_window_just_past_reach_fails():
+    figures = hand_model()
     result = sizing.timing(figures, Targets())
     _, stage = sizing.calibration(figures, Targets())
     lowest = min(result.lead[corner] / stage[corner] for corner in CORNERS)
@@ -415,3 +421,74 @@ def test_kit_tables_with_a_garbled_liberty_fail(tmp_path):
 def test_measured_without_kit_tables_fails():
     with pytest.raises(kit_tables.KitTableError, match="holds no kit tables"):
         kit_tables.block("[stage]\n")
+
+
+# ---------------------------------------------------------------- schematic buffers and start-up hold
+
+def with_bin(bin_ps, count=16, buffer_ps=26.4):
+    figures = measured()
+    figures.data["stop_path"] = {"run": "stop-path-nokit", "in_buffers": count, "code0_bin_ps": bin_ps,
+                                 "buffer_ps": buffer_ps}
+    return figures
+
+
+def test_schematic_buffers_move_by_whole_pairs():
+    scale = sizing.unstarved_scale(measured())
+    _, (_, _, aim, _) = sizing.schematic_buffers(with_bin(0.0), Targets(), scale)
+    # a pair is 52.8 ps: 1.49 pairs short rounds to one pair, 1.51 to two
+    assert sizing.schematic_buffers(with_bin(aim), Targets(), scale)[0] == 16
+    assert sizing.schematic_buffers(with_bin(aim - 1.49 * 52.8), Targets(), scale)[0] == 18
+    assert sizing.schematic_buffers(with_bin(aim - 1.51 * 52.8), Targets(), scale)[0] == 20
+    assert sizing.schematic_buffers(with_bin(aim + 1.51 * 52.8), Targets(), scale)[0] == 12
+
+
+def test_schematic_buffers_aim_by_hand():
+    # fastest code over the floor ratio: ss_125 69.447 ps / (54.6 / 42.6) = 54.18 ps is the least
+    # (tt_27 56.95, ff_-40 47.553 / 0.79108 = 60.11), and half of it is 27.09 ps
+    scale = sizing.unstarved_scale(measured())
+    _, (_, _, aim, _) = sizing.schematic_buffers(with_bin(0.0), Targets(), scale)
+    assert aim == pytest.approx(27.09, abs=0.01)
+
+
+def test_schematic_buffers_refuse_an_odd_count_and_a_garbled_bin():
+    scale = sizing.unstarved_scale(measured())
+    with pytest.raises(SizingError, match="even count"):
+        sizing.schematic_buffers(with_bin(0.0, count=15), Targets(), scale)
+    with pytest.raises(SizingError, match="not a number"):
+        sizing.schematic_buffers(with_bin("wide"), Targets(), scale)
+    figures = measured()
+    del figures.data["stop_path"]["run"]
+    with pytest.raises(SizingError, match="stop_path.run is missing"):
+        sizing.schematic_buffers(figures, Targets(), scale)
+
+
+def test_hold_bits_by_hand():
+    # (797.7 ns + 3.0 ns) x 1.25 = 1000.9 ns, 500.4 periods of 2 ns -> 2^9
+    bits, need_ns, worst, settle, _ = sizing.hold_bits(measured(), Targets(), {"a": 3000.0})
+    assert (bits, worst, settle) == (9, ("pfet", "ff_125"), 797.7)
+    assert need_ns == pytest.approx(1000.875)
+    # just past 512 periods: (816.2 + 3.0) x 1.25 = 1024.0 ns -> still 9; 816.3 -> 10
+    figures = measured()
+    figures.data["startup"]["pfet_settle_ns"]["ff_125"] = 816.2
+    assert sizing.hold_bits(figures, Targets(), {"a": 3000.0})[0] == 9
+    figures.data["startup"]["pfet_settle_ns"]["ff_125"] = 816.3
+    assert sizing.hold_bits(figures, Targets(), {"a": 3000.0})[0] == 10
+
+
+def test_hold_bits_take_the_later_device_in_both_orders():
+    figures = measured()
+    figures.data["startup"]["nfet_settle_ns"]["tt_27"] = 900.0
+    assert sizing.hold_bits(figures, Targets(), {"a": 0.0})[2] == ("nfet", "tt_27")
+    figures.data["startup"]["nfet_settle_ns"]["tt_27"] = 700.0
+    assert sizing.hold_bits(figures, Targets(), {"a": 0.0})[2] == ("pfet", "ff_125")
+
+
+def test_hold_bits_without_start_up_figures_fail():
+    figures = measured()
+    del figures.data["startup"]["run"]
+    with pytest.raises(SizingError, match="startup.run is missing"):
+        sizing.hold_bits(figures, Targets(), {"a": 0.0})
+    figures = measured()
+    figures.data["startup"]["pfet_settle_ns"] = {}
+    with pytest.raises(SizingError, match="table of corners"):
+        sizing.hold_bits(figures, Targets(), {"a": 0.0})

@@ -1,5 +1,5 @@
 # ============================================================================
-# sizing_measured.toml : fixed copy of the measured figures for the sizing tests
+# measured.toml : simulated figures that the block's sizing starts from
 # ============================================================================
 # Every table names the run that printed its figures. Corners are named
 # process_temperature, as the studies name their run folders.
@@ -208,3 +208,30 @@ contact_um = 0.16
 contact_gate_um = 0.11
 
 # ---- end of kit tables
+
+# ---------------------------------------------------------------- start-up
+
+# Settling after PD falls at code 0, the slowest code, with the row's gate
+# loads: the replica starving currents within 1 % of their final values
+[startup]
+run = "trim-study-20261223-0910"
+
+[startup.nfet_settle_ns]
+"tt_27"  = 243.7
+"ss_-40" = 216.2
+"ff_125" = 319.3
+
+[startup.pfet_settle_ns]
+"tt_27"  = 697.9
+"ss_-40" = 652.3
+"ff_125" = 797.7
+
+# ---------------------------------------------------------------- stop path
+
+# Code-0 bin at tt, 27 C, calibrated code, from the shortest accepted
+# interval to tap 1's threshold, with in_buffers smallest inverters
+[stop_path]
+run          = "stop-path-explore-20261223-1400"
+in_buffers   = 16
+code0_bin_ps = 130.5
+buffer_ps    = 26.4
