@@ -25,6 +25,7 @@ CURVE = ROOT / "runs/stop_flop_curve.csv"
 SUMMARY = ROOT / "runs/stop_path.md"
 PATH_CELLS = ("bias", "buffer_row_32", "sampler", "residue")
 FLOP_CELLS = ("bias", "residue")
+ROW_CELLS = ("bias", "buffer_row_32", "sampler")
 
 HIT_PS = 300.0
 RESOLUTION_PS = 0.5
@@ -43,6 +44,12 @@ LONG_AFTER_PS = 6500.0
 # sampler 3 is clocked about 1.05 ns after CLK at tt and 1.5 ns at ss, -40 C
 THRESHOLD_AFTER_PS = 1800.0
 THRESHOLD_SPAN_PS = 40.0
+CHECK_CORNERS = (TYPICAL, "ss_-40", "ff_125")
+
+# a pulse into the row on its own, from zero width to about four stages
+PULSE_START_PS = 200.0
+PULSE_AFTER_PS = 1500.0
+PULSE_BRACKET_PS = (0.0, 400.0)
 
 # hits after the shortest accepted interval for the stop flip-flop's curve
 CURVE_CORNERS = (TYPICAL, "ss_-40", "ff_125")
@@ -148,6 +155,22 @@ def thresholds(cells, cases, estimates, workers):
     return {named[case]: bracket for case, bracket in brackets.items()}
 
 
+def shortest_pulses(cells, cases, workers):
+    """Narrowest pulse at IN that still takes tap 1 across mid-rail, by bisection."""
+    named = {case_name(corner, code): (corner, code) for corner, code in cases}
+
+    def make(case, value, folder):
+        corner, code = named[case]
+        params = {"vdd": VDD, **bits(code), "tin": PULSE_START_PS * 1e-12, "width": value * 1e-12,
+                  "tstop": (PULSE_START_PS + value + PULSE_AFTER_PS) * 1e-12}
+        return sim.Job(folder, BENCHES / "stop_path_pulse.sp", ("peak_v", "reached"), corner, params,
+                       files={"cells.spice": cells})
+
+    brackets = bisect(named, make, lambda job: job.values["reached"] == 1.0, *PULSE_BRACKET_PS, RESOLUTION_PS,
+                      workers, STUDY / "pulse")
+    return {named[case]: bracket for case, bracket in brackets.items()}
+
+
 def curve(cells, codes, accepted, workers):
     jobs = []
     corners = [corner for corner in CURVE_CORNERS if corner in accepted]
@@ -200,21 +223,30 @@ def estimate(long, sampler, lead="lead_ps"):
     return long[lead] - long["clock_ps"] - sampler["aperture_rise_ps"]
 
 
-def offsets(cases, accepted, bounds, longs, samplers):
-    """Rows of the table, with the figures behind each."""
+def offsets(cases, accepted, bounds, pulses, longs, samplers):
+    """Rows of the table, with the figures behind each.
+
+    At tap 1's threshold the pulse at IN is its width at that interval. Where
+    the row needs a wider pulse to take tap 1 across, the threshold moves
+    out by the difference.
+    """
     rows = []
     for corner, code in cases:
         long = longs[(corner, code)].values
         sampler = samplers[corner]
         accept_ps = (accepted[corner].low + accepted[corner].high) / 2
-        threshold_ps = estimate(long, sampler)
-        bracket = bounds[(corner, code)]
+        edges_ps = estimate(long, sampler)
+        width_ps = edges_ps + long["in_end_ps"] - long["in_ps"]
+        shortest_ps = pulses[(corner, code)].high
+        threshold_ps = edges_ps + max(0.0, shortest_ps - width_ps)
+        bracket = bounds.get((corner, code))
         rows.append({"corner": corner, "code": code,
                      "offset_lsb": stop_path.offset_lsb(long["lsb_ps"], threshold_ps, accept_ps),
                      "hold_margin_ps": stop_path.hold_margin_ps(long["trail_ps"], sampler["hold_fall_ps"]),
                      "accept_ps": accept_ps, "threshold_ps": threshold_ps, "lsb_ps": long["lsb_ps"],
-                     "tap3_ps": (bracket.low + bracket.high) / 2, "tap3_estimate_ps": estimate(long, sampler,
-                                                                                             "lead3_ps"),
+                     "width_ps": width_ps, "shortest_ps": shortest_ps,
+                     "tap3_ps": None if bracket is None else (bracket.low + bracket.high) / 2,
+                     "tap3_estimate_ps": estimate(long, sampler, "lead3_ps"),
                      "trail_ps": long["trail_ps"], "hold_ps": sampler["hold_fall_ps"]})
     return rows
 
@@ -223,14 +255,20 @@ def summary(run, rows, longs, accepted, curve_rows, conversion, powerdown, trim_
     lines = [f"Stop path on the schematic ({run})", "=" * 60, "",
              f"Written by benches/stop_path_study.py. Trim codes from {trim_run}, sampler hold times from "
              f"{sampler_run}.", ""]
-    lines += ["| Corner | Code | LSB (ps) | Accepted from (ps) | Tap 1 threshold (ps) | Offset (LSB) | "
-              "Tap 3 bisected (ps) | Tap 3 from edges (ps) | Trail (ps) | Hold (ps) | Hold margin (ps) |",
+    lines += ["| Corner | Code | LSB (ps) | Accepted from (ps) | Pulse at IN (ps) | Shortest pulse (ps) | "
+              "Tap 1 threshold (ps) | Offset (LSB) | Trail (ps) | Hold (ps) | Hold margin (ps) |",
               "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
     for row in rows:
         lines.append(f"| {row['corner']} | {row['code']} | {row['lsb_ps']:.2f} | {row['accept_ps']:.1f} | "
-                     f"{row['threshold_ps']:.1f} | {row['offset_lsb']:.3f} | {row['tap3_ps']:.1f} | "
-                     f"{row['tap3_estimate_ps']:.1f} | {row['trail_ps']:.1f} | {row['hold_ps']:.1f} | "
+                     f"{row['width_ps']:.1f} | {row['shortest_ps']:.1f} | {row['threshold_ps']:.1f} | "
+                     f"{row['offset_lsb']:.3f} | {row['trail_ps']:.1f} | {row['hold_ps']:.1f} | "
                      f"{row['hold_margin_ps']:.1f} |")
+    lines += ["", "| Corner | Code | Tap 3 bisected (ps) | Tap 3 from edges (ps) | Difference (ps) |",
+              "| --- | ---: | ---: | ---: | ---: |"]
+    for row in rows:
+        if row["tap3_ps"] is not None:
+            lines.append(f"| {row['corner']} | {row['code']} | {row['tap3_ps']:.1f} | {row['tap3_estimate_ps']:.1f} | "
+                         f"{row['tap3_ps'] - row['tap3_estimate_ps']:+.1f} |")
     lines += ["", "| Corner | Code | Line (ns) | Ones at 4 ns | CLK to stop (ps) | Eval (ns) | Latch (ns) | "
               "Valid (ns) | Clear (ns) | Line at rest (ns) | Clear after rest (ps) | Clear after next CLK (ps) | "
               "Valid after latch (ps) |",
@@ -282,23 +320,27 @@ def main(argv=None):
              for code in stop_path.codes(trim["corners"][corner])]
     path_cells = netlist.write(PATH_CELLS, NETLISTS, STUDY / "cells.spice")
     flop_cells = netlist.write(FLOP_CELLS, NETLISTS, STUDY / "cells_flop.spice")
+    row_cells = netlist.write(ROW_CELLS, NETLISTS, STUDY / "cells_row.spice")
 
     accepted = accept(flop_cells, {corner: calibrated[corner] for corner in options.corners}, options.workers)
     longs = long_runs(path_cells, cases, options.workers)
     corners = samplers["corners"]
-    estimates = {case: estimate(job.values, corners[case[0]], "lead3_ps") for case, job in longs.items()}
-    bounds = thresholds(path_cells, cases, estimates, options.workers)
+    checked = [case for case in cases if case[0] in CHECK_CORNERS and case[1] == calibrated[case[0]]]
+    estimates = {case: estimate(longs[case].values, corners[case[0]], "lead3_ps") for case in checked}
+    bounds = thresholds(path_cells, checked, estimates, options.workers)
+    pulses = shortest_pulses(row_cells, cases, options.workers)
     curve_rows = curve(flop_cells, calibrated, accepted, options.workers)
     conversion, powerdown = sequences(path_cells, {corner: calibrated[corner] for corner in options.corners},
                                       options.workers)
 
-    rows = offsets(cases, accepted, bounds, longs, corners)
+    rows = offsets(cases, accepted, bounds, pulses, longs, corners)
     stop_path.write_table(TABLE, rows, run)
     CURVE.write_text(f"# stop flip-flop of run {run}, written by benches/stop_path_study.py\n"
                      "corner,interval_ps,past_accept_ps,stop_ps\n"
                      + "".join(f"{corner},{interval:.3f},{past:.3f},{delay:.2f}\n"
                                for corner, interval, past, delay in curve_rows))
-    seconds = sum(bracket.seconds for bracket in list(accepted.values()) + list(bounds.values()))
+    seconds = sum(bracket.seconds for bracket in list(accepted.values()) + list(bounds.values())
+                  + list(pulses.values()))
     seconds += sum(job.seconds for job in list(longs.values()) + [conversion] + list(powerdown.values()))
     SUMMARY.write_text(summary(run, rows, longs, accepted, curve_rows, conversion, powerdown, trim["run"],
                                samplers["run"], seconds))

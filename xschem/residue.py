@@ -106,11 +106,12 @@ def schematic(sizing=None):
 
     # timing chain: a NOR of the stop and PD, then inverters, each with its capacitor
     clear_at = int(value("chain_clear_stages"))
+    drain_at = int(value("chain_drain_stages"))
     capacitor = (value("chain_cap_w_um"), value("chain_cap_l_um"))
     sheet.nor2("C1", "STOPQ", "PD", "CH1", *nor)
-    for number in range(2, clear_at):
+    for number in range(2, drain_at):
         sheet.inverter(f"C{number}", f"CH{number - 1}", f"CH{number}", *smallest)
-    for number in range(1, clear_at):
+    for number in range(1, drain_at):
         sheet.device("nmos", f"MCAP{number}", capacitor[0], "VSS", f"CH{number}", "VSS", length=capacitor[1])
         sheet.next()
 
@@ -119,6 +120,9 @@ def schematic(sizing=None):
     for event, stage_number in taps.items():
         if stage_number % 2 == 0 or stage_number >= clear_at:
             raise ValueError(f"chain_{event}_stages = {stage_number} must be odd and before the clear")
+    if clear_at % 2 or drain_at % 2 or drain_at < clear_at:
+        raise ValueError(f"chain_clear_stages = {clear_at} and chain_drain_stages = {drain_at} must be even, "
+                         f"the drain not before the clear")
     sheet.inverter("EV1", f"CH{taps['eval']}", "EVALP", *smallest)
     sheet.inverter("EV2", "EVALP", "EVALN", *smallest)
     sheet.inverter("LA1", f"CH{taps['latch']}", "LATCHP", *smallest)
@@ -127,10 +131,9 @@ def schematic(sizing=None):
     sheet.inverter("VA1", "VALIDP", "VALIDB", *smallest)
     sheet.inverter("VA2", "VALIDB", "VALID", *output)
 
-    # clear at the last stage, or at once while blocked; the bias is cut once the line has drained
-    last = f"CH{clear_at - 1}"
-    sheet.nand2("CL", last, "DONE", "CLEAR", *nand)
-    sheet.nor2("PB", last, "PDB", "PDBIAS", *nor)
+    # clear at its stage, or at once while blocked; PD cuts the bias once the line has drained
+    sheet.nand2("CL", f"CH{clear_at - 1}", "DONE", "CLEAR", *nand)
+    sheet.nor2("PB", f"CH{drain_at - 1}", "PDB", "PDBIAS", *nor)
 
     sheet.ports(PINS)
     return sheet.text()

@@ -1069,9 +1069,14 @@ def timing(measured, targets):
     stop_load = line_input + cells.input_ff(MIN_NMOS_UM, 2 * MIN_PMOS_UM) + 2 * smallest
     flip_flop = cells.sized(stop_load / 4)
 
-    # self-timed chain
+    # self-timed chain, its stage taken from the schematic where it has been run
     chain_ps, chain_transition = chain_stage(cells, targets.chain_load_ff)
+    if "stop_path" in measured.data:
+        chain_ps = number("stop_path.chain_stage_ps")
     rest = {corner: trailing * scale[corner] + ROW_STAGES * stage[corner] * factor for corner in CORNERS}
+    trim, _ = calibration(measured, targets)
+    slowest = {corner: trailing * scale[corner] + ROW_STAGES * max(trim.delays[corner]) * 1000 / STAGES * factor
+               for corner in CORNERS}
     one_hot = gate_inverter(4 * MIN_NMOS_UM, MIN_PMOS_UM, 4, 1)
     settle = walk(cells, [("slave", MIN_NMOS_UM, MIN_PMOS_UM, smallest),
                           ("output", MIN_NMOS_UM, MIN_PMOS_UM, 3 * cells.input_ff(4 * MIN_NMOS_UM, MIN_PMOS_UM)),
@@ -1082,6 +1087,17 @@ def timing(measured, targets):
     drivers = eval_drivers(measured, cells)
     driver_ps = eval_net(measured, cells, drivers, MIN_PMOS_UM, chain_transition, "rise")[0]
     counts, clear_set_by = chain_counts(chain_ps, scale, rest, words, targets, driver_ps)
+
+    # Taps that fall after the stop sit at odd stages and the clear's NAND at
+    # an even one, because the chain starts with a NOR of the stop.
+    for event in ("eval", "latch", "valid"):
+        counts[event] += 1 - counts[event] % 2
+    counts["clear"] += counts["clear"] % 2
+
+    # PD cuts the bias once a pulse at the slowest code has left the line
+    drain = max(math.ceil((slowest[corner] + targets.timing_margin_ps) / (chain_ps * scale[corner]))
+                for corner in CORNERS)
+    counts["drain"] = max(counts["clear"], drain + drain % 2)
     return Timing(stop_stages, buffers, lead, hold, stop_side, flip_flop, chain_ps, chain_transition, counts,
                   rest, words, clear_set_by, measured_bin, drivers, driver_ps)
 
@@ -1197,18 +1213,26 @@ def stop_path(measured, targets):
         spice="l_chain_cap")
     load = targets.chain_load_ff + cells.input_ff(MIN_NMOS_UM, MIN_PMOS_UM)
     note = sum(cells.edge(edge, MIN_NMOS_UM, MIN_PMOS_UM, load, cells.slews[0])[0] for edge in ("rise", "fall")) / 2
-    add("chain_stage_ps", result.chain_ps, "ps",
-        f"smallest inverter into {targets.chain_load_ff:g} fF and the next, {note:.0f} ps at the "
-        f"{cells.slews[0]:g} ps input of note 11 and {result.chain_ps:.0f} ps on its own "
-        f"{result.chain_transition_ps:.0f} ps edges; x {scale[fastest]:.3f} at {fastest}, "
-        f"x {scale[slowest]:.3f} at {slowest} (floor ratio)",
-        f"{cells.label} (Notes on the kit, note 11); {run}")
+    if "stop_path" in measured.data:
+        add("chain_stage_ps", result.chain_ps, "ps",
+            f"the schematic's clear after 50 stages over 50 at tt, against {note:.0f} ps by the kit's cell; "
+            f"x {scale[fastest]:.3f} at {fastest}, x {scale[slowest]:.3f} at {slowest} (floor ratio)",
+            measured.run("stop_path"))
+    else:
+        add("chain_stage_ps", result.chain_ps, "ps",
+            f"smallest inverter into {targets.chain_load_ff:g} fF and the next, {note:.0f} ps at the "
+            f"{cells.slews[0]:g} ps input of note 11 and {result.chain_ps:.0f} ps on its own "
+            f"{result.chain_transition_ps:.0f} ps edges; x {scale[fastest]:.3f} at {fastest}, "
+            f"x {scale[slowest]:.3f} at {slowest} (floor ratio)",
+            f"{cells.label} (Notes on the kit, note 11); {run}")
     late = max(CORNERS, key=lambda corner: result.words[corner] / scale[corner])
     for event, aim in (("eval", f"eval net about {targets.eval_ns:g} ns after its driver, after the words "
                                 f"({result.words[late] / 1000:.2f} ns at {late})"),
                        ("latch", f"about {targets.latch_ns:g} ns"),
                        ("valid", f"{targets.valid_after_latch_ps:g} ps after the latch at {fastest}"),
-                       ("clear", f"after the {result.clear_set_by}")):
+                       ("clear", f"after the {result.clear_set_by}"),
+                       ("drain", "PD cuts the bias after a pulse at the slowest code has left the line, "
+                                 "an even count")):
         lag = result.driver_ps if event == "eval" else 0.0
         times = " / ".join(f"{(result.counts[event] * result.chain_ps + lag) * scale[corner] / 1000:.2f}"
                            for corner in (fastest, TYPICAL, slowest))
