@@ -78,10 +78,12 @@ set num_threads=1
 tran 1p $&stop 0 $&ceiling
 let half = v(vdd)[0] / 2
 
+meas tran vbn_v find v(vbn) at=0
 meas tran t_ckn when v(ckn)=half fall=2
 meas tran t_d when v(d)=half cross=1
 meas tran q_before find v(q) at=$&tcheck
 meas tran q_end find v(q) at=$&tend
+echo "vbn_v = $&vbn_v"
 echo "t_ckn = $&t_ckn"
 echo "t_d = $&t_d"
 echo "q_before = $&q_before"

@@ -4,10 +4,13 @@
 # ============================================================================
 import argparse
 import json
+import math
 import re
 import sys
 import time
 from pathlib import Path
+
+from scipy.stats import chi2
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -15,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 from jiatap import sim  # noqa: E402
 from jiatap.tdc import calibration, sampler_table  # noqa: E402
 from jiatap.tdc.bisection import bisect  # noqa: E402
-from jiatap.tdc.sizing import CORNERS, TYPICAL, VDD, Inverter, Measured, Targets, choose_sampler, size  # noqa: E402
+from jiatap.tdc.sizing import (CORNERS, TYPICAL, VDD, Inverter, Measured, Targets, choose_sampler, moving,  # noqa: E402
+                                size)
 
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build/xschem"
@@ -61,7 +65,7 @@ SECTION    = "mos_tt_mismatch"
 RAIL = 0.1
 
 EDGES = ("rise", "fall")
-KEYS = ("t_ckn", "t_d", "q_before", "q_end")
+KEYS = ("vbn_v", "t_ckn", "t_d", "q_before", "q_end")
 OUTPUT_KEYS = KEYS + ("t_back", "t_q", "slope_d", "slope_back")
 TRIP_KEYS = ("trip_v", "gm_n_us", "gm_p_us")
 
@@ -272,16 +276,21 @@ def monte_carlo_cases(bench, delays, samples):
 
 
 def check_draws(brackets):
-    """Every run of one sample must draw the same devices, and two samples must differ."""
-    clocks = {}
+    """Every run of one sample must draw the same devices, and two samples must differ.
+
+    VBN at the operating point shows the draw of the bias chain and does not
+    depend on the data edge, unlike the CKN crossing, which moves by up to
+    0.3 ps with the data through the sampler's gates.
+    """
+    bias = {}
     for case, bracket in brackets.items():
-        times = [job.values["t_ckn"] for job in bracket.jobs]
-        if max(times) - min(times) > 0.01e-12:
-            raise sim.SimError(f"the CKN crossing moves by {(max(times) - min(times)) * 1e12:.3f} ps between "
-                               f"the runs of {case}, so its runs did not draw the same devices")
-        clocks[case] = times[0]
-    if len(clocks) > 1 and max(clocks.values()) - min(clocks.values()) < 0.01e-12:
-        raise sim.SimError("every Monte Carlo sample has the same CKN crossing, so the seeds drew nothing")
+        values = [job.values["vbn_v"] for job in bracket.jobs]
+        if max(values) - min(values) > 1e-6:
+            raise sim.SimError(f"VBN moves by {(max(values) - min(values)) * 1e3:.3f} mV between the runs of {case}, "
+                               f"so its runs did not draw the same devices")
+        bias[case] = values[0]
+    if len(bias) > 1 and max(bias.values()) - min(bias.values()) < 1e-6:
+        raise sim.SimError("every Monte Carlo sample has the same VBN, so the seeds drew nothing")
 
 
 # ---------------------------------------------------------------- study
@@ -394,6 +403,26 @@ def summary(record):
     text += [f"The same cases at tt, 27 C with the time step capped at {record['check_ceiling'] * 1e12:g} ps "
              f"moved no aperture, hold time or clock-to-output delay by more than {moved:.2f} ps.", ""]
 
+    # rise and fall balance
+    trim = calibration.read_table(TRIM_TABLE, CORNERS)
+    rows, parts = [], []
+    for corner in CORNERS:
+        row = corners[corner]
+        lsb = trim["corners"][corner][record["codes"][corner]]["lsb_ps"]
+        difference = row["aperture_rise_ps"] - row["aperture_fall_ps"]
+        parts.append(difference / lsb)
+        rows.append([corner_label(corner), f"{difference:.2f}", f"{lsb:.2f}", f"{difference / lsb:.2f}"])
+    text += ["The falling data must arrive well before the rising data. The input gate passes a rising `DB` "
+             "(falling data) through its pfet, which clock 1 turns off, and a falling `DB` (rising data) "
+             "through its nfet, which clock 2 turns off one inverter later. The difference of the two apertures "
+             "shifts the even taps' thresholds against the odd taps' and is part of the rise and fall balance of "
+             "the architecture plan, section 4.3. The table below gives it against the calibrated LSB of run "
+             f"{record['trim_run']}.", "",
+             markdown_table(["Corner", "Rise less fall (ps)", "LSB (ps)", "In LSB"], rows, "lrrr"), "",
+             f"The difference is {min(parts):.2f} to {max(parts):.2f} LSB, against the specification's 0.5 LSB "
+             "DNL limit. The sizing sets the sampler's input devices on the aperture sigma alone, so nothing "
+             "balances the difference yet.", ""]
+
     # previous state of the slave
     rows, shifts = [], []
     for corner in CORNERS:
@@ -432,11 +461,16 @@ def summary(record):
              f"both data edges from {MC_BRACKET * 1e12:.0f} ps before to {MC_BRACKET * 1e12:.0f} ps after the "
              "typical figure. Every device of the bench draws its mismatch, so the spread holds the sampler's "
              "own devices and the small change of the tap's and the clock's edges. Every run of one sample "
-             "gave the same `CKN` crossing, and different samples different ones, so each sample kept its draw "
-             "through its bisection. The table below gives the spread with the sizing's estimate and the "
+             "gave the same `VBN` at its operating point, and different samples different ones, so each sample "
+             "kept its draw through its bisection. The table below gives the spread with the sizing's estimate and the "
              "aperture budget of the architecture plan, section 4.6.", "",
              markdown_table(["Data edge", "Typical (ps)", "Mean (ps)", "Sigma (ps)", "Sizing's sigma (ps)",
                              "Budget (ps)", "Budget"], rows, "lrrrrrl"), ""]
+    low, high = (math.sqrt((SAMPLES - 1) / chi2.ppf(1 - tail, SAMPLES - 1)) for tail in (0.025, 0.975))
+    text += [f"With {SAMPLES} samples the 95 % confidence interval of a sigma runs from {low:.2f} to {high:.2f} "
+             "times the figure, which gives "
+             + " and ".join(f"{spreads[data] * low:.2f} to {spreads[data] * high:.2f} ps for {moving(data)} data"
+                            for data in EDGES) + ".", ""]
 
     # hand calculation
     sigma_trip, hand = hand_figures(table, trip_row, sizing)
@@ -463,6 +497,17 @@ def summary(record):
              "than a factor of 2 apart.", "",
              markdown_table(["Data edge", "Tap slope (mV/ps)", "Hand sigma (ps)", "Monte Carlo sigma (ps)",
                              "Monte Carlo / hand", "Sizing's sigma (ps)", "Factor of 2"], rows, "lrrrrrl"), ""]
+    ratios = [spreads[data] / hand[data] for data in EDGES]
+    if all(sampler_table.within_factor(spreads[data], hand[data]) for data in EDGES):
+        text += ["The hand figure accounts for the Monte Carlo sigma within a factor of 2 on both edges.", ""]
+    else:
+        text += [f"The Monte Carlo sigma lies {min(ratios):.1f} to {max(ratios):.1f} times above the hand figure, "
+                 "so the input inverter's trip point is not the main source of the spread. The other sources "
+                 "(the input gate, the master's latch, the two clock inverters and the slave's charge) were not "
+                 "separated in this run. The sizing's estimate, which adds the input gate and both clock "
+                 "inverters, gives " + " and ".join(
+                     f"{value(f'aperture_{data}_ps') / spreads[data]:.2f} times the Monte Carlo for {moving(data)} data"
+                     for data in EDGES) + ".", ""]
 
     # cost
     names = {"output": "clock-to-output and slope runs", "corners": "apertures and hold times, 9 corners",

@@ -134,22 +134,22 @@ def test_hold_is_read_on_the_keeping_end(decision, expected):
 
 
 def draws(*samples):
-    return {f"seed{index:02d}_rise": SimpleNamespace(jobs=[job(t_ckn=time) for time in times])
-            for index, times in enumerate(samples, 1)}
+    return {f"seed{index:02d}_rise": SimpleNamespace(jobs=[job(vbn_v=value) for value in values])
+            for index, values in enumerate(samples, 1)}
 
 
 def test_draws_kept_through_each_bisection():
-    study.check_draws(draws([1.2410e-9, 1.2410e-9], [1.2420e-9, 1.2420e-9]))
+    study.check_draws(draws([0.4510, 0.4510], [0.4530, 0.4530]))
 
 
 def test_draw_that_moves_within_a_sample_fails():
     with pytest.raises(SimError, match="did not draw the same devices"):
-        study.check_draws(draws([1.2410e-9, 1.24102e-9], [1.2420e-9, 1.2420e-9]))
+        study.check_draws(draws([0.4510, 0.451002], [0.4530, 0.4530]))
 
 
 def test_samples_that_all_draw_alike_fail():
     with pytest.raises(SimError, match="drew nothing"):
-        study.check_draws(draws([1.2410e-9], [1.2410e-9]))
+        study.check_draws(draws([0.4510], [0.4510]))
 
 
 # ---------------------------------------------------------------- netlists and files

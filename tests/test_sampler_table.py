@@ -196,3 +196,34 @@ def test_hand_aperture_is_sigma_over_slope():
     assert sampler_table.hand_aperture_ps(11.0, 13.75) == pytest.approx(0.8)
     with pytest.raises(TableError):
         sampler_table.hand_aperture_ps(11.0, 0.0)
+
+
+# ---------------------------------------------------------------- recorded run
+
+def recorded():
+    table = sampler_table.read_table()
+    samples = sampler_table.read_monte_carlo()
+    trip = sampler_table.read_trip()
+    return table, samples, trip
+
+
+def test_recorded_files_are_of_one_run():
+    table, samples, trip = recorded()
+    assert table["run"] == samples["run"] == trip["run"]
+
+
+@pytest.mark.parametrize("edge", [
+    pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the Monte Carlo sigma of rising data, 4.46 ps, is 5.4 times the input inverter's hand "
+        "figure, 0.82 ps (run sampler-study-20261223-1341)"))),
+    pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the Monte Carlo sigma of falling data, 2.46 ps, is 3.2 times the input inverter's hand "
+        "figure, 0.76 ps (run sampler-study-20261223-1341)"))),
+])
+def test_hand_aperture_sigma_within_a_factor_of_two_of_the_monte_carlo(edge):
+    table, samples, trip = recorded()
+    value = size().value
+    sigma = sampler_table.trip_sigma_mv(value("input_n_um"), value("input_p_um"), trip["gm_n_us"], trip["gm_p_us"])
+    hand = sampler_table.hand_aperture_ps(sigma, table["corners"]["tt_27"][f"slope_{edge}_mv_ps"])
+    _, spread = sampler_table.monte_carlo_spread(samples["samples"], edge)
+    assert sampler_table.within_factor(spread, hand), f"Monte Carlo {spread:.2f} ps, hand {hand:.2f} ps"
