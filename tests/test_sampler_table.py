@@ -96,6 +96,17 @@ def test_negative_aperture_and_hold_are_read(tmp_path):
     assert row["aperture_rise_ps"] < 0 and row["hold_fall_ps"] < 0
 
 
+@pytest.mark.parametrize("hold, aperture, expected", [(-51.0, -62.0, -51.0), (-62.0, -51.0, -51.0)])
+def test_hold_of_either_slave_state_is_the_greater(hold, aperture, expected):
+    row = {"hold_fall_ps": hold, "aperture_fall_ps": aperture}
+    assert sampler_table.hold_fall_either_state_ps(row) == expected
+
+
+def test_hold_of_either_slave_state_needs_both_figures():
+    with pytest.raises(KeyError):
+        sampler_table.hold_fall_either_state_ps({"hold_fall_ps": -51.0})
+
+
 def test_table_without_its_run_line_fails(tmp_path):
     with pytest.raises(TableError, match="line naming its run"):
         sampler_table.read_table(table_file(tmp_path, first="# sampler figures"))

@@ -94,6 +94,16 @@ def read_trip(path=TRIP):
     return {"run": run, **row}
 
 
+def hold_fall_either_state_ps(row):
+    """Hold time of a falling return after a captured 1 with the slave at either old value.
+
+    With the slave at 1 the return is a falling data edge on a slave that
+    holds 1, which is the falling aperture's case, so the greater of the
+    two figures holds for both.
+    """
+    return max(row["hold_fall_ps"], row["aperture_fall_ps"])
+
+
 # ---------------------------------------------------------------- statistics
 
 def spread(values):
