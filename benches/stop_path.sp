@@ -1,4 +1,4 @@
-* stop_path.sp : does sampler 3 capture the pulse at this interval
+* stop_path.sp : do samplers 1 and 3 capture the pulse at this interval
 * ============================================================================
 .include header.sp
 .include stop_path_circuit.sp
@@ -25,15 +25,17 @@ echo "arm_v = $&arm_v"
 echo "start_v = $&start_v"
 echo "stop_v = $&stop_v"
 
-* sampler 3's bit once it has been clocked; no stop means the interval was
-* too short for this CLK edge, and the sampler then holds its old zero
+* the samplers' bits once they have been clocked; no stop means the interval
+* was too short for this CLK edge, and the samplers then hold their old zeros
 meas tran hit_s when v(hit)=half rise=1
 meas tran clk_s when v(clk)=half rise=1
 let interval_ps = (clk_s - hit_s) * 1e12
 let stopped = vecmax(v(xres.stopq)) gt half
 let captured = v(q3)[last] gt half
+let captured1 = v(q1)[last] gt half
 echo "interval_ps = $&interval_ps"
 echo "stopped = $&stopped"
 echo "captured = $&captured"
+echo "captured1 = $&captured1"
 .endc
 .end

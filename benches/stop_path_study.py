@@ -22,6 +22,7 @@ TRIM_TABLE = ROOT / "runs/trim_table.csv"
 SAMPLER_TABLE = ROOT / "runs/sampler.csv"
 TABLE = ROOT / "runs/stop_path.csv"
 CURVE = ROOT / "runs/stop_flop_curve.csv"
+CHECK = ROOT / "runs/stop_path_check.csv"
 SUMMARY = ROOT / "runs/stop_path.md"
 PATH_CELLS = ("bias", "buffer_row_32", "sampler", "residue")
 FLOP_CELLS = ("bias", "residue")
@@ -53,13 +54,16 @@ PULSE_BRACKET_PS = (0.0, 400.0)
 
 # hits after the shortest accepted interval for the stop flip-flop's curve
 CURVE_CORNERS = (TYPICAL, "ss_-40", "ff_125")
+
+# intervals past the shortest accepted one at which samplers 1 and 3 are read
+NEAR_DELTAS_PS = (1.0, 5.0, 10.0, 20.0, 40.0, 80.0)
 CURVE_DELTAS_PS = (0.25, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0, 500.0)
 
 LONG_KEYS = ("done_v", "arm_v", "start_v", "stop_v", "interval_ps", "lead_ps", "lead3_ps", "clock_ps", "trail_ps",
              "line_delay_ns", "lsb_ps", "stop_ps", "arm_ps", "gate_ps", "in_ps", "in_end_ps", "skew_ps",
              "valid_ns", "clear_ns", "eval_ns", "latch_ns", "rest_ns", "valid_after_latch_ps",
              "clear_after_rest_ps", "clear_after_clock_ps", "ones")
-DECIDE_KEYS = ("done_v", "arm_v", "start_v", "stop_v", "interval_ps", "stopped", "captured")
+DECIDE_KEYS = ("done_v", "arm_v", "start_v", "stop_v", "interval_ps", "stopped", "captured", "captured1")
 FLOP_KEYS = ("done_v", "stop_v", "interval_ps", "captured", "stop_ps")
 
 
@@ -171,6 +175,24 @@ def shortest_pulses(cells, cases, workers):
     return {named[case]: bracket for case, bracket in brackets.items()}
 
 
+def near_edge(cells, codes, accepted, workers):
+    """Samplers 1 and 3 just past the shortest accepted interval, where the stop is late."""
+    jobs, keys = [], []
+    for corner in [corner for corner in CHECK_CORNERS if corner in accepted]:
+        for delta in NEAR_DELTAS_PS:
+            jobs.append(path_job(cells, "stop_path.sp", DECIDE_KEYS, corner, codes[corner],
+                                 accepted[corner].high + delta, THRESHOLD_AFTER_PS,
+                                 STUDY / "near" / corner / f"delta_{delta:g}"))
+            keys.append((corner, delta))
+    sim.run(jobs, workers=workers)
+    rows = []
+    for job, (corner, delta) in zip(jobs, keys):
+        if not flag(job, "stopped"):
+            raise StudyError(f"{job.folder}: no conversion ended on the CLK edge")
+        rows.append((corner, delta, flag(job, "captured1"), flag(job, "captured"), job.seconds))
+    return rows
+
+
 def curve(cells, codes, accepted, workers):
     jobs = []
     corners = [corner for corner in CURVE_CORNERS if corner in accepted]
@@ -240,18 +262,20 @@ def offsets(cases, accepted, bounds, pulses, longs, samplers):
         shortest_ps = pulses[(corner, code)].high
         threshold_ps = edges_ps + max(0.0, shortest_ps - width_ps)
         bracket = bounds.get((corner, code))
+        hold_ps = sampler_table.hold_fall_either_state_ps(sampler)
         rows.append({"corner": corner, "code": code,
                      "offset_lsb": stop_path.offset_lsb(long["lsb_ps"], threshold_ps, accept_ps),
-                     "hold_margin_ps": stop_path.hold_margin_ps(long["trail_ps"], sampler["hold_fall_ps"]),
+                     "hold_margin_ps": stop_path.hold_margin_ps(long["trail_ps"], hold_ps),
                      "accept_ps": accept_ps, "threshold_ps": threshold_ps, "lsb_ps": long["lsb_ps"],
                      "width_ps": width_ps, "shortest_ps": shortest_ps,
                      "tap3_ps": None if bracket is None else (bracket.low + bracket.high) / 2,
                      "tap3_estimate_ps": estimate(long, sampler, "lead3_ps"),
-                     "trail_ps": long["trail_ps"], "hold_ps": sampler["hold_fall_ps"]})
+                     "trail_ps": long["trail_ps"], "hold_ps": hold_ps})
     return rows
 
 
-def summary(run, rows, longs, accepted, curve_rows, conversion, powerdown, trim_run, sampler_run, seconds):
+def summary(run, rows, longs, accepted, curve_rows, near_rows, conversion, powerdown, trim_run, sampler_run,
+            seconds):
     lines = [f"Stop path on the schematic ({run})", "=" * 60, "",
              f"Written by benches/stop_path_study.py. Trim codes from {trim_run}, sampler hold times from "
              f"{sampler_run}.", ""]
@@ -296,6 +320,10 @@ def summary(run, rows, longs, accepted, curve_rows, conversion, powerdown, trim_
             value = job.values
             lines.append(f"| {corner} | {value['pulse_ns']:.3f} | {value['clear_ps']:.1f} | {value['rest_ns']:.3f} | "
                          f"{value['cut_ns']:.3f} | {value['drain_ps']:.0f} |")
+    if near_rows:
+        lines += ["", "| Corner | Past the accepted edge (ps) | Sampler 1 | Sampler 3 |", "| --- | ---: | ---: | ---: |"]
+        lines += [f"| {corner} | {delta:g} | {int(first)} | {int(third)} |"
+                  for corner, delta, first, third, _ in near_rows]
     if curve_rows:
         lines += ["", "| Corner | Interval (ps) | Past the accepted edge (ps) | CLK to stop (ps) |",
                   "| --- | ---: | ---: | ---: |"]
@@ -330,6 +358,7 @@ def main(argv=None):
     bounds = thresholds(path_cells, checked, estimates, options.workers)
     pulses = shortest_pulses(row_cells, cases, options.workers)
     curve_rows = curve(flop_cells, calibrated, accepted, options.workers)
+    near_rows = near_edge(path_cells, calibrated, accepted, options.workers)
     conversion, powerdown = sequences(path_cells, {corner: calibrated[corner] for corner in options.corners},
                                       options.workers)
 
@@ -339,10 +368,15 @@ def main(argv=None):
                      "corner,interval_ps,past_accept_ps,stop_ps\n"
                      + "".join(f"{corner},{interval:.3f},{past:.3f},{delay:.2f}\n"
                                for corner, interval, past, delay in curve_rows))
+    CHECK.write_text(f"# tap 3 threshold of run {run}, written by benches/stop_path_study.py\n"
+                     "corner,code,lsb_ps,bisected_ps,edges_ps\n"
+                     + "".join(f"{row['corner']},{row['code']},{row['lsb_ps']:.3f},{row['tap3_ps']:.2f},"
+                               f"{row['tap3_estimate_ps']:.2f}\n" for row in rows if row["tap3_ps"] is not None))
     seconds = sum(bracket.seconds for bracket in list(accepted.values()) + list(bounds.values())
                   + list(pulses.values()))
     seconds += sum(job.seconds for job in list(longs.values()) + [conversion] + list(powerdown.values()))
-    SUMMARY.write_text(summary(run, rows, longs, accepted, curve_rows, conversion, powerdown, trim["run"],
+    seconds += sum(row[-1] for row in near_rows)
+    SUMMARY.write_text(summary(run, rows, longs, accepted, curve_rows, near_rows, conversion, powerdown, trim["run"],
                                samplers["run"], seconds))
     for corner, code, reason in stop_path.misses(rows):
         print(f"miss: {corner} code {code}: {reason}")

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from jiatap.tdc import calibration
 
+ROOT = Path(__file__).resolve().parents[2]
 COLUMNS = ("corner", "code", "offset_lsb", "hold_margin_ps")
 OFFSET_LIMITS = (0.0, 1.0)            # offset_code0, in LSB
 HOLD_MIN_PS = 0.0                     # hold_margin
