@@ -140,15 +140,17 @@ def register(sheet, value, clear):
         (value("flip_flop_n_um"), value("flip_flop_p_um"))
     output = storage if not clear else (value("flip_flop_out_n_um"), value("flip_flop_out_p_um"))
 
-    # local clock: C1 rises and C2 falls on the capturing edge
+    # local clock: C1 and C3 rise and C2 falls on the capturing edge
     sheet.inverter("CK1", "CKN", "C1", value("clock1_n_um"), value("clock1_p_um"))
     sheet.inverter("CK2", "C1", "C2", value("clock2_n_um"), value("clock2_p_um"))
-    if clear:
-        sheet.inverter("CLR", "CLR", "CLRB", *storage)
+    sheet.inverter("CK3", "C2", "C3", value("clock3_n_um"), value("clock3_p_um"))
 
     # input inverter and input gate, open while CKN is high
+    # Both gates of the master switch on C2 and C3, which cross together. With
+    # the pfets one inverter ahead on C1, falling data had to arrive about
+    # 40 ps before rising data.
     sheet.inverter("IN", "D", "DB", value("input_n_um"), value("input_p_um"))
-    sheet.gate("G1", "DB", "M", "C2", "C1", value("input_gate_n_um"), value("input_gate_p_um"))
+    sheet.gate("G1", "DB", "M", "C2", "C3", value("input_gate_n_um"), value("input_gate_p_um"))
 
     # master, cleared to MB low
     if clear:
@@ -156,20 +158,24 @@ def register(sheet, value, clear):
     else:
         sheet.inverter("M", "M", "MB", *storage)
     sheet.inverter("MF", "MB", "MF", *storage)
-    sheet.gate("G2", "MF", "M", "C1", "C2", *storage)
+    sheet.gate("G2", "MF", "M", "C3", "C2", *storage)
 
-    # slave, open while the master holds, cleared to S low
-    sheet.gate("G3", "MB", "S", "C1", "C2", *storage)
+    # The slave is fed by an inverter of its own, so the charge of its old
+    # value never reaches the master while the master decides.
+    sheet.inverter("MS", "MB", "MS", value("slave_input_n_um"), value("slave_input_p_um"))
+
+    # slave, open while the master holds, S the inverse of D, cleared to S high
+    sheet.gate("G3", "MS", "S", "C1", "C2", *storage)
     if clear:
-        sheet.nand2("S", "S", "CLRB", "SB", *storage)
+        sheet.nor2("S", "S", "CLR", "SB", *storage)
     else:
         sheet.inverter("S", "S", "SB", *storage)
     sheet.inverter("SF", "SB", "SF", *storage)
     sheet.gate("G4", "SF", "S", "C2", "C1", *storage)
 
     # outputs
-    sheet.inverter("Q", "SB", "Q", *output)
-    sheet.inverter("QN", "S", "QN", *output)
+    sheet.inverter("Q", "S", "Q", *output)
+    sheet.inverter("QN", "SB", "QN", *output)
     return cell
 
 

@@ -540,6 +540,11 @@ TREE_BRANCHES       = (2, 4, 4)      # stop tree fan-out by level, 32 sampler cl
 CHAIN_CAP_LENGTH_UM = 1.0
 WIDTH_STEP_UM       = 0.05
 
+# The input gate's nfet is wider than the input inverter's so that rising
+# and falling data share one aperture. The width was found by simulation at
+# tt, 27 C with every clock of the gate on phases 2 and 3.
+INPUT_GATE_NMOS_UM  = 0.8
+
 
 def kit_source(measured, name):
     value = measured.table(f"{name}.source")
@@ -756,12 +761,14 @@ def stage_edges(measured):
 @dataclass
 class Sampler:
     input: tuple                      # input inverter, nfet and pfet (um)
+    gate: tuple                       # input gate, nfet and pfet (um)
     clock1: tuple
     clock2: tuple
+    clock3: tuple
     input_ff: float
     taps: dict                        # data edge: Step of the tap inverter
     tree: list                        # (name, nmos, pmos, load) from the stop buffer to the leaves
-    steps: list                       # Steps from the stop buffer to the second clock inverter
+    steps: list                       # Steps from the stop buffer to the third clock inverter
     terms: dict                       # data edge: [(name, sigma mV, slope mV/ps)]
     aperture: dict                    # data edge: sigma (ps)
 
@@ -806,32 +813,39 @@ def sampler_design(measured, targets, nmos):
         delay, transition = cells.edge(data, tap_n, tap_p, input_ff, edges[stage_edge])
         taps[data] = Step("tap", data, delay, transition)
 
-    # local clock inverters, the second of equal effort with the first; each phase drives one gate of
-    # each of the four transmission gates, the input gate's pfet on phase 1 and its nfet on phase 2
+    # Local clock inverters. Phase 1 drives the slave's gates, phase 2 one device of every gate and
+    # phase 3 the master's pfet of the input gate and nfet of the feedback gate. The third is smallest,
+    # the second of equal effort with the first.
     clock1 = (MIN_NMOS_UM, MIN_PMOS_UM)
+    clock3 = (MIN_NMOS_UM, MIN_PMOS_UM)
     first_ff = cells.input_ff(*clock1)
-    phase1 = cells.gate_ff_um * (pmos + 2 * MIN_NMOS_UM + MIN_PMOS_UM)
-    phase2 = cells.gate_ff_um * (nmos + 2 * MIN_PMOS_UM + MIN_NMOS_UM)
+    phase1 = cells.gate_ff_um * (MIN_NMOS_UM + MIN_PMOS_UM)
+    gate_nmos = max(nmos, INPUT_GATE_NMOS_UM)
+    phase2 = cells.gate_ff_um * (gate_nmos + 2 * MIN_PMOS_UM + MIN_NMOS_UM) + cells.input_ff(*clock3)
+    phase3 = cells.gate_ff_um * (pmos + MIN_NMOS_UM)
     second_ff = (-phase1 + math.sqrt(phase1 ** 2 + 4 * phase2 * first_ff)) / 2
     clock2 = cells.sized(second_ff)
 
     # stop buffer, tree and local clock, stop edge falling at the last stage of the stop delay
     tree, _ = tree_stages(measured, cells, input_ff, first_ff)
-    local = [("clock 1", *clock1, phase1 + cells.input_ff(*clock2)), ("clock 2", *clock2, phase2)]
+    local = [("clock 1", *clock1, phase1 + cells.input_ff(*clock2)), ("clock 2", *clock2, phase2),
+             ("clock 3", *clock3, phase3)]
     steps = walk(cells, tree + local, "rise", edges["fall"])
-    leaf, first, second = steps[-3], steps[-2], steps[-1]
+    leaf, first, second, third = steps[-4], steps[-3], steps[-2], steps[-1]
 
     terms, aperture = {}, {}
     for data, tap in taps.items():
         terms[data] = [
             ("input inverter", threshold_sigma_mv(measured, nmos, pmos), cells.slope(tap.transition)),
-            ("input gate", threshold_sigma_mv(measured, nmos, pmos),
-             cells.slope(max(first.transition, second.transition))),
+            ("input gate", threshold_sigma_mv(measured, gate_nmos, pmos),
+             cells.slope(max(second.transition, third.transition))),
             ("clock 1", threshold_sigma_mv(measured, *clock1), cells.slope(leaf.transition)),
             ("clock 2", threshold_sigma_mv(measured, *clock2), cells.slope(first.transition)),
+            ("clock 3", threshold_sigma_mv(measured, *clock3), cells.slope(second.transition)),
         ]
         aperture[data] = math.sqrt(sum((sigma / slope) ** 2 for _, sigma, slope in terms[data]))
-    return Sampler((nmos, pmos), clock1, clock2, input_ff, taps, tree, steps, terms, aperture)
+    return Sampler((nmos, pmos), (gate_nmos, pmos), clock1, clock2, clock3, input_ff, taps, tree, steps, terms,
+                   aperture)
 
 
 @functools.lru_cache(maxsize=8)
@@ -886,22 +900,34 @@ def samplers(measured, targets):
 
     # input inverter and input gate
     sigma = threshold_sigma_mv(measured, nmos, pmos)
-    for name, spice in (("input", "w_sampler_in"), ("input_gate", "w_sampler_tg")):
-        add(f"{name}_n_um", nmos, "um",
-            f"narrowest in {WIDTH_STEP_UM:g} um steps that meets {budget:.2f} ps, sigma(Vt) = {sigma:.1f} mV"
-            if name == "input" else "as the input inverter", "aperture budget", spice=f"{spice}_n")
-        add(f"{name}_p_um", pmos, "um", f"{cells.ratio:.2f} x the nfet, as the kit cell", "aperture budget",
-            spice=f"{spice}_p")
+    add("input_n_um", nmos, "um",
+        f"narrowest in {WIDTH_STEP_UM:g} um steps that meets {budget:.2f} ps, sigma(Vt) = {sigma:.1f} mV",
+        "aperture budget", spice="w_sampler_in_n")
+    add("input_p_um", pmos, "um", f"{cells.ratio:.2f} x the nfet, as the kit cell", "aperture budget",
+        spice="w_sampler_in_p")
+    add("input_gate_n_um", design.gate[0], "um",
+        f"{design.gate[0]:g} um, wider than the input inverter's {nmos:g} um so that rising and falling data "
+        "share one aperture", "simulated balance at tt, 27 C", spice="w_sampler_tg_n")
+    add("input_gate_p_um", design.gate[1], "um", "as the input inverter", "aperture budget",
+        spice="w_sampler_tg_p")
     add("storage_n_um", MIN_NMOS_UM, "um", "other gates, latches and output at the smallest width",
         "architecture plan, section 4.6", spice="w_sampler_n")
     add("storage_p_um", MIN_PMOS_UM, "um", "other gates, latches and output at the smallest width",
         "architecture plan, section 4.6", spice="w_sampler_p")
+    add("slave_input_n_um", MIN_NMOS_UM, "um", "inverter from the master's output into the slave's gate, "
+        "smallest, so the slave's old charge stays off the master", "architecture plan, section 4.6",
+        spice="w_sampler_slave_n")
+    add("slave_input_p_um", MIN_PMOS_UM, "um", "smallest", "architecture plan, section 4.6",
+        spice="w_sampler_slave_p")
 
     # local clock inverters
-    local = (("clock1", design.clock1, design.steps[-2]), ("clock2", design.clock2, design.steps[-1]))
+    local = (("clock1", design.clock1, design.steps[-3]), ("clock2", design.clock2, design.steps[-2]),
+             ("clock3", design.clock3, design.steps[-1]))
+    hands = {"clock1": "smallest, the tree's leaf load",
+             "clock2": "equal effort with clock 1 into four gates and clock 3",
+             "clock3": "smallest, into the input gate's pfet and the feedback gate's nfet, crossing with clock 2"}
     for name, size, step in local:
-        hand = ("smallest, the tree's leaf load" if name == "clock1" else
-                "equal effort with clock 1 into the four gates of its phase")
+        hand = hands[name]
         add(f"{name}_n_um", size[0], "um", f"{hand}, {step.edge}s in {step.transition:.1f} ps",
             cells.label, spice=f"w_sampler_ck{name[-1]}_n")
         add(f"{name}_p_um", size[1], "um", f"{cells.ratio:.2f} x the nfet", cells.label,
