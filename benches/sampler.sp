@@ -101,6 +101,27 @@ if output > 0
   echo "t_q = $&t_q"
   echo "slope_d = $&slope_d"
   echo "slope_back = $&slope_back"
+
+  * slopes inside the measured sampler for the hand sigma
+  let ddb = deriv(v(xs.db))
+  let dckn = deriv(v(ckn))
+  let dc1 = deriv(v(xs.c1))
+  let dc2 = deriv(v(xs.c2))
+  let dc3 = deriv(v(xs.c3))
+  meas tran t_db when v(xs.db)=half cross=1
+  meas tran t_c1 when v(xs.c1)=half cross=last
+  meas tran t_c2 when v(xs.c2)=half cross=last
+  meas tran t_c3 when v(xs.c3)=half cross=last
+  meas tran slope_db find ddb at=$&t_db
+  meas tran slope_ckn find dckn at=$&t_ckn
+  meas tran slope_c1 find dc1 at=$&t_c1
+  meas tran slope_c2 find dc2 at=$&t_c2
+  meas tran slope_c3 find dc3 at=$&t_c3
+  echo "slope_db = $&slope_db"
+  echo "slope_ckn = $&slope_ckn"
+  echo "slope_c1 = $&slope_c1"
+  echo "slope_c2 = $&slope_c2"
+  echo "slope_c3 = $&slope_c3"
 end
 .endc
 .end

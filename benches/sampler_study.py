@@ -66,7 +66,8 @@ RAIL = 0.1
 
 EDGES = ("rise", "fall")
 KEYS = ("vbn_v", "t_ckn", "t_d", "q_before", "q_end")
-OUTPUT_KEYS = KEYS + ("t_back", "t_q", "slope_d", "slope_back")
+CLOCK_SLOPES = ("slope_db", "slope_ckn", "slope_c1", "slope_c2", "slope_c3")
+OUTPUT_KEYS = KEYS + ("t_back", "t_q", "slope_d", "slope_back") + CLOCK_SLOPES
 TRIP_KEYS = ("trip_v", "gm_n_us", "gm_p_us")
 
 
@@ -205,6 +206,7 @@ def output_figures(jobs):
         entry[f"clk_to_q_{data}_ps"] = (values["t_q"] - values["t_ckn"]) * 1e12
         entry[f"slope_{data}_mv_ps"] = abs(slope)
         entry[f"delays_{data}"] = figures_of(job)
+        entry[f"clocks_{data}"] = {name: abs(values[name]) * 1e-9 for name in CLOCK_SLOPES}
     return figures
 
 
@@ -617,6 +619,10 @@ def main(argv=None):
     trip_row, part = trip(sizing, options.workers)
     costs.update(part)
     write_csv(sampler_table.TRIP, f"# input inverter trip point, {banner}", sampler_table.TRIP_COLUMNS, [trip_row])
+    slopes = [{"edge": data, **{f"{name}_mv_ps": outputs[TYPICAL][f"clocks_{data}"][name] for name in CLOCK_SLOPES}}
+              for data in EDGES]
+    write_csv(sampler_table.SLOPES, f"# slopes inside the sampler at tt, 27 C, {banner}", sampler_table.SLOPE_COLUMNS,
+              slopes)
     samples, part = monte_carlo(bench, outputs, typical, options.samples, options.workers)
     costs.update(part)
     write_csv(sampler_table.MONTE_CARLO, f"# sampler aperture Monte Carlo, {banner}", sampler_table.MC_COLUMNS,

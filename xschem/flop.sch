@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l20_270 lab=VSS}
 C {lab_pin.sym} 20 240 0 0 {name=l20_240 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MPCK2
 l=0.13u
-w=0.46u
+w=0.69u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -44,7 +44,7 @@ C {lab_pin.sym} 180 30 0 0 {name=l180_30 lab=C2}
 C {lab_pin.sym} 180 0 0 0 {name=l180_0 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 240 0 0 {name=MNCK2
 l=0.13u
-w=0.3u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -54,7 +54,7 @@ C {lab_pin.sym} 180 210 0 0 {name=l180_210 lab=C2}
 C {lab_pin.sym} 140 240 0 0 {name=l140_240 lab=C1}
 C {lab_pin.sym} 180 270 0 0 {name=l180_270 lab=VSS}
 C {lab_pin.sym} 180 240 0 0 {name=l180_240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MPCLR
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MPCK3
 l=0.13u
 w=0.46u
 ng=1
@@ -63,10 +63,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 340 -30 0 0 {name=l340_-30 lab=VDD}
-C {lab_pin.sym} 300 0 0 0 {name=l300_0 lab=CLR}
-C {lab_pin.sym} 340 30 0 0 {name=l340_30 lab=CLRB}
+C {lab_pin.sym} 300 0 0 0 {name=l300_0 lab=C2}
+C {lab_pin.sym} 340 30 0 0 {name=l340_30 lab=C3}
 C {lab_pin.sym} 340 0 0 0 {name=l340_0 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=MNCLR
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=MNCK3
 l=0.13u
 w=0.3u
 ng=1
@@ -74,8 +74,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 210 0 0 {name=l340_210 lab=CLRB}
-C {lab_pin.sym} 300 240 0 0 {name=l300_240 lab=CLR}
+C {lab_pin.sym} 340 210 0 0 {name=l340_210 lab=C3}
+C {lab_pin.sym} 300 240 0 0 {name=l300_240 lab=C2}
 C {lab_pin.sym} 340 270 0 0 {name=l340_270 lab=VSS}
 C {lab_pin.sym} 340 240 0 0 {name=l340_240 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MPIN
@@ -111,12 +111,12 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 660 -30 0 0 {name=l660_-30 lab=DB}
-C {lab_pin.sym} 620 0 0 0 {name=l620_0 lab=C1}
+C {lab_pin.sym} 620 0 0 0 {name=l620_0 lab=C3}
 C {lab_pin.sym} 660 30 0 0 {name=l660_30 lab=M}
 C {lab_pin.sym} 660 0 0 0 {name=l660_0 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=MNG1
 l=0.13u
-w=0.3u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -219,10 +219,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1300 210 0 0 {name=l1300_210 lab=M}
-C {lab_pin.sym} 1260 240 0 0 {name=l1260_240 lab=C1}
+C {lab_pin.sym} 1260 240 0 0 {name=l1260_240 lab=C3}
 C {lab_pin.sym} 1300 270 0 0 {name=l1300_270 lab=MF}
 C {lab_pin.sym} 1300 240 0 0 {name=l1300_240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=MPG3
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=MPMS
 l=0.13u
 w=0.46u
 ng=1
@@ -230,11 +230,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 -30 0 0 {name=l1460_-30 lab=MB}
-C {lab_pin.sym} 1420 0 0 0 {name=l1420_0 lab=C2}
-C {lab_pin.sym} 1460 30 0 0 {name=l1460_30 lab=S}
+C {lab_pin.sym} 1460 -30 0 0 {name=l1460_-30 lab=VDD}
+C {lab_pin.sym} 1420 0 0 0 {name=l1420_0 lab=MB}
+C {lab_pin.sym} 1460 30 0 0 {name=l1460_30 lab=MS}
 C {lab_pin.sym} 1460 0 0 0 {name=l1460_0 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MNG3
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MNMS
 l=0.13u
 w=0.3u
 ng=1
@@ -242,11 +242,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 210 0 0 {name=l1460_210 lab=S}
-C {lab_pin.sym} 1420 240 0 0 {name=l1420_240 lab=C1}
-C {lab_pin.sym} 1460 270 0 0 {name=l1460_270 lab=MB}
+C {lab_pin.sym} 1460 210 0 0 {name=l1460_210 lab=MS}
+C {lab_pin.sym} 1420 240 0 0 {name=l1420_240 lab=MB}
+C {lab_pin.sym} 1460 270 0 0 {name=l1460_270 lab=VSS}
 C {lab_pin.sym} 1460 240 0 0 {name=l1460_240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPSA
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPG3
 l=0.13u
 w=0.46u
 ng=1
@@ -254,11 +254,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -30 0 0 {name=l1620_-30 lab=VDD}
-C {lab_pin.sym} 1580 0 0 0 {name=l1580_0 lab=S}
-C {lab_pin.sym} 1620 30 0 0 {name=l1620_30 lab=SB}
+C {lab_pin.sym} 1620 -30 0 0 {name=l1620_-30 lab=MS}
+C {lab_pin.sym} 1580 0 0 0 {name=l1580_0 lab=C2}
+C {lab_pin.sym} 1620 30 0 0 {name=l1620_30 lab=S}
 C {lab_pin.sym} 1620 0 0 0 {name=l1620_0 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MNSA
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MNG3
 l=0.13u
 w=0.3u
 ng=1
@@ -266,11 +266,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 210 0 0 {name=l1620_210 lab=SB}
-C {lab_pin.sym} 1580 240 0 0 {name=l1580_240 lab=S}
-C {lab_pin.sym} 1620 270 0 0 {name=l1620_270 lab=S_n}
+C {lab_pin.sym} 1620 210 0 0 {name=l1620_210 lab=S}
+C {lab_pin.sym} 1580 240 0 0 {name=l1580_240 lab=C1}
+C {lab_pin.sym} 1620 270 0 0 {name=l1620_270 lab=MS}
 C {lab_pin.sym} 1620 240 0 0 {name=l1620_240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=MPSB
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=MPSA
 l=0.13u
 w=0.46u
 ng=1
@@ -278,11 +278,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1780 -30 0 0 {name=l1780_-30 lab=VDD}
-C {lab_pin.sym} 1740 0 0 0 {name=l1740_0 lab=CLRB}
+C {lab_pin.sym} 1780 -30 0 0 {name=l1780_-30 lab=S_p}
+C {lab_pin.sym} 1740 0 0 0 {name=l1740_0 lab=S}
 C {lab_pin.sym} 1780 30 0 0 {name=l1780_30 lab=SB}
 C {lab_pin.sym} 1780 0 0 0 {name=l1780_0 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 240 0 0 {name=MNSB
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 240 0 0 {name=MNSA
 l=0.13u
 w=0.3u
 ng=1
@@ -290,11 +290,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1780 210 0 0 {name=l1780_210 lab=S_n}
-C {lab_pin.sym} 1740 240 0 0 {name=l1740_240 lab=CLRB}
+C {lab_pin.sym} 1780 210 0 0 {name=l1780_210 lab=SB}
+C {lab_pin.sym} 1740 240 0 0 {name=l1740_240 lab=S}
 C {lab_pin.sym} 1780 270 0 0 {name=l1780_270 lab=VSS}
 C {lab_pin.sym} 1780 240 0 0 {name=l1780_240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MPSF
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MPSB
 l=0.13u
 w=0.46u
 ng=1
@@ -303,10 +303,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1940 -30 0 0 {name=l1940_-30 lab=VDD}
-C {lab_pin.sym} 1900 0 0 0 {name=l1900_0 lab=SB}
-C {lab_pin.sym} 1940 30 0 0 {name=l1940_30 lab=SF}
+C {lab_pin.sym} 1900 0 0 0 {name=l1900_0 lab=CLR}
+C {lab_pin.sym} 1940 30 0 0 {name=l1940_30 lab=S_p}
 C {lab_pin.sym} 1940 0 0 0 {name=l1940_0 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 240 0 0 {name=MNSF
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 240 0 0 {name=MNSB
 l=0.13u
 w=0.3u
 ng=1
@@ -314,11 +314,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1940 210 0 0 {name=l1940_210 lab=SF}
-C {lab_pin.sym} 1900 240 0 0 {name=l1900_240 lab=SB}
+C {lab_pin.sym} 1940 210 0 0 {name=l1940_210 lab=SB}
+C {lab_pin.sym} 1900 240 0 0 {name=l1900_240 lab=CLR}
 C {lab_pin.sym} 1940 270 0 0 {name=l1940_270 lab=VSS}
 C {lab_pin.sym} 1940 240 0 0 {name=l1940_240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MPG4
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MPSF
 l=0.13u
 w=0.46u
 ng=1
@@ -326,11 +326,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 -30 0 0 {name=l2100_-30 lab=SF}
-C {lab_pin.sym} 2060 0 0 0 {name=l2060_0 lab=C1}
-C {lab_pin.sym} 2100 30 0 0 {name=l2100_30 lab=S}
+C {lab_pin.sym} 2100 -30 0 0 {name=l2100_-30 lab=VDD}
+C {lab_pin.sym} 2060 0 0 0 {name=l2060_0 lab=SB}
+C {lab_pin.sym} 2100 30 0 0 {name=l2100_30 lab=SF}
 C {lab_pin.sym} 2100 0 0 0 {name=l2100_0 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 240 0 0 {name=MNG4
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 240 0 0 {name=MNSF
 l=0.13u
 w=0.3u
 ng=1
@@ -338,35 +338,35 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 210 0 0 {name=l2100_210 lab=S}
-C {lab_pin.sym} 2060 240 0 0 {name=l2060_240 lab=C2}
-C {lab_pin.sym} 2100 270 0 0 {name=l2100_270 lab=SF}
+C {lab_pin.sym} 2100 210 0 0 {name=l2100_210 lab=SF}
+C {lab_pin.sym} 2060 240 0 0 {name=l2060_240 lab=SB}
+C {lab_pin.sym} 2100 270 0 0 {name=l2100_270 lab=VSS}
 C {lab_pin.sym} 2100 240 0 0 {name=l2100_240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MPQ
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MPG4
 l=0.13u
-w=0.75u
+w=0.46u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -30 0 0 {name=l2260_-30 lab=VDD}
-C {lab_pin.sym} 2220 0 0 0 {name=l2220_0 lab=SB}
-C {lab_pin.sym} 2260 30 0 0 {name=l2260_30 lab=Q}
+C {lab_pin.sym} 2260 -30 0 0 {name=l2260_-30 lab=SF}
+C {lab_pin.sym} 2220 0 0 0 {name=l2220_0 lab=C1}
+C {lab_pin.sym} 2260 30 0 0 {name=l2260_30 lab=S}
 C {lab_pin.sym} 2260 0 0 0 {name=l2260_0 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 240 0 0 {name=MNQ
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 240 0 0 {name=MNG4
 l=0.13u
-w=0.49u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 210 0 0 {name=l2260_210 lab=Q}
-C {lab_pin.sym} 2220 240 0 0 {name=l2220_240 lab=SB}
-C {lab_pin.sym} 2260 270 0 0 {name=l2260_270 lab=VSS}
+C {lab_pin.sym} 2260 210 0 0 {name=l2260_210 lab=S}
+C {lab_pin.sym} 2220 240 0 0 {name=l2220_240 lab=C2}
+C {lab_pin.sym} 2260 270 0 0 {name=l2260_270 lab=SF}
 C {lab_pin.sym} 2260 240 0 0 {name=l2260_240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPQN
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPQ
 l=0.13u
 w=0.75u
 ng=1
@@ -376,9 +376,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2420 -30 0 0 {name=l2420_-30 lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l2380_0 lab=S}
-C {lab_pin.sym} 2420 30 0 0 {name=l2420_30 lab=QN}
+C {lab_pin.sym} 2420 30 0 0 {name=l2420_30 lab=Q}
 C {lab_pin.sym} 2420 0 0 0 {name=l2420_0 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 240 0 0 {name=MNQN
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 240 0 0 {name=MNQ
 l=0.13u
 w=0.49u
 ng=1
@@ -386,10 +386,34 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 210 0 0 {name=l2420_210 lab=QN}
+C {lab_pin.sym} 2420 210 0 0 {name=l2420_210 lab=Q}
 C {lab_pin.sym} 2380 240 0 0 {name=l2380_240 lab=S}
 C {lab_pin.sym} 2420 270 0 0 {name=l2420_270 lab=VSS}
 C {lab_pin.sym} 2420 240 0 0 {name=l2420_240 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 0 0 0 {name=MPQN
+l=0.13u
+w=0.75u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2580 -30 0 0 {name=l2580_-30 lab=VDD}
+C {lab_pin.sym} 2540 0 0 0 {name=l2540_0 lab=SB}
+C {lab_pin.sym} 2580 30 0 0 {name=l2580_30 lab=QN}
+C {lab_pin.sym} 2580 0 0 0 {name=l2580_0 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 240 0 0 {name=MNQN
+l=0.13u
+w=0.49u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2580 210 0 0 {name=l2580_210 lab=QN}
+C {lab_pin.sym} 2540 240 0 0 {name=l2540_240 lab=SB}
+C {lab_pin.sym} 2580 270 0 0 {name=l2580_270 lab=VSS}
+C {lab_pin.sym} 2580 240 0 0 {name=l2580_240 lab=VSS}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=D}
 C {ipin.sym} -300 40 0 0 {name=p1 lab=CKN}
 C {ipin.sym} -300 80 0 0 {name=p2 lab=CLR}

@@ -12,13 +12,15 @@ ROOT = Path(__file__).resolve().parents[2]
 TABLE = ROOT / "runs/sampler.csv"
 MONTE_CARLO = ROOT / "runs/sampler_mc.csv"
 TRIP = ROOT / "runs/sampler_trip.csv"
+SLOPES = ROOT / "runs/sampler_slopes.csv"
 
 COLUMNS = ("corner", "aperture_rise_ps", "aperture_fall_ps", "hold_rise_ps", "hold_fall_ps", "clk_to_q_rise_ps",
            "clk_to_q_fall_ps", "slope_rise_mv_ps", "slope_fall_mv_ps")
 MC_COLUMNS = ("seed", "aperture_rise_ps", "aperture_fall_ps")
 TRIP_COLUMNS = ("corner", "trip_v", "gm_n_us", "gm_p_us")
+SLOPE_COLUMNS = ("edge", "slope_db_mv_ps", "slope_ckn_mv_ps", "slope_c1_mv_ps", "slope_c2_mv_ps", "slope_c3_mv_ps")
 POSITIVE = ("clk_to_q_rise_ps", "clk_to_q_fall_ps", "slope_rise_mv_ps", "slope_fall_mv_ps", "trip_v", "gm_n_us",
-            "gm_p_us")
+            "gm_p_us") + SLOPE_COLUMNS[1:]
 BANNER = re.compile(r"^# .*written by benches/sampler_study\.py, run (sampler-study-\d{8}-\d{4})$")
 
 
@@ -92,6 +94,15 @@ def read_trip(path=TRIP):
     row = dict(rows[0][1])
     row.pop("corner")
     return {"run": run, **row}
+
+
+def read_slopes(path=SLOPES):
+    """Slopes (mV/ps) inside the sampler at tt, 27 C for each data edge, at each node's crossing."""
+    run, rows = read_rows(path, SLOPE_COLUMNS)
+    edges = [row["edge"] for _, row in rows]
+    if sorted(edges) != ["fall", "rise"]:
+        raise TableError(f"{path} must hold exactly one row for each data edge, rise and fall")
+    return {"run": run, "edges": {row.pop("edge"): row for _, row in rows}}
 
 
 def hold_fall_either_state_ps(row):
