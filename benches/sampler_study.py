@@ -352,11 +352,17 @@ def summary(record):
             f"Figures from run {run}, `python3 benches/sampler_study.py`, ngspice 45, schematic netlists of "
             f"xschem/bias.sch, xschem/stage.sch and xschem/sampler.sch as built from the sizing at this change. "
             f"The {runs} ngspice runs took {seconds:.0f} core-seconds and {wall / 60:.1f} minutes of wall time, at "
-            f"most {WORKERS} at a time. The run wrote runs/sampler.csv, runs/sampler_mc.csv and "
-            f"runs/sampler_trip.csv.", "",
+            f"most {WORKERS} at a time. The run wrote runs/sampler.csv, runs/sampler_mc.csv, "
+            f"runs/sampler_trip.csv and runs/sampler_slopes.csv.", "",
             "## 1 Bench and method", "",
             "The sampler is the static master-slave flip-flop of xschem/sampler.sch. It captures `D` on the "
-            "falling edge of `CKN`, and its input inverter keeps the master's input gate off the tap. The bench "
+            "falling edge of `CKN`, and its input inverter keeps the master's input gate off the tap. Three "
+            "local clock inverters in series give C1, C2 and C3. The master's input gate and feedback gate switch "
+            "on C2 and C3, which cross together, and the slave's gates on C1 and C2. The slave is fed by an "
+            "inverter of its own from the master's output, so `S` holds the inverse of `D` and `Q` is taken from "
+            f"`S` through an inverter. The input gate's nfet is {value('input_gate_n_um'):g} um wide against the "
+            f"input inverter's {value('input_n_um'):g} um, which balances the apertures of rising and falling "
+            "data (section 2). The bench "
             "(benches/sampler.sp) drives it as the line does. The bias chain of xschem/bias.sch sets `VBN` and "
             f"`VBP` at each corner's calibrated code of run {record['trim_run']}, with the nodeset of the trim "
             "bench. An ideal source drives two smallest inverters and then three stages of the row (A, B and C) "
@@ -414,16 +420,17 @@ def summary(record):
         difference = row["aperture_rise_ps"] - row["aperture_fall_ps"]
         parts.append(difference / lsb)
         rows.append([corner_label(corner), f"{difference:.2f}", f"{lsb:.2f}", f"{difference / lsb:.2f}"])
-    text += ["The falling data must arrive well before the rising data. The input gate passes a rising `DB` "
-             "(falling data) through its pfet, which clock 1 turns off, and a falling `DB` (rising data) "
-             "through its nfet, which clock 2 turns off one inverter later. The difference of the two apertures "
+    text += ["Rising data closes on the input gate's nfet and the feedback gate's pfet, both on C2, and "
+             "falling data on the gate's pfet and the feedback's nfet, both on C3. The input gate's nfet was "
+             "widened until the two apertures agreed within about 5 ps at tt, 27 C. The residual difference "
              "shifts the even taps' thresholds against the odd taps' and is part of the rise and fall balance of "
              "the architecture plan, section 4.3. The table below gives it against the calibrated LSB of run "
              f"{record['trim_run']}.", "",
              markdown_table(["Corner", "Rise less fall (ps)", "LSB (ps)", "In LSB"], rows, "lrrr"), "",
-             f"The difference is {min(parts):.2f} to {max(parts):.2f} LSB, against the specification's 0.5 LSB "
-             "DNL limit. The sizing sets the sampler's input devices on the aperture sigma alone, so nothing "
-             "balances the difference yet.", ""]
+             f"The difference is {min(parts):+.2f} to {max(parts):+.2f} LSB, against the specification's 0.5 LSB "
+             "DNL limit and the 0.15 LSB of systematic DNL held for tt, 27 C. It is positive at the slow corners "
+             "and negative at the fast ones, so a width that cancels it at one corner leaves it at the others.",
+             ""]
 
     # previous state of the slave
     rows, shifts = [], []
@@ -435,15 +442,15 @@ def summary(record):
         rows.append([corner_label(corner), f"{row['aperture_rise_ps']:.2f}", f"{row['hold_rise_ps']:.2f}",
                      f"{rise:+.2f}", f"{row['aperture_fall_ps']:.2f}", f"{row['hold_fall_ps']:.2f}", f"{fall:+.2f}"])
     text += ["## 3 Dependence on the slave's old value", "",
-             "The aperture depends on the value that the slave holds from the capture before. When `CKN` falls, "
-             "the slave's input gate joins the master's output to the slave's node, whose charge pushes the "
-             "master toward the slave's old value while the master is still deciding. The table's apertures are "
-             "taken with the slave holding the opposite of the new data, so the capture changes `Q`. The hold "
-             "runs give the other case. A rising return after a captured 0 is a rising data edge seen by a "
-             "slave that holds 1, and a falling return after a captured 1 is a falling edge seen by a slave that "
-             "holds 0, within the 0.5 ps of the bracket. The table below sets the two cases side by side.", "",
-             markdown_table(["Corner", "Rising data, slave at 0 (ps)", "Rising data, slave at 1 (ps)",
-                             "Shift (ps)", "Falling data, slave at 1 (ps)", "Falling data, slave at 0 (ps)",
+             "When `CKN` falls, the slave's input gate opens onto the slave's node, whose charge still holds the "
+             "previous capture. The slave's own inverter keeps that charge off the master while the master "
+             "decides. The table's apertures are taken with `Q` holding the opposite of the new data, so the "
+             "capture changes `Q`. The hold runs give the other case. A rising return after a captured 0 is a "
+             "rising data edge with `Q` at 1, and a falling return after a captured 1 is a falling edge with `Q` "
+             "at 0, within the 0.5 ps of the bracket. The table below sets the two cases side by side, and the "
+             "shift is the second less the first.", "",
+             markdown_table(["Corner", "Rising data, Q at 0 (ps)", "Rising data, Q at 1 (ps)",
+                             "Shift (ps)", "Falling data, Q at 1 (ps)", "Falling data, Q at 0 (ps)",
                              "Shift (ps)"], rows, "lrrrrrr"), "",
              f"The shift reaches {max(abs(shift) for shift in shifts):.1f} ps. In the block every sampler keeps "
              "the previous conversion's bit, so each threshold moves with the previous code by that amount. "
@@ -475,15 +482,15 @@ def summary(record):
                             for data in EDGES) + ".", ""]
 
     # hand calculation
+    slopes = sampler_table.read_slopes(sampler_table.SLOPES)
+    if slopes["run"] != run:
+        raise StudyError(f"runs/sampler_slopes.csv is of run {slopes['run']}, not of the recorded run {run}")
     sigma_trip, hand = hand_figures(table, trip_row, sizing)
     nmos, pmos = value("input_n_um"), value("input_p_um")
     measured = Measured()
-    rows = []
-    for data in EDGES:
-        ratio = spreads[data] / hand[data]
-        rows.append([data, f"{corners[TYPICAL][f'slope_{data}_mv_ps']:.2f}", f"{hand[data]:.2f}",
-                     f"{spreads[data]:.2f}", f"{ratio:.2f}", f"{value(f'aperture_{data}_ps'):.2f}",
-                     "within" if sampler_table.within_factor(spreads[data], hand[data]) else "outside"])
+    terms = {data: sampler_table.hand_terms(data, value, trip_row, slopes["edges"][data],
+                                            corners[TYPICAL][f"slope_{data}_mv_ps"], measured) for data in EDGES}
+    sums = {data: sampler_table.root_sum_ps(terms[data]) for data in EDGES}
     text += ["## 5 Hand calculation", "",
              f"The input inverter ({nmos:g} um / {pmos:g} um at 0.13 um) has threshold sigmas of "
              f"{measured.number('kit_mismatch.nmos_vt_mv_um') / (nmos * 0.13) ** 0.5:.1f} mV (nfet) and "
@@ -493,23 +500,37 @@ def summary(record):
              f"{trip_row['trip_v']:.3f} V at tt, 27 C, where the nfet's gm is {trip_row['gm_n_us']:.1f} uS and the "
              f"pfet's {trip_row['gm_p_us']:.1f} uS (benches/sampler_trip.sp, runs/sampler_trip.csv). A threshold "
              "shift moves the trip point by its device's share of the total gm, so the trip point's sigma is "
-             f"sqrt((gm_n sigma_n)^2 + (gm_p sigma_p)^2) / (gm_n + gm_p) = {sigma_trip:.2f} mV. Over the tap's "
-             "measured slope at mid-rail this gives the hand aperture sigma, which the table below sets against "
-             "the Monte Carlo and the sizing's estimate. The test of the hand figure fails when the two lie more "
-             "than a factor of 2 apart.", "",
-             markdown_table(["Data edge", "Tap slope (mV/ps)", "Hand sigma (ps)", "Monte Carlo sigma (ps)",
-                             "Monte Carlo / hand", "Sizing's sigma (ps)", "Factor of 2"], rows, "lrrrrrl"), ""]
-    ratios = [spreads[data] / hand[data] for data in EDGES]
-    if all(sampler_table.within_factor(spreads[data], hand[data]) for data in EDGES):
-        text += ["The hand figure accounts for the Monte Carlo sigma within a factor of 2 on both edges.", ""]
+             f"sqrt((gm_n sigma_n)^2 + (gm_p sigma_p)^2) / (gm_n + gm_p) = {sigma_trip:.2f} mV.", "",
+             "The other inverters of the aperture path (the master's forward inverter and the three clock "
+             "inverters) are taken at the same gm per width, so their trip sigma scales with one over the root "
+             "of their width. A gate device's threshold moves the moment it turns off or on by its sigma over "
+             "its clock's slope. Each term becomes time over the slope of the node that it compares: the tap for "
+             "the input inverter, `DB` for the master's forward inverter, C2 or C3 for the gates, and the input "
+             "of each clock inverter. Every slope was measured in the clock-to-output runs at tt, 27 C "
+             "(runs/sampler_slopes.csv). The table below gives the terms.", ""]
+    rows = []
+    for data in EDGES:
+        for name, sigma, slope in terms[data]:
+            rows.append([data, name, f"{sigma:.2f}", f"{slope:.2f}", f"{sigma / slope:.2f}"])
+    text += [markdown_table(["Data edge", "Term", "Sigma (mV)", "Slope (mV/ps)", "Time (ps)"], rows, "llrrr"), "",
+             "The root sum of the terms is set against the Monte Carlo in the table below, with the input "
+             "inverter's term alone beside it. The test of the hand figure fails when the root sum and the Monte "
+             "Carlo lie more than a factor of 2 apart.", ""]
+    rows = []
+    for data in EDGES:
+        rows.append([data, f"{hand[data]:.2f}", f"{sums[data]:.2f}", f"{spreads[data]:.2f}",
+                     f"{spreads[data] / sums[data]:.2f}", f"{value(f'aperture_{data}_ps'):.2f}",
+                     "within" if sampler_table.within_factor(spreads[data], sums[data]) else "outside"])
+    text += [markdown_table(["Data edge", "Input inverter alone (ps)", "Root sum (ps)", "Monte Carlo sigma (ps)",
+                             "Monte Carlo / root sum", "Sizing's sigma (ps)", "Factor of 2"], rows, "lrrrrrl"), ""]
+    ratios = [spreads[data] / sums[data] for data in EDGES]
+    if all(sampler_table.within_factor(spreads[data], sums[data]) for data in EDGES):
+        text += [f"The root sum accounts for the Monte Carlo sigma within a factor of 2 on both edges "
+                 f"(ratios {min(ratios):.2f} to {max(ratios):.2f}).", ""]
     else:
-        text += [f"The Monte Carlo sigma lies {min(ratios):.1f} to {max(ratios):.1f} times above the hand figure, "
-                 "so the input inverter's trip point is not the main source of the spread. The other sources "
-                 "(the input gate, the master's latch, the two clock inverters and the slave's charge) were not "
-                 "separated in this run. The sizing's estimate, which adds the input gate and both clock "
-                 "inverters, gives " + " and ".join(
-                     f"{value(f'aperture_{data}_ps') / spreads[data]:.2f} times the Monte Carlo for {moving(data)} data"
-                     for data in EDGES) + ".", ""]
+        text += [f"The Monte Carlo sigma lies {min(ratios):.1f} to {max(ratios):.1f} times the root sum, so the "
+                 "terms above do not account for the spread. Sources outside them (the gates' drive, the "
+                 "latch's regeneration and the charge of the gates' channels) were not separated in this run.", ""]
 
     # cost
     names = {"output": "clock-to-output and slope runs", "corners": "apertures and hold times, 9 corners",

@@ -85,11 +85,15 @@ def test_capture_with_a_missing_figure_fails():
         study.captured(job(q_before=0.0), "rise")
 
 
-def output_job(data, slope, before=None, end=None):
+CLOCKS = {"slope_db": -2.27e10, "slope_ckn": -1.42e10, "slope_c1": 1.74e10, "slope_c2": -2.24e10,
+          "slope_c3": 3.84e10}
+
+
+def output_job(data, slope, before=None, end=None, clocks=None):
     rise = data == "rise"
     made = job(f"{data}", t_d=0.9e-9, t_back=1.9e-9, t_ckn=1.24e-9, t_q=1.47e-9, slope_d=slope,
                q_before=(0.0 if rise else VDD) if before is None else before,
-               q_end=(VDD if rise else 0.0) if end is None else end)
+               q_end=(VDD if rise else 0.0) if end is None else end, **(CLOCKS if clocks is None else clocks))
     made.params = {"t_data": 0.6e-9, "t_back": 1.5e-9}
     return made
 
@@ -102,6 +106,19 @@ def test_output_figures_give_delay_slope_and_path_delays():
     assert figures["slope_fall_mv_ps"] == pytest.approx(14.7)
     assert figures["delays_rise"]["data"] == pytest.approx(0.29e-9)
     assert figures["delays_rise"]["clock"] == pytest.approx(1.24e-9 - study.T_CLOCK - study.EDGE / 2)
+
+
+def test_output_figures_give_the_slopes_inside_the_sampler_in_mv_per_ps():
+    figures = study.output_figures({("tt_27", "rise"): output_job("rise", 1.37e10)})["tt_27"]
+    assert figures["clocks_rise"] == pytest.approx({"slope_db": 22.7, "slope_ckn": 14.2, "slope_c1": 17.4,
+                                                    "slope_c2": 22.4, "slope_c3": 38.4})
+
+
+def test_output_without_a_clock_slope_fails():
+    clocks = dict(CLOCKS)
+    del clocks["slope_c3"]
+    with pytest.raises(KeyError):
+        study.output_figures({("tt_27", "rise"): output_job("rise", 1.37e10, clocks=clocks)})
 
 
 @pytest.mark.parametrize("data, slope", [("rise", -1.37e10), ("fall", 1.47e10)])

@@ -209,6 +209,93 @@ def test_hand_aperture_is_sigma_over_slope():
         sampler_table.hand_aperture_ps(11.0, 0.0)
 
 
+# ---------------------------------------------------------------- slopes and hand terms
+
+def slope_file(tmp_path, rows=None):
+    rows = ["rise,22.7,14.2,17.4,22.4,38.4", "fall,18.8,14.2,18.6,23.0,36.2"] if rows is None else rows
+    return write(tmp_path, [banner("slopes inside the sampler"), ",".join(sampler_table.SLOPE_COLUMNS)] + rows,
+                 "sampler_slopes.csv")
+
+
+def test_slopes_by_data_edge(tmp_path):
+    slopes = sampler_table.read_slopes(slope_file(tmp_path))
+    assert slopes["run"] == RUN
+    assert slopes["edges"]["rise"]["slope_c2_mv_ps"] == 22.4
+    assert slopes["edges"]["fall"]["slope_c3_mv_ps"] == 36.2
+
+
+@pytest.mark.parametrize("rows", [
+    ["rise,22.7,14.2,17.4,22.4,38.4"],
+    ["rise,22.7,14.2,17.4,22.4,38.4", "rise,18.8,14.2,18.6,23.0,36.2"],
+    ["rise,22.7,14.2,17.4,22.4,38.4", "fall,18.8,14.2,18.6,0.0,36.2"],
+    ["rise,22.7,14.2,17.4,22.4,38.4", "fall,18.8,14.2,18.6,23.0"],
+    ["rise,22.7,14.2,17.4,22.4,38.4", "fall,18.8,14.2,18.6,23.0,fast"],
+])
+def test_missing_duplicate_or_garbled_slope_row_fails(tmp_path, rows):
+    with pytest.raises(TableError):
+        sampler_table.read_slopes(slope_file(tmp_path, rows))
+
+
+def test_missing_slope_file_fails(tmp_path):
+    with pytest.raises(TableError):
+        sampler_table.read_slopes(tmp_path / "sampler_slopes.csv")
+
+
+WIDTHS = {"input_n_um": 0.3, "input_p_um": 0.46, "storage_n_um": 0.3, "storage_p_um": 0.46,
+          "input_gate_n_um": 0.8, "input_gate_p_um": 0.46, "clock1_n_um": 0.3, "clock1_p_um": 0.46,
+          "clock2_n_um": 0.45, "clock2_p_um": 0.69, "clock3_n_um": 0.3, "clock3_p_um": 0.46}
+SLOPES = {"slope_db_mv_ps": 20.0, "slope_ckn_mv_ps": 14.0, "slope_c1_mv_ps": 17.0, "slope_c2_mv_ps": 22.0,
+          "slope_c3_mv_ps": 36.0}
+
+
+def terms_of(edge):
+    return sampler_table.hand_terms(edge, WIDTHS.__getitem__, {"gm_n_us": 50.0, "gm_p_us": 50.0}, SLOPES, 13.0)
+
+
+def test_hand_terms_of_rising_data_by_hand():
+    # equal gm: trip sigma of a 0.3 / 0.46 um inverter is hypot(19.75, 9.00) / 2 = 10.85 mV, and
+    # 1.5 times as wide gives 10.85 / sqrt(1.5) = 8.86 mV; a 0.8 um nfet has 3.9 / sqrt(0.104) = 12.09 mV
+    trip = math.hypot(SIGMA_N, SIGMA_P) / 2
+    terms = terms_of("rise")
+    assert [name for name, _, _ in terms] == ["input inverter", "master's forward inverter", "input gate nfet",
+                                              "feedback gate pfet", "clock 1", "clock 2"]
+    expected = [(trip, 13.0), (trip, 20.0), (3.9 / math.sqrt(0.8 * 0.13), 22.0), (SIGMA_P, 22.0), (trip, 14.0),
+                (trip / math.sqrt(1.5), 17.0)]
+    for (_, sigma, slope), (hand_sigma, hand_slope) in zip(terms, expected):
+        assert sigma == pytest.approx(hand_sigma, rel=1e-4)
+        assert slope == hand_slope
+    assert trip == pytest.approx(10.85, abs=0.01)
+
+
+def test_hand_terms_of_falling_data_add_clock_3_and_use_its_slope():
+    terms = {name: (sigma, slope) for name, sigma, slope in terms_of("fall")}
+    assert list(terms)[2:4] == ["input gate pfet", "feedback gate nfet"]
+    assert terms["input gate pfet"] == pytest.approx((SIGMA_P, 36.0))
+    assert terms["feedback gate nfet"] == pytest.approx((SIGMA_N, 36.0))
+    assert terms["clock 3"] == pytest.approx((math.hypot(SIGMA_N, SIGMA_P) / 2, 22.0))
+
+
+def test_hand_terms_of_no_data_edge_fail():
+    with pytest.raises(TableError):
+        terms_of("both")
+
+
+def test_root_sum_by_hand():
+    assert sampler_table.root_sum_ps([("a", 3.0, 1.0), ("b", 8.0, 2.0)]) == pytest.approx(5.0)
+    with pytest.raises(TableError):
+        sampler_table.root_sum_ps([])
+    with pytest.raises(TableError):
+        sampler_table.root_sum_ps([("a", 3.0, 0.0)])
+
+
+def test_device_sigma_of_no_device_kind_fails():
+    assert sampler_table.device_sigma_mv("nmos", 0.3) == pytest.approx(SIGMA_N)
+    with pytest.raises(TableError):
+        sampler_table.device_sigma_mv("npn", 0.3)
+    with pytest.raises(TableError):
+        sampler_table.device_sigma_mv("pmos", 0.0)
+
+
 # ---------------------------------------------------------------- recorded run
 
 def recorded():
@@ -220,21 +307,38 @@ def recorded():
 
 def test_recorded_files_are_of_one_run():
     table, samples, trip = recorded()
-    assert table["run"] == samples["run"] == trip["run"]
+    assert table["run"] == samples["run"] == trip["run"] == sampler_table.read_slopes()["run"]
 
 
 @pytest.mark.parametrize("edge", [
     pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the Monte Carlo sigma of rising data, 4.46 ps, is 5.4 times the input inverter's hand "
-        "figure, 0.82 ps (run sampler-study-20261223-1341)"))),
+        "listed miss: the Monte Carlo sigma of rising data, 3.57 ps, is 4.3 times the input inverter's hand "
+        "figure, 0.82 ps (run sampler-study-20261223-1434)"))),
     pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the Monte Carlo sigma of falling data, 2.46 ps, is 3.2 times the input inverter's hand "
-        "figure, 0.76 ps (run sampler-study-20261223-1341)"))),
+        "listed miss: the Monte Carlo sigma of falling data, 3.54 ps, is 4.7 times the input inverter's hand "
+        "figure, 0.76 ps (run sampler-study-20261223-1434)"))),
 ])
 def test_hand_aperture_sigma_within_a_factor_of_two_of_the_monte_carlo(edge):
     table, samples, trip = recorded()
     value = size().value
     sigma = sampler_table.trip_sigma_mv(value("input_n_um"), value("input_p_um"), trip["gm_n_us"], trip["gm_p_us"])
     hand = sampler_table.hand_aperture_ps(sigma, table["corners"]["tt_27"][f"slope_{edge}_mv_ps"])
+    _, spread = sampler_table.monte_carlo_spread(samples["samples"], edge)
+    assert sampler_table.within_factor(spread, hand), f"Monte Carlo {spread:.2f} ps, hand {hand:.2f} ps"
+
+
+@pytest.mark.parametrize("edge", [
+    pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the Monte Carlo sigma of rising data, 3.57 ps, is 2.4 times the root sum of the input "
+        "inverter, master, gate and clock terms, 1.50 ps (run sampler-study-20261223-1434)"))),
+    pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the Monte Carlo sigma of falling data, 3.54 ps, is 2.3 times the root sum of the input "
+        "inverter, master, gate and clock terms, 1.55 ps (run sampler-study-20261223-1434)"))),
+])
+def test_root_sum_of_every_term_within_a_factor_of_two_of_the_monte_carlo(edge):
+    table, samples, trip = recorded()
+    slopes = sampler_table.read_slopes()["edges"][edge]
+    terms = sampler_table.hand_terms(edge, size().value, trip, slopes, table["corners"]["tt_27"][f"slope_{edge}_mv_ps"])
+    hand = sampler_table.root_sum_ps(terms)
     _, spread = sampler_table.monte_carlo_spread(samples["samples"], edge)
     assert sampler_table.within_factor(spread, hand), f"Monte Carlo {spread:.2f} ps, hand {hand:.2f} ps"

@@ -141,6 +141,36 @@ def test_sampler_input_capacitance_by_hand():
     assert design.input_ff == pytest.approx(1.17165, abs=1e-4)
 
 
+def test_local_clock_by_hand():
+    # phase 1: the slave's two gates, 1.54164 x (0.3 + 0.46) = 1.17165 fF, plus clock 2
+    # phase 2: 1.54164 x (0.8 + 2 x 0.46 + 0.3) + clock 3's 1.17165 = 4.28576 fF
+    # clock 2 of equal effort with clock 1 (1.17165 fF):
+    # (-1.17165 + sqrt(1.17165^2 + 4 x 4.28576 x 1.17165)) / 2 = 1.73033 fF
+    # nfet 1.73033 / (1.54164 x 2.51351) = 0.4466 -> 0.45 um, pfet 0.45 x 1.51351 = 0.681 -> 0.69 um
+    design = sizing.sampler_design(measured(), Targets(), 0.3)
+    assert design.clock1 == (0.3, 0.46)
+    assert design.clock2 == (0.45, 0.69)
+    assert design.clock3 == (0.3, 0.46)
+    assert [step.name for step in design.steps[-3:]] == ["clock 1", "clock 2", "clock 3"]
+
+
+@pytest.mark.parametrize("nmos, gate", [(0.3, 0.8), (0.75, 0.8), (0.85, 0.85)])
+def test_input_gate_nfet_is_the_wider_of_the_balance_width_and_the_input_inverter(nmos, gate):
+    design = sizing.sampler_design(measured(), Targets(), nmos)
+    assert design.gate[0] == pytest.approx(gate)
+    assert design.gate[1] == design.input[1]
+
+
+def test_register_rows_of_the_sizing():
+    sizes = {entry.name: entry for entry in sizing.samplers(measured(), Targets())}
+    assert sizes["input_gate_n_um"].value == pytest.approx(0.8)
+    assert sizes["input_gate_p_um"].value == pytest.approx(sizes["input_p_um"].value)
+    for name, value in (("slave_input_n_um", 0.3), ("slave_input_p_um", 0.46), ("clock3_n_um", 0.3),
+                        ("clock3_p_um", 0.46), ("clock2_n_um", 0.45), ("clock2_p_um", 0.69)):
+        assert sizes[name].value == pytest.approx(value), name
+        assert sizes[name].hand
+
+
 def test_tree_effort_by_hand():
     # (32 x 1.17165 / 3.55706) ** (1 / 3) = 2.19256
     # level 2 input 2.19256 x 3.55706 / 2 = 3.89958 fF, nfet 3.89958 / (1.54164 x 2.51351) = 1.0064 -> 1.01 um
@@ -159,7 +189,7 @@ def test_aperture_is_the_root_sum_of_its_terms():
     design = sizing.sampler_design(measured(), Targets(), 0.3)
     cells = sizing.Inverter(measured())
     for data, terms in design.terms.items():
-        assert [name for name, _, _ in terms] == ["input inverter", "input gate", "clock 1", "clock 2"]
+        assert [name for name, _, _ in terms] == ["input inverter", "input gate", "clock 1", "clock 2", "clock 3"]
         assert terms[0][2] == pytest.approx(720.0 / design.taps[data].transition)
         assert design.aperture[data] == pytest.approx(math.sqrt(sum((sigma / slope) ** 2
                                                                     for _, sigma, slope in terms)))

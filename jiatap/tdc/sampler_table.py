@@ -146,6 +146,62 @@ def trip_sigma_mv(nmos_um, pmos_um, gm_n, gm_p, measured=None):
     return math.hypot(gm_n * sigma_n, gm_p * sigma_p) / (gm_n + gm_p)
 
 
+def device_sigma_mv(kind, width_um, measured=None):
+    """Threshold sigma of one device at the sampler's length."""
+    measured = measured or Measured()
+    if kind not in ("nmos", "pmos"):
+        raise TableError(f"'{kind}' is neither nmos nor pmos")
+    if width_um <= 0:
+        raise TableError("a width must be above zero")
+    return measured.number(f"kit_mismatch.{kind}_vt_mv_um") / math.sqrt(width_um * LENGTH_UM)
+
+
+def scaled_trip_sigma_mv(nmos_um, pmos_um, trip, reference, measured=None):
+    """Trip sigma of an inverter whose transconductances scale by width from the measured reference inverter."""
+    reference_n, reference_p = reference
+    if min(reference_n, reference_p) <= 0:
+        raise TableError("the reference widths must be above zero")
+    return trip_sigma_mv(nmos_um, pmos_um, trip["gm_n_us"] * nmos_um / reference_n,
+                         trip["gm_p_us"] * pmos_um / reference_p, measured)
+
+
+def hand_terms(edge, value, trip, slopes, tap_slope, measured=None):
+    """Aperture terms (name, sigma mV, slope mV/ps) of one data edge at tt, 27 C.
+
+    Rising data meets the input gate's nfet turning off and the feedback
+    gate's pfet turning on, both on clock 2. Falling data meets the gate's
+    pfet and the feedback's nfet on clock 3, so clock 3 counts for it alone.
+    """
+    if edge not in ("rise", "fall"):
+        raise TableError(f"'{edge}' is not a data edge")
+    reference = (value("input_n_um"), value("input_p_um"))
+
+    def trip_of(prefix):
+        return scaled_trip_sigma_mv(value(f"{prefix}_n_um"), value(f"{prefix}_p_um"), trip, reference, measured)
+
+    clock = "c2" if edge == "rise" else "c3"
+    gate, feedback = ("nmos", "pmos") if edge == "rise" else ("pmos", "nmos")
+    gate_width = value("input_gate_n_um") if gate == "nmos" else value("input_gate_p_um")
+    feedback_width = value("storage_n_um") if feedback == "nmos" else value("storage_p_um")
+    terms = [("input inverter", trip_of("input"), tap_slope),
+             ("master's forward inverter", trip_of("storage"), slopes["slope_db_mv_ps"]),
+             (f"input gate {gate[0]}fet", device_sigma_mv(gate, gate_width, measured), slopes[f"slope_{clock}_mv_ps"]),
+             (f"feedback gate {feedback[0]}fet", device_sigma_mv(feedback, feedback_width, measured),
+              slopes[f"slope_{clock}_mv_ps"]),
+             ("clock 1", trip_of("clock1"), slopes["slope_ckn_mv_ps"]),
+             ("clock 2", trip_of("clock2"), slopes["slope_c1_mv_ps"])]
+    if edge == "fall":
+        terms.append(("clock 3", trip_of("clock3"), slopes["slope_c2_mv_ps"]))
+    return terms
+
+
+def root_sum_ps(terms):
+    """Aperture sigma (ps) of independent terms, each a sigma over the slope that turns it into time."""
+    if not terms:
+        raise TableError("a root sum needs at least one term")
+    return math.sqrt(sum(hand_aperture_ps(sigma, slope) ** 2 for _, sigma, slope in terms))
+
+
 def hand_aperture_ps(sigma_mv, slope_mv_ps):
     if sigma_mv <= 0 or slope_mv_ps <= 0:
         raise TableError("the trip sigma and the tap slope must be above zero")

@@ -906,7 +906,7 @@ def samplers(measured, targets):
     add("input_p_um", pmos, "um", f"{cells.ratio:.2f} x the nfet, as the kit cell", "aperture budget",
         spice="w_sampler_in_p")
     add("input_gate_n_um", design.gate[0], "um",
-        f"{design.gate[0]:g} um, wider than the input inverter's {nmos:g} um so that rising and falling data "
+        f"wider than the input inverter's {nmos:g} um so that rising and falling data "
         "share one aperture", "simulated balance at tt, 27 C", spice="w_sampler_tg_n")
     add("input_gate_p_um", design.gate[1], "um", "as the input inverter", "aperture budget",
         spice="w_sampler_tg_p")
