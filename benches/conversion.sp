@@ -34,7 +34,7 @@ echo "stop_v = $&stop_v"
 meas tran hit1_s when v(hit)=half rise=1
 meas tran stop1_s when v(stop)=half rise=1
 meas tran eval1_s when v(evaln)=half fall=1
-meas tran latch1_s when v(latchn)=half fall=1
+meas tran latch1_s when v(latch)=half fall=1
 meas tran valid1_s when v(valid)=half rise=1
 meas tran clear1_s when v(xres.clear)=half rise=1
 meas tran stopend1_s when v(stop)=half fall=1

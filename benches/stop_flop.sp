@@ -2,7 +2,9 @@
 * ============================================================================
 .include header.sp
 .include cells.spice
-.option rshunt=1e12
+* 1 Gohm on every node, as in the stop path bench, where 1e12 left the
+* samplers' latches without an operating point
+.option rshunt=1e9
 .csparam tstop={tstop}
 
 * ---------------------------------------------------------------- supplies and inputs
@@ -23,13 +25,13 @@ Vclk   clk   0 pwl(0 0 {tclk} 0 {tclk + 30p} {vdd})
 * a sampler-sized load each. The start states are held as in the stop
 * path bench.
 .nodeset v(xbias.x)=0.4 v(xbias.y)=0.8 v(xbias.p)=0.75 v(vbn)=0.45 v(vbp)=0.6
-.ic v(xres.xdone.s)={vdd} v(xres.xdone.sb)=0
-.ic v(xres.xarm.s)=0 v(xres.xarm.sb)={vdd}
-.ic v(xres.xstop.s)=0 v(xres.xstop.sb)={vdd}
-.ic v(xres.xrep.s)=0 v(xres.xrep.sb)={vdd}
+.ic v(xres.xdone.s)=0 v(xres.xdone.sb)={vdd}
+.ic v(xres.xarm.s)={vdd} v(xres.xarm.sb)=0
+.ic v(xres.xstop.s)={vdd} v(xres.xstop.sb)=0
+.ic v(xres.xrep.s)={vdd} v(xres.xrep.sb)=0
 
 Xbias pdbias trim0 trim1 trim2 vbn vbp vdd vss bias
-Xres  hit clk pd vbp vbn in sck0 sck1 sck2 sck3 sck4 sck5 sck6 sck7 evaln latchn valid stop pdbias
+Xres  hit clk pd vbp vbn in sck0 sck1 sck2 sck3 sck4 sck5 sck6 sck7 evaln latch valid stop pdbias
 +     vdd vss residue
 Cin    in    0 5f
 Csck0  sck0  0 5f

@@ -1,7 +1,9 @@
 * stop_path_circuit.sp : bias, row, samplers and residue generator
 * ============================================================================
 .include cells.spice
-.option rshunt=1e12
+* With 1e12 the operating point of the 37 samplers' latches found no
+* solution; 1 Gohm on every node moves no edge that the decks time.
+.option rshunt=1e9
 
 * ---------------------------------------------------------------- supplies
 
@@ -20,13 +22,13 @@ Vtrim2 trim2 0 {vdd * bit2}
 * flip-flops cleared (.ic holds a node through the operating point and
 * frees it in the transient). The decks print the four states.
 .nodeset v(xbias.x)=0.4 v(xbias.y)=0.8 v(xbias.p)=0.75 v(vbn)=0.45 v(vbp)=0.6
-.ic v(xres.xdone.s)={vdd} v(xres.xdone.sb)=0
-.ic v(xres.xarm.s)=0 v(xres.xarm.sb)={vdd}
-.ic v(xres.xstop.s)=0 v(xres.xstop.sb)={vdd}
-.ic v(xres.xrep.s)=0 v(xres.xrep.sb)={vdd}
+.ic v(xres.xdone.s)=0 v(xres.xdone.sb)={vdd}
+.ic v(xres.xarm.s)={vdd} v(xres.xarm.sb)=0
+.ic v(xres.xstop.s)={vdd} v(xres.xstop.sb)=0
+.ic v(xres.xrep.s)={vdd} v(xres.xrep.sb)=0
 
 Xbias pdbias trim0 trim1 trim2 vbn vbp vdd vss bias
-Xres  hit clk pd vbp vbn in sck0 sck1 sck2 sck3 sck4 sck5 sck6 sck7 evaln latchn valid stop pdbias
+Xres  hit clk pd vbp vbn in sck0 sck1 sck2 sck3 sck4 sck5 sck6 sck7 evaln latch valid stop pdbias
 +     vdd vss residue
 Xrow  in vbp vbn vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 +     t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 buffer_row_32
@@ -68,6 +70,6 @@ Xs32  t32 sck7 q32 qn32 vdd vss sampler
 
 * outputs into a small load each
 Cevaln  evaln  0 5f
-Clatchn latchn 0 5f
+Clatch  latch  0 5f
 Cvalid  valid  0 5f
 Cstop   stop   0 5f

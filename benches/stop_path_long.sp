@@ -46,7 +46,7 @@ meas tran clock32_s when v(sck7)=half fall=1
 meas tran valid_s when v(valid)=half rise=1
 meas tran clear_s when v(xres.clear)=half rise=1
 meas tran eval_s when v(evaln)=half fall=1
-meas tran latch_s when v(latchn)=half fall=1
+meas tran latch_s when v(latch)=half fall=1
 meas tran rest_s when v(xrow.l37)=half fall=1
 
 * times from the edges that start them

@@ -2,7 +2,9 @@
 * ============================================================================
 .include header.sp
 .include cells.spice
-.option rshunt=1e12
+* 1 Gohm on every node, as in the stop path bench, where 1e12 left the
+* samplers' latches without an operating point
+.option rshunt=1e9
 .csparam tstop={tstop}
 
 * ---------------------------------------------------------------- supplies and inputs

@@ -33,7 +33,7 @@ RESOLUTION_PS = 0.5
 
 # The shortest accepted interval lies near 330 ps at tt; the floor ratios of
 # the corners (0.79 to 1.28) keep it inside this bracket.
-ACCEPT_BRACKET_PS = (100.0, 700.0)
+ACCEPT_BRACKET_PS = (-300.0, 700.0)
 FLOP_AFTER_PS = 1300.0
 
 # A long interval puts the leading edge past tap 32 before the stop at the
@@ -228,14 +228,15 @@ def sequences(cells, calibrated, workers):
                     {"vdd": VDD, **bits(calibrated[TYPICAL]), "thit1": first, "thit2": second, "thit3": third,
                      "tstop": CONVERSION_STOP_NS * 1e-9}, files=files)]
     hit, pd, clock, end = (time_ns * 1e-9 for time_ns in POWERDOWN_TIMES_NS)
-    for corner in calibrated:
-        jobs.append(sim.Job(STUDY / "powerdown" / corner, BENCHES / "powerdown_sequence.sp", POWERDOWN_KEYS, corner,
-                            {"vdd": VDD, **bits(calibrated[corner]), "thit": hit, "tpd": pd, "tclk": clock,
-                             "tstop": end}, files=files))
+    cases = [(corner, code) for corner in calibrated for code in sorted({0, calibrated[corner]})]
+    for corner, code in cases:
+        jobs.append(sim.Job(STUDY / "powerdown" / case_name(corner, code), BENCHES / "powerdown_sequence.sp",
+                            POWERDOWN_KEYS, corner, {"vdd": VDD, **bits(code), "thit": hit, "tpd": pd,
+                                                     "tclk": clock, "tstop": end}, files=files))
     sim.run(jobs, workers=workers)
     for job in jobs:
         started_clear(job)
-    return jobs[0], {job.corner.name: job for job in jobs[1:]}
+    return jobs[0], dict(zip(cases, jobs[1:]))
 
 
 # ---------------------------------------------------------------- results
@@ -309,17 +310,18 @@ def summary(run, rows, longs, accepted, curve_rows, near_rows, conversion, power
         lines += ["", f"Conversion at {TYPICAL}, hits at {', '.join(f'{hit:g}' for hit in CONVERSION_HITS_NS)} ns "
                   f"on a 500 MHz CLK: stop {value['stop_ns']:.3f} ns after the hit, EVALN {value['eval_ns']:.3f}, "
                   f"LATCHN {value['latch_ns']:.3f}, VALID {value['valid_ns']:.3f} and the clear "
-                  f"{value['clear_ns']:.3f} ns after the stop; STOP falls {value['stop_end_ns']:.3f} and VALID "
-                  f"{value['valid_end_ns']:.3f} ns after it rose; dead time {value['dead_ns']:.3f} ns from the hit; "
+                  f"{value['clear_ns']:.3f} ns after the stop; STOP falls {value['stop_end_ns']:.3f} ns and VALID "
+                  f"{value['valid_end_ns']:.3f} ns after the stop, VALID at the next accepted hit; dead time "
+                  f"{value['dead_ns']:.3f} ns from the hit; "
                   f"the hit in the dead time {'was ignored' if value['ignored'] == 1 else 'WAS NOT IGNORED'}, and "
                   f"the third hit stopped {value['second_ns']:.3f} ns after it; {value['ones']:.0f} ones latched."]
     if powerdown:
-        lines += ["", "| Corner | Pulse before PD (ns) | Clear after PD (ps) | Line at rest after PD (ns) | "
-                  "Bias cut after PD (ns) | Cut after rest (ps) |", "| --- | ---: | ---: | ---: | ---: | ---: |"]
-        for corner, job in powerdown.items():
+        lines += ["", "| Corner | Code | Pulse before PD (ns) | Clear after PD (ps) | Line at rest after PD (ns) | "
+                  "Bias cut after PD (ns) | Cut after rest (ps) |", "| --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
+        for (corner, code), job in powerdown.items():
             value = job.values
-            lines.append(f"| {corner} | {value['pulse_ns']:.3f} | {value['clear_ps']:.1f} | {value['rest_ns']:.3f} | "
-                         f"{value['cut_ns']:.3f} | {value['drain_ps']:.0f} |")
+            lines.append(f"| {corner} | {code} | {value['pulse_ns']:.3f} | {value['clear_ps']:.1f} | "
+                         f"{value['rest_ns']:.3f} | {value['cut_ns']:.3f} | {value['drain_ps']:.0f} |")
     if near_rows:
         lines += ["", "| Corner | Past the accepted edge (ps) | Sampler 1 | Sampler 3 |", "| --- | ---: | ---: | ---: |"]
         lines += [f"| {corner} | {delta:g} | {int(first)} | {int(third)} |"
@@ -380,6 +382,13 @@ def main(argv=None):
                                samplers["run"], seconds))
     for corner, code, reason in stop_path.misses(rows):
         print(f"miss: {corner} code {code}: {reason}")
+    for (corner, code), job in powerdown.items():
+        if not job.values["drain_ps"] > 0:
+            print(f"miss: {corner} code {code}: the bias is cut {-job.values['drain_ps']:.0f} ps before the line "
+                  f"is at rest")
+    for corner, delta, first, third, _ in near_rows:
+        if first:
+            print(f"miss: {corner}: sampler 1 reads 1 at {delta:g} ps past the shortest accepted interval")
     print(f"{run}: {len(rows)} rows in {TABLE.relative_to(ROOT)}, {seconds:.0f} core-seconds")
 
 

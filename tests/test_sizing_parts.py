@@ -360,7 +360,15 @@ def test_precharge_window_just_past_reach_fails(monkeypatch):
     figures = measured()
     base = sizing.timing(figures, Targets())
     rom = sizing.choose_rom(figures, Targets())
-    stages = math.ceil((rom.precharge_ps + 100.0) / base.chain_ps)
+
+    # The search widens the precharge pfet until it fits, so the window is set
+    # from the fastest precharge that still lets the bit line evaluate in time.
+    cells = sizing.Inverter(figures)
+    fits = [design for design in (sizing.rom_design(figures, cells, base, rom.pulldown,
+                                                    round(sizing.MIN_PMOS_UM + step * sizing.WIDTH_STEP_UM, 2))
+                                  for step in range(40))
+            if design.evaluate_ps + 100.0 <= design.window_ps]
+    stages = math.ceil((min(design.precharge_ps for design in fits) + 100.0) / base.chain_ps)
 
     def chain(clear):
         counts = dict(base.counts, clear=clear + base.counts["latch"] + 1 - base.counts["eval"])

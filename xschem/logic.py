@@ -56,6 +56,17 @@ class Sheet:
         self.device("nmos", f"MN{name}B", nmos, y, b, "VSS", row=1)
         self.next()
 
+    def nor3(self, name, a, b, c, y, nmos, pmos):
+        self.device("pmos", f"MP{name}A", pmos, y, a, f"{name}_p1")
+        self.device("nmos", f"MN{name}A", nmos, y, a, "VSS", row=1)
+        self.next()
+        self.device("pmos", f"MP{name}B", pmos, f"{name}_p1", b, f"{name}_p2")
+        self.device("nmos", f"MN{name}B", nmos, y, b, "VSS", row=1)
+        self.next()
+        self.device("pmos", f"MP{name}C", pmos, f"{name}_p2", c, "VDD")
+        self.device("nmos", f"MN{name}C", nmos, y, c, "VSS", row=1)
+        self.next()
+
     def gate(self, name, a, b, on_high, on_low, nmos, pmos):
         """Transmission gate between a and b, on while on_high is high and on_low low."""
         self.device("pmos", f"MP{name}", pmos, b, on_low, a)

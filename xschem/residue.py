@@ -14,7 +14,7 @@ from rows import PINS as STAGE_PINS  # noqa: E402
 LEAVES = 8                            # tree level 3 drivers, four sampler clocks each
 PINS = ([("HIT", "in"), ("CLK", "in"), ("PD", "in"), ("VBP", "in"), ("VBN", "in"), ("IN", "out")]
         + [(f"SCK{leaf}", "out") for leaf in range(LEAVES)]
-        + [("EVALN", "out"), ("LATCHN", "out"), ("VALID", "out"), ("STOP", "out"), ("PDBIAS", "out"),
+        + [("EVALN", "out"), ("LATCH", "out"), ("VALID", "out"), ("STOP", "out"), ("PDBIAS", "out"),
            ("VDD", "inout"), ("VSS", "inout")])
 RAILS = {"VDD": "VDD", "VSS": "VSS"}
 
@@ -125,9 +125,18 @@ def schematic(sizing=None):
                          f"the drain not before the clear")
     sheet.inverter("EV1", f"CH{taps['eval']}", "EVALP", *smallest)
     sheet.inverter("EV2", "EVALP", "EVALN", *smallest)
-    sheet.inverter("LA1", f"CH{taps['latch']}", "LATCHP", *smallest)
-    sheet.inverter("LA2", "LATCHP", "LATCHN", *smallest)
-    sheet.nor2("VA", f"CH{taps['valid']}", "BLOCK", "VALIDP", *nor)
+
+    # The CODE latch is open from the evaluate to the latch stage after the
+    # stop only, so CODE holds through the clear until the next conversion.
+    sheet.inverter("LA1", f"CH{taps['latch']}", "LATCHD", *smallest)
+    sheet.nor2("LA", f"CH{taps['eval']}", "LATCHD", "LATCHP", *nor)
+    sheet.inverter("LA2", "LATCHP", "LATCHB", *smallest)
+    sheet.inverter("LA3", "LATCHB", "LATCH", *smallest)
+
+    # VALID is set at its stage and reset by the next pulse or while blocked
+    sheet.inverter("VS", f"CH{taps['valid']}", "VSET", *smallest)
+    sheet.nor2("VL1", "VSET", "VALIDP", "VALIDM", *nor)
+    sheet.nor3("VL2", "PULSE", "BLOCK", "VALIDM", "VALIDP", MIN_NMOS_UM, 3 * MIN_PMOS_UM)
     sheet.inverter("VA1", "VALIDP", "VALIDB", *smallest)
     sheet.inverter("VA2", "VALIDB", "VALID", *output)
 

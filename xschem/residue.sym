@@ -57,8 +57,8 @@ L 4 260 100 240 100 {}
 B 5 257.5 97.5 262.5 102.5 {name=EVALN dir=out}
 T {EVALN} 215 95 0 0 0.15 0.15 {}
 L 4 260 140 240 140 {}
-B 5 257.5 137.5 262.5 142.5 {name=LATCHN dir=out}
-T {LATCHN} 215 135 0 0 0.15 0.15 {}
+B 5 257.5 137.5 262.5 142.5 {name=LATCH dir=out}
+T {LATCH} 215 135 0 0 0.15 0.15 {}
 L 4 260 180 240 180 {}
 B 5 257.5 177.5 262.5 182.5 {name=VALID dir=out}
 T {VALID} 215 175 0 0 0.15 0.15 {}

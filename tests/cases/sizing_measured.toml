@@ -231,7 +231,8 @@ run = "trim-study-20261223-0910"
 # Code-0 bin at tt, 27 C, calibrated code, from the shortest accepted
 # interval to tap 1's threshold, with in_buffers smallest inverters
 [stop_path]
-run          = "stop-path-explore-20261223-1400"
-in_buffers   = 16
-code0_bin_ps = 130.5
+run          = "stop-path-quick-20261223-1540"
+in_buffers   = 12
+code0_bin_ps = 293.9
 buffer_ps    = 26.4
+chain_stage_ps = 70.2
