@@ -22,10 +22,60 @@ Vtrim2 trim2 0 {vdd * bit2}
 * flip-flops cleared (.ic holds a node through the operating point and
 * frees it in the transient). The decks print the four states.
 .nodeset v(xbias.x)=0.4 v(xbias.y)=0.8 v(xbias.p)=0.75 v(vbn)=0.45 v(vbp)=0.6
-.ic v(xres.xdone.s)=0 v(xres.xdone.sb)={vdd}
+.ic v(xres.xdone.s)=0 v(xres.xdone.sb)={vdd} v(xres.xdone.m)=0 v(xres.xdone.mb)={vdd}
 .ic v(xres.xarm.s)={vdd} v(xres.xarm.sb)=0
 .ic v(xres.xstop.s)={vdd} v(xres.xstop.sb)=0
 .ic v(xres.xrep.s)={vdd} v(xres.xrep.sb)=0
+
+* Every other register starts with Q low as well, its master agreeing where
+* its slave is open, so that the operating point does not have to pick a
+* state for 50 latches on its own.
+.ic v(xs0.s)={vdd} v(xs0.sb)=0
+.ic v(xs1.s)={vdd} v(xs1.sb)=0
+.ic v(xs2.s)={vdd} v(xs2.sb)=0
+.ic v(xs3.s)={vdd} v(xs3.sb)=0
+.ic v(xs4.s)={vdd} v(xs4.sb)=0
+.ic v(xs5.s)={vdd} v(xs5.sb)=0
+.ic v(xs6.s)={vdd} v(xs6.sb)=0
+.ic v(xs7.s)={vdd} v(xs7.sb)=0
+.ic v(xs8.s)={vdd} v(xs8.sb)=0
+.ic v(xs9.s)={vdd} v(xs9.sb)=0
+.ic v(xs10.s)={vdd} v(xs10.sb)=0
+.ic v(xs11.s)={vdd} v(xs11.sb)=0
+.ic v(xs12.s)={vdd} v(xs12.sb)=0
+.ic v(xs13.s)={vdd} v(xs13.sb)=0
+.ic v(xs14.s)={vdd} v(xs14.sb)=0
+.ic v(xs15.s)={vdd} v(xs15.sb)=0
+.ic v(xs16.s)={vdd} v(xs16.sb)=0
+.ic v(xs17.s)={vdd} v(xs17.sb)=0
+.ic v(xs18.s)={vdd} v(xs18.sb)=0
+.ic v(xs19.s)={vdd} v(xs19.sb)=0
+.ic v(xs20.s)={vdd} v(xs20.sb)=0
+.ic v(xs21.s)={vdd} v(xs21.sb)=0
+.ic v(xs22.s)={vdd} v(xs22.sb)=0
+.ic v(xs23.s)={vdd} v(xs23.sb)=0
+.ic v(xs24.s)={vdd} v(xs24.sb)=0
+.ic v(xs25.s)={vdd} v(xs25.sb)=0
+.ic v(xs26.s)={vdd} v(xs26.sb)=0
+.ic v(xs27.s)={vdd} v(xs27.sb)=0
+.ic v(xs28.s)={vdd} v(xs28.sb)=0
+.ic v(xs29.s)={vdd} v(xs29.sb)=0
+.ic v(xs30.s)={vdd} v(xs30.sb)=0
+.ic v(xs31.s)={vdd} v(xs31.sb)=0
+.ic v(xs32.s)={vdd} v(xs32.sb)=0
+.ic v(xres.xsl1.s)={vdd} v(xres.xsl1.sb)=0
+.ic v(xres.xsl2.s)={vdd} v(xres.xsl2.sb)=0
+.ic v(xres.xsl3.s)={vdd} v(xres.xsl3.sb)=0
+.ic v(xres.xsl4.s)={vdd} v(xres.xsl4.sb)=0
+.ic v(xres.xh0.s)={vdd} v(xres.xh0.sb)=0 v(xres.xh0.m)={vdd} v(xres.xh0.mb)=0
+.ic v(xres.xh1.s)={vdd} v(xres.xh1.sb)=0 v(xres.xh1.m)={vdd} v(xres.xh1.mb)=0
+.ic v(xres.xh2.s)={vdd} v(xres.xh2.sb)=0 v(xres.xh2.m)={vdd} v(xres.xh2.mb)=0
+.ic v(xres.xh3.s)={vdd} v(xres.xh3.sb)=0 v(xres.xh3.m)={vdd} v(xres.xh3.mb)=0
+.ic v(xres.xh4.s)={vdd} v(xres.xh4.sb)=0 v(xres.xh4.m)={vdd} v(xres.xh4.mb)=0
+.ic v(xres.xh5.s)={vdd} v(xres.xh5.sb)=0 v(xres.xh5.m)={vdd} v(xres.xh5.mb)=0
+.ic v(xres.xh6.s)={vdd} v(xres.xh6.sb)=0 v(xres.xh6.m)={vdd} v(xres.xh6.mb)=0
+.ic v(xres.xh7.s)={vdd} v(xres.xh7.sb)=0 v(xres.xh7.m)={vdd} v(xres.xh7.mb)=0
+.ic v(xres.xh8.s)={vdd} v(xres.xh8.sb)=0 v(xres.xh8.m)={vdd} v(xres.xh8.mb)=0
 
 Xbias pdbias trim0 trim1 trim2 vbn vbp vdd vss bias
 Xres  hit clk pd vbp vbn in sck0 sck1 sck2 sck3 sck4 sck5 sck6 sck7 evaln latch valid stop pdbias

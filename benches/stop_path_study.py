@@ -31,7 +31,7 @@ ROW_CELLS = ("bias", "buffer_row_32", "sampler")
 HIT_PS = 300.0
 RESOLUTION_PS = 0.5
 
-# The shortest accepted interval lies near 330 ps at tt; the floor ratios of
+# The shortest accepted interval lies near 350 ps at tt; the floor ratios of
 # the corners (0.79 to 1.28) keep it inside this bracket.
 ACCEPT_BRACKET_PS = (-300.0, 700.0)
 FLOP_AFTER_PS = 1300.0

@@ -1071,3 +1071,143 @@ simulation has checked yet. The table below lists them.
        the block must show the current after it settles in a transient, and
        the case is noted for it.
      - Run review-20261223-0746, parts op_pd_in1 and off2.
+
+
+8 Samplers and stop path on the schematic
+=========================================
+
+The samplers, the flip-flops and the residue generator were built from the
+sizing and measured on the schematic: the sampler on its own at all nine
+corners with a 40-sample Monte Carlo (runs sampler-study-20261223-1341 and,
+after the changes below, sampler-study-20261223-1434), and the line with its
+bias, the 32 samplers and the residue generator at all nine corners and at
+the calibrated, slowest and fastest codes (run stop-path-20261223-1546, with
+earlier runs of the same study named where they are cited). One reader who
+had no part in the change read the requirements, the plan and the residue
+generator as first built, and worked its cases with short schematic runs of
+its own (run review-20261223-1346, the reader's decks, not committed).
+Findings 74 to 77 are the reader's, and the others came from the build and
+its runs. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 69
+     - The sizing set the IN buffers as if the arm and stop flip-flop paths
+       were equal, but the stop flip-flop's own clock-to-output delay (about
+       380 ps at tt, 27 C) lies only in the stop path. With the 10 buffers of
+       the sizing, tap 1's threshold bisected to the shortest accepted
+       interval itself at tt, 27 C, code 3 (327.6 to 328.0 ps), so no
+       interval read code 0.
+     - serious
+     - A start flip-flop, a copy of the stop flip-flop clocked by the arm
+       flip-flop through a copy of the clock gate's NAND, starts the pulse.
+       The IN buffer count comes from the code-0 bin measured on the
+       schematic (Residue generator, section 2).
+     - Run stop-path-20261223-1546; ``tests/test_sizing_parts.py``, cases
+       ``test_schematic_buffers_*``.
+   * - 70
+     - The first sizes put the master's input gate on the tap, 3.56 fF
+       against the 2 fF of the trim study.
+     - minor
+     - An input inverter drives the input gate, and the tap sees its gates
+       alone (1.17 fF). The line with the 32 samplers as loads is the second
+       measurement of the line delay against the trim table (Residue
+       generator, section 5).
+     - Run stop-path-20261223-1546, long intervals.
+   * - 71
+     - Falling data had to arrive 18 to 58 ps earlier than rising data
+       (0.26 to 0.86 LSB), because the input gate's pfet turned off one
+       clock inverter before its nfet. That alternates the odd and even
+       thresholds by more than the DNL limit allows.
+     - serious
+     - The input gate switches on clock phases 2 and 3, which cross
+       together, and the feedback gate on the same two. The input gate's
+       nfet is 0.8 um. The two apertures now differ by -0.08 to +0.10 LSB.
+     - Runs sampler-study-20261223-1341 and sampler-study-20261223-1434
+       (Samplers, section 3).
+   * - 72
+     - When the slave opened, its old charge pushed the master toward the
+       previous conversion's bit, moving the aperture by up to 31.4 ps with
+       the previous code.
+     - serious
+     - The slave is fed by its own inverter from the master. The shift is
+       at most 2.4 ps.
+     - Run sampler-study-20261223-1434, section 3.
+   * - 73
+     - The hand sum of the aperture's mismatch terms is 2.3 to 2.4 times
+       below the Monte Carlo sigma (1.50 against 3.57 ps for rising data).
+     - minor
+     - None. The Monte Carlo sigma meets the 5.73 ps budget, and the missing
+       sources are not separated. The factor-of-2 test is a listed miss.
+     - Run sampler-study-20261223-1434; strict expected failures in
+       ``tests/test_sampler_table.py``.
+   * - 74
+     - Near the shortest accepted interval the stop flip-flop resolves
+       slowly, so the stop, and with it the samplers' clock, comes late.
+       At tt, 27 C, code 3 sampler 1 read 1 at every accepted interval
+       that the reader tried (0.6 to 72 ps past the edge), so no interval
+       reads code 0 although the code-0 bin from the settled delays lies
+       between zero and one LSB.
+     - serious
+     - None in this change. The balanced register resolves more slowly
+       still (Residue generator, section 5). A stop flip-flop that resolves
+       within a few picoseconds is an architecture change with its own
+       review. The row ``tdc:spec:offset_code0`` stays open with both
+       figures, and the code model is to use the clock-to-output curve.
+     - Run review-20261223-1346, part q1; run stop-path-20261223-1546,
+       samplers 1 and 3 near the edge and the stop flip-flop's curve in
+       ``runs/stop_flop_curve.csv``.
+   * - 75
+     - ``PDBIAS`` was taken from the clear's stage. At ff, -40 C, code 2
+       the bias was cut 231 ps before the line was at rest, and at code 0 a
+       pulse stayed in the line at ff, -40 C and ss, -40 C (14.6 uA at
+       ff, -40 C, four row nodes at mid-rail).
+     - serious
+     - ``PDBIAS`` has its own stage of the chain, sized on the line's rest
+       at the slowest code of every corner, and the power-down sequence is
+       run at code 0 and the calibrated code at every corner.
+     - Run stop-path-20261223-1546, power-down table. The ``powerdown``
+       bench of the block is to judge ``tdc:spec:powerdown_drain``.
+   * - 76
+     - ``VALID`` fell a few stages after the ``CODE`` latch had reopened
+       for the precharged bit lines, and the plan has it fall at the next
+       accepted hit.
+     - minor
+     - ``VALID`` is a set-reset latch, set at its stage and reset by the
+       next pulse or while held. The ``CODE`` latch is open only between the
+       evaluate and the latch stage after the stop.
+     - Run stop-path-20261223-1546, conversion on a 500 MHz ``CLK``.
+   * - 77
+     - An odd clear count would leave the clear high for good, and
+       nothing checked it.
+     - minor
+     - The sizing rounds the clear and drain counts to even ones, and the
+       schematic generator refuses an odd count.
+     - ``xschem/residue.py``; ``make netlists``.
+   * - 78
+     - At ff and code 0 the clear comes before the line is at rest. The
+       clear is released one chain later, so the next pulse never meets the
+       last one, and the release is what the condition of the architecture
+       plan, section 4.2 guards.
+     - minor
+     - None.
+     - Run stop-path-20261223-1546, long intervals.
+   * - 79
+     - The start-up hold counts 2^9 ``CLK`` periods, so a stopped ``CLK``
+       holds the block.
+     - minor
+     - Stated as a condition of use (Residue generator, section 4).
+     - None on the schematic; the ``startup`` bench of the block.
+   * - 80
+     - With ``rshunt`` of 1e12 the operating point of the 37 samplers'
+       latches was not found.
+     - minor
+     - The stop path benches use 1 Gohm on every node.
+     - Every run of stop-path-20261223-1546.

@@ -34,8 +34,10 @@ Port            Direction  Description
 ``SCK0..7``     output     sampler clocks, each to four samplers, capture on the
                            falling edge
 ``EVALN``       output     encoder evaluate, active low
-``LATCHN``      output     ``CODE`` latch, active low
-``VALID``       output     rises when ``CODE`` holds a new conversion
+``LATCH``       output     ``CODE`` latch open, from the evaluate to the latch
+                           stage after the stop
+``VALID``       output     rises when ``CODE`` holds a new conversion, falls
+                           at the next accepted hit
 ``STOP``        output     buffered stop flip-flop output
 ``PDBIAS``      output     power-down of the bias chain
 ``VDD``         supply     1.2 V
@@ -55,10 +57,13 @@ even count of the smallest inverters into ``IN``.
 
 The start flip-flop is a copy of the stop flip-flop, clocked by the arm
 flip-flop through a copy of the clock gate's NAND. It puts the stop
-flip-flop's own clock-to-output delay, about 380 ps at tt, 27 C, into the
-start path as well, so that only the IN buffers and the sampler's aperture
-set the offset. Without it the code-0 bin was closed by several LSB at 10 IN
-buffers (Design review, section 8).
+flip-flop's own clock-to-output delay into the start path as well, so that
+only the IN buffers, the shortest accepted interval and the sampler's
+aperture set the offset. Without it the code-0 bin was closed at 10 IN
+buffers (Design review, section 8). The count of IN buffers comes from the
+code-0 bin measured on the schematic at tt, 27 C, moved by whole pairs
+toward half of the least fastest-code LSB over the corners' floor ratios. It
+is 2 with the register of Samplers, section 2.
 
 The stop flip-flop's output passes five stages of the row's stage on ``VBN``
 and ``VBP``, each tap loaded by a sampler as a line tap is, and a sixth stage
@@ -94,18 +99,21 @@ from the sizing, with the chain stage measured on the schematic.
 Event        Stage    Condition
 ===========  =======  =====================================================
 ``EVALN``    13       after the one-hot words have settled
-``LATCHN``   21       about 1.5 ns after the stop at tt
-``VALID``    23       at least 100 ps after the latch at ff
+``LATCH``    13, 21   open after the evaluate, closed about 1.5 ns after the
+                      stop at tt
+``VALID``    23       at least 100 ps after the latch closes at ff
 clear        58       after the line is at rest at the calibrated code, and
                       after the next ``CLK`` edge
-``PDBIAS``   68       after a pulse at the slowest code has left the line
+``PDBIAS``   70       after a pulse at the slowest code has left the line
 ===========  =======  =====================================================
 
 The clear resets the arm, start and stop flip-flops. The stop flip-flop's
 output then falls, and the chain releases the clear once that edge has
 passed the same 58 stages, which sets the dead time. ``STOP`` rises on the
-``CLK`` edge that ended the pulse and falls with the clear. ``VALID`` rises
-at stage 23 and falls once the falling edge has reached that stage again.
+``CLK`` edge that ended the pulse and falls with the clear. The ``CODE``
+latch opens only while the stop's own edge passes stages 13 to 21, so
+``CODE`` holds through the clear. ``VALID`` is a set-reset latch, set at
+stage 23 and reset by the next pulse or while the block is held.
 
 
 4 Start-up hold and power-down
@@ -115,7 +123,7 @@ at stage 23 and falls once the falling edge has reached that stage again.
 
 1. It clears the arm, start and stop flip-flops and holds ``HIT`` and
    ``CLK`` still at once, through the hold flip-flop's clear.
-2. It enters the timing chain, and ``PDBIAS`` rises once it has passed 68
+2. It enters the timing chain, and ``PDBIAS`` rises once it has passed 70
    stages, after a pulse in the line at the slowest code has left it.
 3. ``PDBIAS`` stops the reference and pulls ``VBN`` to ``VSS`` and ``VBP`` to
    ``VDD`` (Bias chain, section 4).

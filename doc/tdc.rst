@@ -51,8 +51,10 @@ on both sides of the clock edge.
 2 Timing conditions
 ===================
 
-The block is not built yet, and the rows ``tdc:spec:offset_code0`` and
-``tdc:spec:hold_margin`` stand in the project's pending list. The input delay
+The rows ``tdc:spec:offset_code0`` and ``tdc:spec:hold_margin`` stand in the
+project's pending list until the block's sign-off configuration judges them.
+Both were measured on the schematic of the line, its bias, the samplers and
+the residue generator (Residue generator, section 5). The input delay
 must meet the hold condition and the offset bound of the architecture plan,
 section 4.4. DNL and INL begin at ``theta_0`` and the ``sweep`` bench runs at
 tt only, so neither bounds code 0 away from tt. Both conditions are therefore
@@ -88,8 +90,9 @@ held to the row above.
 3 Monte Carlo of sampler aperture
 =================================
 
-The block is not built yet, and the row ``tdc:spec:linearity_yield`` stands
-in the project's pending list. The ``mc`` transient closes the samplers well
+The row ``tdc:spec:linearity_yield`` stands in the project's pending list.
+The sampler's aperture spread on the schematic is given in Samplers,
+section 4. The ``mc`` transient closes the samplers well
 after every tap has crossed, and every threshold ``theta_k`` subtracts the
 aperture for its data edge, measured on one sampler per corner. The odd taps'
 samplers see rising data and the even taps' falling data. The transient
@@ -135,7 +138,8 @@ code 0 draws the least current (run trim-study-20261223-0910). Settling is
 therefore judged on the starving currents, read on replica devices.
 
 After ``PD`` falls, ``HIT`` stays blocked and both flip-flops stay cleared
-for a hold. The hold is sized on the later of the two starving currents'
+for a hold. The residue generator counts 2^9 ``CLK`` periods (1024 ns) for
+it, so ``CLK`` must run after ``PD`` falls (Residue generator, section 4). The hold is sized on the later of the two starving currents'
 settling at the slowest of the bench's corners, which is ff, 125 C on the
 schematic, plus the drain time of the line. A hold sized at ss, -40 C would
 release the block early at ff, 125 C, where a first hit at code 0 then read
@@ -168,8 +172,9 @@ code of a hit just after the hold ends  ``PD`` falling             equal to the 
 5 Power-down sequence
 =====================
 
-The block is not built yet, and the row ``tdc:spec:powerdown_drain`` stands in
-the project's pending list. Every stage is starved on both edges, so a pulse
+The row ``tdc:spec:powerdown_drain`` stands in the project's pending list
+until the ``powerdown`` bench of the block judges it. The sequence below is
+built in the residue generator (Residue generator, section 4). Every stage is starved on both edges, so a pulse
 that is in the line when the bias is cut stops where it is. In the review's
 power-down case on the schematic, one or two stage outputs then sat at 0.36
 to 0.90 V and the tap inverters drew 2.1 to 7.4 uA (tt, -40 to 125 C),

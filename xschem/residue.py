@@ -69,7 +69,13 @@ def schematic(sizing=None):
 
     # arm and stop flip-flops
     flop(sheet, "xarm", "DONE", "HITN", "CLEAR", "ARM", "ARMB")
-    flop(sheet, "xstop", "ARM", "GCKN", "CLEAR", "STOPQ", "STOPQN")
+    delays = int(value("arm_buffers"))
+    arms = ["ARM"] + [f"ARMD{number}" for number in range(1, delays + 1)]
+    for number in range(delays):
+        sheet.inverter(f"AD{number + 1}", arms[number], arms[number + 1], *smallest)
+    if delays % 2:
+        raise ValueError(f"arm_buffers = {delays} must be even")
+    flop(sheet, "xstop", arms[-1], "GCKN", "CLEAR", "STOPQ", "STOPQN")
 
     # The pulse starts through a copy of the clock gate and the stop flip-flop,
     # clocked by ARM, so that the stop flip-flop's own clock-to-output delay

@@ -965,6 +965,7 @@ class Timing:
     words: dict                       # corner: one-hot words settled after the stop (ps)
     clear_set_by: str
     measured_bin: tuple               # schematic code-0 bin (ps), its count, aim (ps), buffer (ps)
+    arm_buffers: int                  # inverters from the arm flip-flop to the stop flip-flop
     drivers: list                     # eval driver stages (nmos, pmos)
     driver_ps: float                  # eval tap to eval net, rising, tt
 
@@ -1040,6 +1041,21 @@ def schematic_buffers(measured, targets, scale):
     return buffers, (bin_ps, int(count), aim, inverter_ps)
 
 
+def arm_buffers(measured, targets, scale):
+    """Inverters that delay the arm flip-flop's output into the stop flip-flop.
+
+    Fewer IN buffers would narrow the code-0 bin but take the same time off
+    tap 1's hold margin. Delaying the stop flip-flop's data instead moves
+    the shortest accepted interval out and leaves the hold margin alone.
+    """
+    count = int(measured.number("stop_path.in_buffers"))
+    moved, (_, _, aim, inverter_ps) = schematic_buffers(measured, targets, scale)
+    arm = int(measured.number("stop_path.arm_buffers", positive=False)) + count - moved
+    if arm < 0:
+        raise SizingError(f"the code-0 bin asks for {arm} arm buffers, fewer than none")
+    return count, arm
+
+
 @functools.lru_cache(maxsize=8)
 def timing(measured, targets):
     cells = Inverter(measured)
@@ -1082,9 +1098,10 @@ def timing(measured, targets):
         if best is None or room > best[0]:
             best = (room, worst, buffers, lead, hold, trailing)
     room, worst, buffers, lead, hold, trailing = best
-    measured_bin = None
+    measured_bin, arm = None, 0
     if "stop_path" in measured.data:
-        buffers, measured_bin = schematic_buffers(measured, targets, scale)
+        _, measured_bin = schematic_buffers(measured, targets, scale)
+        buffers, arm = arm_buffers(measured, targets, scale)
     elif room <= 0:
         raise SizingError(f"no count of IN buffers keeps the code-0 bin inside offset_code0_lsb = "
                           f"{targets.offset_code0_lsb} with a hold margin at every corner; the best "
@@ -1125,7 +1142,7 @@ def timing(measured, targets):
                 for corner in CORNERS)
     counts["drain"] = max(counts["clear"], drain + drain % 2)
     return Timing(stop_stages, buffers, lead, hold, stop_side, flip_flop, chain_ps, chain_transition, counts,
-                  rest, words, clear_set_by, measured_bin, drivers, driver_ps)
+                  rest, words, clear_set_by, measured_bin, arm, drivers, driver_ps)
 
 
 def hold_bits(measured, targets, rest):
@@ -1196,9 +1213,12 @@ def stop_path(measured, targets):
     if result.measured_bin is not None:
         bin_ps, count, aim, inverter_ps = result.measured_bin
         add("in_buffers", result.buffers, "stages",
-            f"code-0 bin {bin_ps:g} ps at tt with {count} buffers on the schematic, aimed at {aim:.1f} ps "
+            f"kept at the schematic's count for tap 1's hold margin", measured.run("stop_path"),
+            spice="in_buffers")
+        add("arm_buffers", result.arm_buffers, "stages",
+            f"code-0 bin {bin_ps:g} ps at tt with {count} IN buffers on the schematic, aimed at {aim:.1f} ps "
             f"(half the least fastest-code LSB over its floor ratio), {inverter_ps:g} ps a buffer",
-            measured.run("stop_path"), spice="in_buffers")
+            measured.run("stop_path"), spice="arm_buffers")
     else:
         add("in_buffers", result.buffers, "stages",
             f"smallest inverters before IN, count with the most room: code-0 bin {result.lead[low] / stage[low]:.2f} "

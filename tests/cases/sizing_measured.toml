@@ -233,6 +233,7 @@ run = "trim-study-20261223-0910"
 [stop_path]
 run          = "stop-path-quick-20261223-1540"
 in_buffers   = 12
+arm_buffers  = 0
 code0_bin_ps = 293.9
 buffer_ps    = 26.4
 chain_stage_ps = 70.2
