@@ -1081,7 +1081,7 @@ sizing and measured on the schematic: the sampler on its own at all nine
 corners with a 40-sample Monte Carlo (runs sampler-study-20261223-1341 and,
 after the changes below, sampler-study-20261223-1434), and the line with its
 bias, the 32 samplers and the residue generator at all nine corners and at
-the calibrated, slowest and fastest codes (run stop-path-20261223-1546, with
+the calibrated, slowest and fastest codes (run stop-path-20261223-1625, with
 earlier runs of the same study named where they are cited). One reader who
 had no part in the change read the requirements, the plan and the residue
 generator as first built, and worked its cases with short schematic runs of
@@ -1108,9 +1108,13 @@ its runs. The table below lists them.
      - serious
      - A start flip-flop, a copy of the stop flip-flop clocked by the arm
        flip-flop through a copy of the clock gate's NAND, starts the pulse.
-       The IN buffer count comes from the code-0 bin measured on the
-       schematic (Residue generator, section 2).
-     - Run stop-path-20261223-1546; ``tests/test_sizing_parts.py``, cases
+       With the balanced register of finding 71 the bin opened to 294 ps
+       at 12 IN buffers, and 2 buffers would have left tap 1's trailing
+       edge ahead of its sampler's clock (sampler 1 read 0 at a 4 ns
+       interval). The IN buffers therefore stay at 12 for the hold margin,
+       and 10 arm buffers, counted from the measured bin, delay the stop
+       flip-flop's data (Residue generator, section 2).
+     - Run stop-path-20261223-1625; ``tests/test_sizing_parts.py``, cases
        ``test_schematic_buffers_*``.
    * - 70
      - The first sizes put the master's input gate on the tap, 3.56 fF
@@ -1120,7 +1124,7 @@ its runs. The table below lists them.
        alone (1.17 fF). The line with the 32 samplers as loads is the second
        measurement of the line delay against the trim table (Residue
        generator, section 5).
-     - Run stop-path-20261223-1546, long intervals.
+     - Run stop-path-20261223-1625, long intervals.
    * - 71
      - Falling data had to arrive 18 to 58 ps earlier than rising data
        (0.26 to 0.86 LSB), because the input gate's pfet turned off one
@@ -1161,7 +1165,7 @@ its runs. The table below lists them.
        within a few picoseconds is an architecture change with its own
        review. The row ``tdc:spec:offset_code0`` stays open with both
        figures, and the code model is to use the clock-to-output curve.
-     - Run review-20261223-1346, part q1; run stop-path-20261223-1546,
+     - Run review-20261223-1346, part q1; run stop-path-20261223-1625,
        samplers 1 and 3 near the edge and the stop flip-flop's curve in
        ``runs/stop_flop_curve.csv``.
    * - 75
@@ -1173,7 +1177,7 @@ its runs. The table below lists them.
      - ``PDBIAS`` has its own stage of the chain, sized on the line's rest
        at the slowest code of every corner, and the power-down sequence is
        run at code 0 and the calibrated code at every corner.
-     - Run stop-path-20261223-1546, power-down table. The ``powerdown``
+     - Run stop-path-20261223-1625, power-down table. The ``powerdown``
        bench of the block is to judge ``tdc:spec:powerdown_drain``.
    * - 76
      - ``VALID`` fell a few stages after the ``CODE`` latch had reopened
@@ -1183,7 +1187,7 @@ its runs. The table below lists them.
      - ``VALID`` is a set-reset latch, set at its stage and reset by the
        next pulse or while held. The ``CODE`` latch is open only between the
        evaluate and the latch stage after the stop.
-     - Run stop-path-20261223-1546, conversion on a 500 MHz ``CLK``.
+     - Run stop-path-20261223-1625, conversion on a 500 MHz ``CLK``.
    * - 77
      - An odd clear count would leave the clear high for good, and
        nothing checked it.
@@ -1198,7 +1202,7 @@ its runs. The table below lists them.
        plan, section 4.2 guards.
      - minor
      - None.
-     - Run stop-path-20261223-1546, long intervals.
+     - Run stop-path-20261223-1625, long intervals.
    * - 79
      - The start-up hold counts 2^9 ``CLK`` periods, so a stopped ``CLK``
        holds the block.
@@ -1210,4 +1214,4 @@ its runs. The table below lists them.
        latches was not found.
      - minor
      - The stop path benches use 1 Gohm on every node.
-     - Every run of stop-path-20261223-1546.
+     - Every run of stop-path-20261223-1625.

@@ -60,10 +60,12 @@ flip-flop through a copy of the clock gate's NAND. It puts the stop
 flip-flop's own clock-to-output delay into the start path as well, so that
 only the IN buffers, the shortest accepted interval and the sampler's
 aperture set the offset. Without it the code-0 bin was closed at 10 IN
-buffers (Design review, section 8). The count of IN buffers comes from the
-code-0 bin measured on the schematic at tt, 27 C, moved by whole pairs
-toward half of the least fastest-code LSB over the corners' floor ratios. It
-is 2 with the register of Samplers, section 2.
+buffers (Design review, section 8). The 12 IN buffers set tap 1's hold
+margin. The arm flip-flop's output reaches the stop flip-flop through 10
+more of the smallest inverters, which move the shortest accepted interval
+out without touching the hold margin. Their count comes from the code-0 bin
+measured on the schematic at tt, 27 C, moved by whole pairs toward half of
+the least fastest-code LSB over the corners' floor ratios.
 
 The stop flip-flop's output passes five stages of the row's stage on ``VBN``
 and ``VBP``, each tap loaded by a sampler as a line tap is, and a sixth stage

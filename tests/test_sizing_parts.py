@@ -465,8 +465,8 @@ def test_measured_without_kit_tables_fails():
 
 def with_bin(bin_ps, count=16, buffer_ps=26.4):
     figures = measured()
-    figures.data["stop_path"] = {"run": "stop-path-nokit", "in_buffers": count, "code0_bin_ps": bin_ps,
-                                 "buffer_ps": buffer_ps}
+    figures.data["stop_path"] = {"run": "stop-path-nokit", "in_buffers": count, "arm_buffers": 0,
+                                 "code0_bin_ps": bin_ps, "buffer_ps": buffer_ps, "chain_stage_ps": 70.2}
     return figures
 
 
@@ -530,3 +530,13 @@ def test_hold_bits_without_start_up_figures_fail():
     figures.data["startup"]["pfet_settle_ns"] = {}
     with pytest.raises(SizingError, match="table of corners"):
         sizing.hold_bits(figures, Targets(), {"a": 0.0})
+
+
+def test_arm_buffers_take_the_bin_off_the_stop_side():
+    scale = sizing.unstarved_scale(measured())
+    _, (_, _, aim, _) = sizing.schematic_buffers(with_bin(0.0, count=12), Targets(), scale)
+    # 1.51 pairs too wide: two pairs of arm buffers, the IN buffers kept for the hold margin
+    assert sizing.arm_buffers(with_bin(aim + 1.51 * 52.8, count=12), Targets(), scale) == (12, 4)
+    assert sizing.arm_buffers(with_bin(aim + 1.49 * 52.8, count=12), Targets(), scale) == (12, 2)
+    with pytest.raises(SizingError, match="fewer than none"):
+        sizing.arm_buffers(with_bin(aim - 1.51 * 52.8, count=12), Targets(), scale)
