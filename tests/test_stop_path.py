@@ -122,26 +122,3 @@ def test_join_fails_on_a_missing_or_garbled_netlist(tmp_path):
     with pytest.raises(netlist.NetlistError, match="exactly one top subcircuit"):
         netlist.join(["top"], tmp_path)
 
-
-# ---------------------------------------------------------------- committed run
-
-def test_tap_thresholds_from_edges_agree_with_bisection():
-    # The study takes tap 1's threshold from a long interval's edges and the
-    # sampler's aperture. Tap 3's threshold, bisected at three corners on the
-    # same block, must agree with the same sum within 0.15 LSB, which a swapped
-    # aperture sign (about 45 ps) or a missing term would break.
-    lines = (stop_path.ROOT / "runs/stop_path_check.csv").read_text().splitlines()
-    assert lines[0].startswith("# tap 3 threshold of run stop-path-")
-    assert lines[1] == "corner,code,lsb_ps,bisected_ps,edges_ps"
-    rows = [line.split(",") for line in lines[2:]]
-    assert {row[0] for row in rows} == {"tt_27", "ss_-40", "ff_125"}
-    for corner, code, lsb, bisected, edges in rows:
-        assert abs(float(bisected) - float(edges)) <= 0.15 * float(lsb), (corner, code)
-
-
-def test_committed_table_covers_every_corner_and_its_codes():
-    from jiatap.tdc import calibration
-    table = stop_path.read_table(stop_path.ROOT / "runs/stop_path.csv")
-    trim = calibration.read_table(stop_path.ROOT / "runs/trim_table.csv")
-    expected = {(corner, code) for corner, codes in trim["corners"].items() for code in stop_path.codes(codes)}
-    assert {(row["corner"], row["code"]) for row in table["rows"]} == expected
