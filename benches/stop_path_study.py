@@ -283,17 +283,17 @@ def summary(run, rows, longs, accepted, curve_rows, near_rows, conversion, power
     lines += ["| Corner | Code | LSB (ps) | Accepted from (ps) | Pulse at IN (ps) | Shortest pulse (ps) | "
               "Tap 1 threshold (ps) | Offset (LSB) | Trail (ps) | Hold (ps) | Hold margin (ps) |",
               "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
+    checks = ["", "| Corner | Code | Tap 3 bisected (ps) | Tap 3 from edges (ps) | Difference (ps) |",
+              "| --- | ---: | ---: | ---: | ---: |"]
     for row in rows:
         lines.append(f"| {row['corner']} | {row['code']} | {row['lsb_ps']:.2f} | {row['accept_ps']:.1f} | "
                      f"{row['width_ps']:.1f} | {row['shortest_ps']:.1f} | {row['threshold_ps']:.1f} | "
                      f"{row['offset_lsb']:.3f} | {row['trail_ps']:.1f} | {row['hold_ps']:.1f} | "
                      f"{row['hold_margin_ps']:.1f} |")
-    lines += ["", "| Corner | Code | Tap 3 bisected (ps) | Tap 3 from edges (ps) | Difference (ps) |",
-              "| --- | ---: | ---: | ---: | ---: |"]
-    for row in rows:
         if row["tap3_ps"] is not None:
-            lines.append(f"| {row['corner']} | {row['code']} | {row['tap3_ps']:.1f} | {row['tap3_estimate_ps']:.1f} | "
-                         f"{row['tap3_ps'] - row['tap3_estimate_ps']:+.1f} |")
+            checks.append(f"| {row['corner']} | {row['code']} | {row['tap3_ps']:.1f} | {row['tap3_estimate_ps']:.1f} | "
+                          f"{row['tap3_ps'] - row['tap3_estimate_ps']:+.1f} |")
+    lines += checks
     lines += ["", "| Corner | Code | Line (ns) | Ones at 4 ns | CLK to stop (ps) | Eval (ns) | Latch (ns) | "
               "Valid (ns) | Clear (ns) | Line at rest (ns) | Clear after rest (ps) | Clear after next CLK (ps) | "
               "Valid after latch (ps) |",
