@@ -1,10 +1,12 @@
 # ============================================================================
 # conftest.py : shared paths and kit guards for the tests
 # ============================================================================
+import importlib.util
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -12,6 +14,17 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def load_bench(name):
+    """A study script of benches/ loaded as a module, with benches/ on the path for its own imports."""
+    benches = str(ROOT / "benches")
+    if benches not in sys.path:
+        sys.path.insert(0, benches)
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture

@@ -1,27 +1,19 @@
 # ============================================================================
 # test_ring_study.py : ring period, settling and the comparison with the line
 # ============================================================================
-import importlib.util
 import math
-import sys
 
 import pytest
 
 from jiatap import sim
 from jiatap.sim import SimError
 
-from .conftest import CASES, ROOT
+from .conftest import CASES, ROOT, load_bench
 
 
-def load():
-    sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("ring_study", ROOT / "benches" / "ring_study.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
-ring = load()
+ring = load_bench("ring_study")
 RingError = ring.RingError
 COUNT = ring.SKIP + ring.CYCLES
 

@@ -1,7 +1,6 @@
 # ============================================================================
 # test_sampler_study.py : sampler bench deck, decisions and figures
 # ============================================================================
-import importlib.util
 import re
 from pathlib import Path
 from types import SimpleNamespace
@@ -12,17 +11,12 @@ from jiatap.sim import SimError
 from jiatap.tdc import sampler_table
 from jiatap.tdc.bisection import Bracket
 
-from .conftest import ROOT
+from .conftest import ROOT, load_bench
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("sampler_study", ROOT / "benches" / "sampler_study.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
-study = load()
+study = load_bench("sampler_study")
 DECK = ROOT / "benches" / "sampler.sp"
 VDD = 1.2
 

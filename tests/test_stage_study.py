@@ -1,7 +1,6 @@
 # ============================================================================
 # test_stage_study.py : stage study parsing, analysis and report
 # ============================================================================
-import importlib.util
 import json
 import os
 import re
@@ -12,17 +11,12 @@ import pytest
 from jiatap import sim
 from jiatap.sim import SimError
 
-from .conftest import CASES, ROOT
+from .conftest import CASES, ROOT, load_bench
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("stage_study", ROOT / "benches" / "stage_study.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
-study = load()
+study = load_bench("stage_study")
 StudyError = study.StudyError
 
 

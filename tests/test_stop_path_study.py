@@ -1,24 +1,16 @@
 # ============================================================================
 # test_stop_path_study.py : threshold, offset and start checks of the study
 # ============================================================================
-import importlib.util
-import sys
 from types import SimpleNamespace
 
 import pytest
 
-from .conftest import ROOT
+from .conftest import load_bench
 
 
-def load():
-    sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("stop_path_study", ROOT / "benches" / "stop_path_study.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
-study = load()
+study = load_bench("stop_path_study")
 
 LONG = {"lead_ps": 1381.7, "lead3_ps": 1514.1, "clock_ps": 1054.2, "lsb_ps": 66.0, "trail_ps": 204.5,
         "in_ps": 1003.3, "in_end_ps": 903.8}
