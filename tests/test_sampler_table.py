@@ -310,35 +310,38 @@ def test_recorded_files_are_of_one_run():
     assert table["run"] == samples["run"] == trip["run"] == sampler_table.read_slopes()["run"]
 
 
-@pytest.mark.parametrize("edge", [
-    pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the Monte Carlo sigma of rising data, 3.57 ps, is 4.3 times the input inverter's hand "
-        "figure, 0.82 ps (run sampler-study-20261223-1434)"))),
-    pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the Monte Carlo sigma of falling data, 3.54 ps, is 4.7 times the input inverter's hand "
-        "figure, 0.76 ps (run sampler-study-20261223-1434)"))),
-])
+RECORDED_RUN = "sampler-study-20261223-1434"
+DATA = {"rise": "rising", "fall": "falling"}
+
+
+def listed_misses(**reasons):
+    """Both data edges, each a strict expected failure with its listed miss."""
+    return [pytest.param(edge, marks=pytest.mark.xfail(strict=True, reason=(
+        f"listed miss: the Monte Carlo sigma of {DATA[edge]} data, {reason} (run {RECORDED_RUN})")))
+        for edge, reason in reasons.items()]
+
+
+def assert_near_monte_carlo(samples, edge, hand):
+    _, spread = sampler_table.monte_carlo_spread(samples["samples"], edge)
+    assert sampler_table.within_factor(spread, hand), f"Monte Carlo {spread:.2f} ps, hand {hand:.2f} ps"
+
+
+@pytest.mark.parametrize("edge", listed_misses(
+    rise="3.57 ps, is 4.3 times the input inverter's hand figure, 0.82 ps",
+    fall="3.54 ps, is 4.7 times the input inverter's hand figure, 0.76 ps"))
 def test_hand_aperture_sigma_within_a_factor_of_two_of_the_monte_carlo(edge):
     table, samples, trip = recorded()
     value = size().value
     sigma = sampler_table.trip_sigma_mv(value("input_n_um"), value("input_p_um"), trip["gm_n_us"], trip["gm_p_us"])
     hand = sampler_table.hand_aperture_ps(sigma, table["corners"]["tt_27"][f"slope_{edge}_mv_ps"])
-    _, spread = sampler_table.monte_carlo_spread(samples["samples"], edge)
-    assert sampler_table.within_factor(spread, hand), f"Monte Carlo {spread:.2f} ps, hand {hand:.2f} ps"
+    assert_near_monte_carlo(samples, edge, hand)
 
 
-@pytest.mark.parametrize("edge", [
-    pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the Monte Carlo sigma of rising data, 3.57 ps, is 2.4 times the root sum of the input "
-        "inverter, master, gate and clock terms, 1.50 ps (run sampler-study-20261223-1434)"))),
-    pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the Monte Carlo sigma of falling data, 3.54 ps, is 2.3 times the root sum of the input "
-        "inverter, master, gate and clock terms, 1.55 ps (run sampler-study-20261223-1434)"))),
-])
+@pytest.mark.parametrize("edge", listed_misses(
+    rise="3.57 ps, is 2.4 times the root sum of the input inverter, master, gate and clock terms, 1.50 ps",
+    fall="3.54 ps, is 2.3 times the root sum of the input inverter, master, gate and clock terms, 1.55 ps"))
 def test_root_sum_of_every_term_within_a_factor_of_two_of_the_monte_carlo(edge):
     table, samples, trip = recorded()
     slopes = sampler_table.read_slopes()["edges"][edge]
     terms = sampler_table.hand_terms(edge, size().value, trip, slopes, table["corners"]["tt_27"][f"slope_{edge}_mv_ps"])
-    hand = sampler_table.root_sum_ps(terms)
-    _, spread = sampler_table.monte_carlo_spread(samples["samples"], edge)
-    assert sampler_table.within_factor(spread, hand), f"Monte Carlo {spread:.2f} ps, hand {hand:.2f} ps"
+    assert_near_monte_carlo(samples, edge, sampler_table.root_sum_ps(terms))
