@@ -1213,7 +1213,7 @@ def stop_path(measured, targets):
     if result.measured_bin is not None:
         bin_ps, count, aim, inverter_ps = result.measured_bin
         add("in_buffers", result.buffers, "stages",
-            f"kept at the schematic's count for tap 1's hold margin", measured.run("stop_path"),
+            "kept at the schematic's count for tap 1's hold margin", measured.run("stop_path"),
             spice="in_buffers")
         add("arm_buffers", result.arm_buffers, "stages",
             f"code-0 bin {bin_ps:g} ps at tt with {count} IN buffers on the schematic, aimed at {aim:.1f} ps "
