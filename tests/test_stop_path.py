@@ -122,3 +122,35 @@ def test_join_fails_on_a_missing_or_garbled_netlist(tmp_path):
     with pytest.raises(netlist.NetlistError, match="exactly one top subcircuit"):
         netlist.join(["top"], tmp_path)
 
+
+
+# ---------------------------------------------------------------- committed run
+
+CHECK_CORNERS = ("tt_27", "ss_-40", "ff_125")
+CHECK_COLUMNS = ["corner", "code", "lsb_ps", "bisected_ps", "edges_ps"]
+
+
+def test_tap_thresholds_from_edges_agree_with_bisection():
+    """Tap 3's threshold bisected on the schematic against its reading from a long interval's edges.
+
+    The offsets of the table rest on the edge reading; the bisection checks
+    it once per corner of the check to within 0.15 LSB.
+    """
+    lines = (stop_path.ROOT / "runs/stop_path_check.csv").read_text().splitlines()
+    assert lines[0].startswith("# tap 3 threshold of run ")
+    assert lines[1].split(",") == CHECK_COLUMNS
+    rows = [dict(zip(CHECK_COLUMNS, line.split(","))) for line in lines[2:] if line.strip()]
+    assert sorted(row["corner"] for row in rows) == sorted(CHECK_CORNERS)
+    for row in rows:
+        lsb, bisected, edges = float(row["lsb_ps"]), float(row["bisected_ps"]), float(row["edges_ps"])
+        assert abs(bisected - edges) <= 0.15 * lsb, (
+            f"{row['corner']} code {row['code']}: bisected {bisected} ps, from the edges {edges} ps")
+
+
+def test_committed_table_covers_every_corner_and_its_codes():
+    from jiatap.tdc import calibration
+    trim = calibration.read_table(stop_path.ROOT / "runs/trim_table.csv")
+    table = stop_path.read_table(stop_path.ROOT / "runs/stop_path.csv")
+    found = sorted((row["corner"], row["code"]) for row in table["rows"])
+    wanted = sorted((corner, code) for corner, codes in trim["corners"].items() for code in stop_path.codes(codes))
+    assert found == wanted
