@@ -1216,7 +1216,9 @@ def stop_path(measured, targets):
             "kept at the schematic's count for tap 1's hold margin", measured.run("stop_path"),
             spice="in_buffers")
         add("arm_buffers", result.arm_buffers, "stages",
-            f"code-0 bin {bin_ps:g} ps at tt with {count} IN buffers on the schematic, aimed at {aim:.1f} ps "
+            f"code-0 bin {bin_ps:g} ps at tt with {count} IN buffers and "
+            f"{measured.number('stop_path.arm_buffers', positive=False):g} arm buffers on the schematic, "
+            f"aimed at {aim:.1f} ps "
             f"(half the least fastest-code LSB over its floor ratio), {inverter_ps:g} ps a buffer",
             measured.run("stop_path"), spice="arm_buffers")
     else:
@@ -1261,7 +1263,8 @@ def stop_path(measured, targets):
     note = sum(cells.edge(edge, MIN_NMOS_UM, MIN_PMOS_UM, load, cells.slews[0])[0] for edge in ("rise", "fall")) / 2
     if "stop_path" in measured.data:
         add("chain_stage_ps", result.chain_ps, "ps",
-            f"the schematic's clear after 50 stages over 50 at tt, against {note:.0f} ps by the kit's cell; "
+            f"the schematic's clear after the stop over its {result.counts['clear']} stages at tt, against "
+            f"{note:.0f} ps by the kit's cell; "
             f"x {scale[fastest]:.3f} at {fastest}, x {scale[slowest]:.3f} at {slowest} (floor ratio)",
             measured.run("stop_path"))
     else:

@@ -229,11 +229,14 @@ run = "trim-study-20261223-0910"
 # ---------------------------------------------------------------- stop path
 
 # Code-0 bin at tt, 27 C, calibrated code, from the shortest accepted
-# interval to tap 1's threshold, with in_buffers smallest inverters
+# interval to tap 1's threshold, with in_buffers and arm_buffers smallest
+# inverters. The chain stage is the clear's delay after the stop over its
+# 58 stages at the same corner and code. buffer_ps is an IN buffer's delay
+# from run stop-path-quick-20261223-1540.
 [stop_path]
-run          = "stop-path-quick-20261223-1540"
-in_buffers   = 12
-arm_buffers  = 0
-code0_bin_ps = 293.9
-buffer_ps    = 26.4
-chain_stage_ps = 70.2
+run            = "stop-path-20261223-1926"
+in_buffers     = 12
+arm_buffers    = 10
+code0_bin_ps   = 49.7
+buffer_ps      = 26.4
+chain_stage_ps = 70.1
