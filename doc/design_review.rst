@@ -1081,8 +1081,10 @@ sizing and measured on the schematic: the sampler on its own at all nine
 corners with a 40-sample Monte Carlo (runs sampler-study-20261223-1341 and,
 after the changes below, sampler-study-20261223-1434), and the line with its
 bias, the 32 samplers and the residue generator at all nine corners and at
-the calibrated, slowest and fastest codes (run stop-path-20261223-1625, with
-earlier runs of the same study named where they are cited). One reader who
+the calibrated, slowest and fastest codes (run stop-path-20261223-1926, with
+earlier runs of the same study named where they are cited). An earlier run
+of the committed design, stop-path-20261223-1625, was lost with its checkout
+before its outputs were committed, and nothing here cites it. One reader who
 had no part in the change read the requirements, the plan and the residue
 generator as first built, and worked its cases with short schematic runs of
 its own (run review-20261223-1346, the reader's decks, not committed).
@@ -1114,7 +1116,7 @@ its runs. The table below lists them.
        interval). The IN buffers therefore stay at 12 for the hold margin,
        and 10 arm buffers, counted from the measured bin, delay the stop
        flip-flop's data (Residue generator, section 2).
-     - Run stop-path-20261223-1625; ``tests/test_sizing_parts.py``, cases
+     - Run stop-path-20261223-1926; ``tests/test_sizing_parts.py``, cases
        ``test_schematic_buffers_*``.
    * - 70
      - The first sizes put the master's input gate on the tap, 3.56 fF
@@ -1124,7 +1126,7 @@ its runs. The table below lists them.
        alone (1.17 fF). The line with the 32 samplers as loads is the second
        measurement of the line delay against the trim table (Residue
        generator, section 5).
-     - Run stop-path-20261223-1625, long intervals.
+     - Run stop-path-20261223-1926, long intervals.
    * - 71
      - Falling data had to arrive 18 to 58 ps earlier than rising data
        (0.26 to 0.86 LSB), because the input gate's pfet turned off one
@@ -1161,11 +1163,14 @@ its runs. The table below lists them.
        between zero and one LSB.
      - serious
      - None in this change. The balanced register resolves more slowly
-       still (Residue generator, section 5). A stop flip-flop that resolves
+       still: 405.7 ps from ``CLK`` to the stop at 20 ps past the edge at
+       tt, 27 C against 311.1 ps when settled, and sampler 1 read 1 at 1 to
+       80 ps past the edge at tt, 27 C and at ss, -40 C (Residue generator,
+       section 5). A stop flip-flop that resolves
        within a few picoseconds is an architecture change with its own
        review. The row ``tdc:spec:offset_code0`` stays open with both
        figures, and the code model is to use the clock-to-output curve.
-     - Run review-20261223-1346, part q1; run stop-path-20261223-1625,
+     - Run review-20261223-1346, part q1; run stop-path-20261223-1926,
        samplers 1 and 3 near the edge and the stop flip-flop's curve in
        ``runs/stop_flop_curve.csv``.
    * - 75
@@ -1177,7 +1182,7 @@ its runs. The table below lists them.
      - ``PDBIAS`` has its own stage of the chain, sized on the line's rest
        at the slowest code of every corner, and the power-down sequence is
        run at code 0 and the calibrated code at every corner.
-     - Run stop-path-20261223-1625, power-down table. The ``powerdown``
+     - Run stop-path-20261223-1926, power-down table. The ``powerdown``
        bench of the block is to judge ``tdc:spec:powerdown_drain``.
    * - 76
      - ``VALID`` fell a few stages after the ``CODE`` latch had reopened
@@ -1187,7 +1192,7 @@ its runs. The table below lists them.
      - ``VALID`` is a set-reset latch, set at its stage and reset by the
        next pulse or while held. The ``CODE`` latch is open only between the
        evaluate and the latch stage after the stop.
-     - Run stop-path-20261223-1625, conversion on a 500 MHz ``CLK``.
+     - Run stop-path-20261223-1926, conversion on a 500 MHz ``CLK``.
    * - 77
      - An odd clear count would leave the clear high for good, and
        nothing checked it.
@@ -1202,7 +1207,7 @@ its runs. The table below lists them.
        plan, section 4.2 guards.
      - minor
      - None.
-     - Run stop-path-20261223-1625, long intervals.
+     - Run stop-path-20261223-1926, long intervals.
    * - 79
      - The start-up hold counts 2^9 ``CLK`` periods, so a stopped ``CLK``
        holds the block.
@@ -1214,4 +1219,24 @@ its runs. The table below lists them.
        latches was not found.
      - minor
      - The stop path benches use 1 Gohm on every node.
-     - Every run of stop-path-20261223-1625.
+     - Every run of stop-path-20261223-1926.
+   * - 81
+     - At the slowest codes the starved row swallows the pulses near the
+       shortest accepted interval. At tt, 27 C, code 0 tap 1 needs a
+       312.9 ps pulse, and the shortest accepted interval gives 247.1 ps at
+       ``IN``, so the code-0 bin is 114 ps against an LSB of 89.8 ps
+       (o = -0.269). Eight of the 24 rows miss ``offset_code0`` below zero,
+       down to -0.886 LSB at ff, 125 C, code 0, all at code 0 of tt and ff
+       and code 1 of ff. The first register showed the same at ff, code 0
+       (-0.51 to -0.56 LSB, run stop-path-20261223-1354).
+     - serious
+     - None in this change. Widening the pulse's end alone, for instance by
+       delaying the stop flip-flop's output into the pulse gate, would keep
+       the thresholds, which rest on the leading edge, and from the edges
+       alone the offset lies between 0.068 and 0.570 LSB in every row. It
+       lengthens the line's rest time, which finding 78 already finds
+       short at ff, code 0, so it is an architecture change with its own
+       review. The row ``tdc:spec:offset_code0`` stays open with its
+       figures.
+     - Run stop-path-20261223-1926, columns shortest pulse and pulse at
+       ``IN`` of its summary; ``runs/stop_path.csv``.

@@ -139,3 +139,105 @@ count does not move with the corner, but it needs ``CLK``. Until the hold
 ends, ``HIT`` is ignored and ``VALID`` stays low. ``CLK`` must therefore run
 for at least 1024 ns after ``PD`` falls before the first hit, and a stopped
 ``CLK`` keeps the block held.
+
+
+5 Figures on the schematic
+==========================
+
+The line with its bias, the 32 samplers and the residue generator was run at
+all nine corners, at each corner's calibrated trim code and at the slowest
+and fastest codes (run stop-path-20261223-1926, ``benches/stop_path_study.py``,
+28,052 core-seconds). The shortest accepted interval was bisected to 0.5 ps on
+the stop flip-flop with its clock gate. Tap 1's threshold was read from a
+long interval's edges as in section 2, and moved out where the row needed a
+wider pulse than the one that reaches ``IN`` at that interval. The hold
+margin is tap 1's trailing edge after its sampler's clock, less the
+sampler's hold time for falling data (Samplers, section 3). The table below
+gives the figures. The offset and hold margin columns are the committed
+``runs/stop_path.csv``.
+
+=========  ====  =======  ========  =========  =======  =======  =======
+Corner     Code  LSB      Accepted  Threshold  Offset   Hold     CLK to
+                 (ps)     from      of tap 1   (LSB)    margin   stop
+                          (ps)      (ps)                (ps)     (ps)
+=========  ====  =======  ========  =========  =======  =======  =======
+tt, -40 C  0     93.14    343.3     467.2      -0.330   190.9    305.7
+tt, -40 C  4     63.35    343.3     395.5      0.176    226.8    305.7
+tt, -40 C  7     57.21    343.3     395.2      0.094    235.1    305.7
+tt, 27 C   0     89.83    349.7     463.7      -0.269   199.3    311.1
+tt, 27 C   3     66.03    349.7     399.4      0.247    228.1    311.1
+tt, 27 C   7     57.36    349.7     399.4      0.133    239.5    311.2
+tt, 125 C  0     86.90    362.4     462.1      -0.147   210.9    321.2
+tt, 125 C  3     65.25    362.4     404.1      0.360    237.1    321.3
+tt, 125 C  7     57.92    362.4     404.8      0.267    245.7    321.3
+ss, -40 C  0     105.77   427.3     527.7      0.050    250.5    372.0
+ss, -40 C  7     68.64    427.3     491.3      0.067    299.4    372.0
+ss, 27 C   0     102.46   438.0     523.2      0.169    265.2    381.3
+ss, 27 C   7     69.57    438.0     499.5      0.117    306.6    381.3
+ss, 125 C  0     97.04    453.2     510.0      0.414    284.3    393.3
+ss, 125 C  7     70.11    453.2     506.4      0.241    313.7    393.4
+ff, -40 C  0     83.31    273.0     421.1      -0.778   133.6    248.5
+ff, -40 C  2     63.63    273.0     335.4      0.019    157.5    248.6
+ff, -40 C  7     47.55    273.0     315.6      0.104    180.4    248.6
+ff, 27 C   0     82.36    278.9     426.2      -0.789   137.9    253.5
+ff, 27 C   1     70.07    278.9     370.9      -0.313   153.4    253.5
+ff, 27 C   7     47.64    278.9     320.2      0.133    184.9    253.6
+ff, 125 C  0     86.38    291.6     454.5      -0.886   142.9    263.7
+ff, 125 C  1     71.35    291.6     381.6      -0.262   160.0    263.7
+ff, 125 C  7     48.96    291.6     326.9      0.279    191.8    263.8
+=========  ====  =======  ========  =========  =======  =======  =======
+
+The hold margin is above zero everywhere, and the least is 133.6 ps at ff,
+-40 C, code 0. The offset misses the row ``offset_code0`` below zero in 8 of
+the 24 rows, all at the slowest codes of tt and ff. There the starved row
+needs a pulse of 252 to 330 ps to take tap 1 across, while the shortest
+accepted interval puts 190 to 256 ps at ``IN``, so the code-0 bin grows past
+one LSB (Design review, section 8, finding 81). From the edges alone the
+offset would lie between 0.068 and 0.570 LSB in every row. Tap 3's
+threshold, bisected on the full bench, lies 5.2, 7.0 and 6.1 ps before its
+reading from the edges at tt, 27 C, ss, -40 C and ff, 125 C (0.08 to 0.10
+LSB, ``runs/stop_path_check.csv``).
+
+With the 32 samplers as its loads the line is 1.05 to 1.77 % slower than in
+the trim table, and every calibrated code still gives at least 2.027 ns
+(tt, -40 C, code 4). Every long interval (4 ns) set all 32 samplers.
+
+The table below gives the chain's events after the stop at the calibrated
+code, from the same long intervals.
+
+=========  ====  =========  ==========  ==========  ==========  ==============
+Corner     Code  Evaluate   Latch       ``VALID``   Clear       Line at rest
+                 (ns)       closes (ns) (ns)        (ns)        (ns)
+=========  ====  =========  ==========  ==========  ==========  ==============
+tt, 27 C   3     1.028      1.674       1.933       4.066       2.884
+ss, -40 C  7     1.208      1.962       2.270       4.739       3.083
+ff, 125 C  1     0.887      1.449       1.658       3.534       2.989
+=========  ====  =========  ==========  ==========  ==========  ==============
+
+``VALID`` rises 204 to 318 ps after the latch closes, and the clear comes
+1.49 to 3.56 ns after the next ``CLK`` edge at every corner. At the calibrated
+codes the clear comes 406 to 1998 ps after the line is at rest. At code 0 it
+comes 175 ps before at ff, -40 C and 42 ps before at ff, 27 C (finding 78).
+One conversion on a 500 MHz ``CLK`` at tt, 27 C with hits at 1.5, 5 and
+13.5 ns gave a stop 1.109 ns after the hit and the clear 3.968 ns after the
+stop. The hit in the dead time (9.380 ns from the first hit) was ignored,
+and ``VALID`` stayed high until the third hit's pulse.
+
+Near the shortest accepted interval the stop flip-flop resolves slowly. The
+table below gives its clock-to-output delay at tt, 27 C against the hit's
+distance from that interval (``runs/stop_flop_curve.csv``).
+
+==================  =====  =====  =====  =====  =====  =====  =====
+Past the edge (ps)  0.74   1.49   5.49   20.5   50.5   100.5  500.5
+CLK to stop (ps)    609.6  552.5  470.9  405.7  368.6  335.8  311.1
+==================  =====  =====  =====  =====  =====  =====  =====
+
+The late stop clocks the samplers late, so at tt, 27 C and at ss, -40 C
+sampler 1 read 1 at every interval that was tried, 1 to 80 ps past the
+shortest accepted one, and no interval read code 0. At ff, 125 C code 0 was
+read from 5 ps past the edge on (finding 74).
+
+With ``PD`` raised 0.9 to 1.3 ns into a pulse, the flip-flops were cleared
+243 to 389 ps later, and the bias was cut 250 ps (ff, -40 C, code 0) to
+2,640 ps (ss, 125 C, code 7) after the line was at rest, at code 0 and the
+calibrated code of every corner.
