@@ -16,7 +16,7 @@ RINGS    := ring_psub_4 ring_psub_8 ring_psub_16 ring_nwell_4 ring_nwell_8 ring_
 PAIRS    := diffpair_2 diffpair_4 diffpair_8
 NPNS     := npn_pair_1 npn_pair_2 npn_pair_4
 CELLS    := $(ROWS) $(MIRRORS) $(RINGS) $(PAIRS) $(NPNS)
-BLOCK    := bias sampler flop residue
+BLOCK    := bias sampler flop residue encoder
 SIZING   := jiatap/tdc/sizing.py jiatap/tdc/measured.toml
 CONFIGS  := primitives
 SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py) $(SIZING)
@@ -64,6 +64,9 @@ xschem/residue.sch xschem/residue.sym &: xschem/residue.py xschem/logic.py xsche
 	python3 xschem/residue.py
 
 build/xschem/residue.spice: xschem/sampler.sch xschem/flop.sch
+
+xschem/encoder.sch xschem/encoder.sym &: xschem/encoder.py xschem/logic.py $(SIZING)
+	python3 xschem/encoder.py
 
 xschem/ring_%.sch: xschem/rings.py xschem/mirrors.py jiatap/primitives/rings.py
 	python3 xschem/rings.py $*
