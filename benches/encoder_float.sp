@@ -29,18 +29,20 @@ save v(vdd) v(xdut.bl0) v(xdut.eval) v(code0) i(vdd)
 tran 10p 2u 0 1n
 
 * bit line 0 (16 pull-downs) 1 ns after the eval net rises, beyond the
-* latch window at every corner, and after 2 us
+* latch window at every corner, and after 2 us. The supply current is
+* averaged over the last 100 ns, because at a 1 ns step the current of a
+* single time point is mostly the integration error of the node charges.
 let half = v(vdd)[0] / 2
 meas tran eval_at when v(xdut.eval)=half rise=1
 let late = eval_at + 1n
 meas tran window_v find v(xdut.bl0) at=$&late
 meas tran bitline_v find v(xdut.bl0) at=2u
 meas tran code_v find v(code0) at=2u
-meas tran idd find i(vdd) at=2u
-let idd_ua = -idd * 1e6
+meas tran idd avg i(vdd) from=1.9u to=2u
+let idd_na = -idd * 1e9
 echo "window_v = $&window_v"
 echo "bitline_v = $&bitline_v"
 echo "code_v = $&code_v"
-echo "idd_ua = $&idd_ua"
+echo "idd_na = $&idd_na"
 .endc
 .end

@@ -29,9 +29,10 @@ CORNERS = ("tt_27", "ss_-40", "ff_125")
 TYPICAL = "tt_27"
 FLOAT_CORNERS = ("tt_27", "ff_125")
 CHECK_CEILING = "4p"
+CHECK_TEXT = "4 ps"
 KEYS = ("mismatches", "words", "timing_faults", "evaln_ns", "latch_open_ns", "latch_close_ns", "evaluate_ps",
         "latch_margin_ps")
-FLOAT_KEYS = ("window_v", "bitline_v", "code_v", "idd_ua")
+FLOAT_KEYS = ("window_v", "bitline_v", "code_v", "idd_na")
 TIMING = ("evaln_ns", "latch_open_ns", "latch_close_ns", "evaluate_ps", "latch_margin_ps")
 
 
@@ -77,7 +78,7 @@ def cases(folder):
         for corner in CORNERS:
             plan.append((f"{name}_{corner}", path.name, deck, corner, len(encoder_deck.word_sets(name))))
     check = wrapped(encoder_deck.DECKS["encoder_words"], decks / "step_check_run.sp", CHECK_CEILING)
-    plan.append((f"step_check_{TYPICAL}", f"encoder_words.sp at {CHECK_CEILING}s", check, TYPICAL, 33))
+    plan.append((f"step_check_{TYPICAL}", f"encoder_words.sp, {CHECK_TEXT} step", check, TYPICAL, 33))
     for corner in FLOAT_CORNERS:
         plan.append((f"float_{corner}", "encoder_float.sp", BENCHES / "encoder_float.sp", corner, None))
     return plan
@@ -144,7 +145,8 @@ def summary(record):
     seconds = sum(row["seconds"] for row in rows) + sum(row["seconds"] for row in floats)
     full = [row for row in rows if row["case"].startswith("encoder_full")]
     corners = [row for row in rows if row not in full]
-    tight = least([row for row in corners if row["deck"] in ("encoder.sp", "encoder_words.sp")], "latch_margin_ps")
+    timed = [row for row in corners if row["deck"] != "encoder_words.sp"]
+    tight = least([row for row in timed if row["deck"] == "encoder.sp"], "latch_margin_ps")
     lines = ["<!-- ==========================================================================",
              f"     encoder.md : encoder against the reference encoder, run {run}",
              "     written by benches/encoder_study.py",
@@ -182,19 +184,19 @@ def summary(record):
     lines += ["",
               f"The two full decks apply the 33 thermometer words each and split the {bubbles:.0f} single-bubble "
               f"words between them. Together they gave {total:.0f} mismatches at tt, 27 C. The step check is "
-              f"encoder_words.sp again with the time step capped at {CHECK_CEILING}s instead of 20 ps.",
+              f"encoder_words.sp again with the time step capped at {CHECK_TEXT} instead of 20 ps.",
               "",
               "## 3 Timing",
               "",
               "The table below gives the timing of the word of code 31, whose five bit lines fall, from the stop "
               "flip-flop's output (`EVALN`, latch open and close) and from `EVALN` (`CODE` settled). The latch "
-              "margin runs from the last `CODE` edge to the latch's close, so it leaves out the output inverter "
-              "and the latch's own two inverters.",
+              "margin runs from the last `CODE` edge to the latch's close, so it leaves out the latch's own two "
+              "inverters. encoder_words.sp applies the same first 33 words and gave the same figures.",
               "",
               "| Deck | Corner | EVALN (ns) | Latch open (ns) | Latch closed (ns) | EVALN to CODE (ps) | "
               "Latch margin (ps) |",
               "| --- | --- | ---: | ---: | ---: | ---: | ---: |"]
-    for row in corners:
+    for row in timed:
         lines.append(f"| {row['deck']} | {corner_text(row['corner'])} | {row['evaln_ns']:.3f} | "
                      f"{row['latch_open_ns']:.3f} | {row['latch_close_ns']:.3f} | {row['evaluate_ps']:.1f} | "
                      f"{row['latch_margin_ps']:.1f} |")
@@ -207,13 +209,14 @@ def summary(record):
               "",
               "benches/encoder_float.sp applies the all-zero word and holds `EVALN` low for 2 us, as the chain does "
               "while `PD` is high, so every bit line floats. The table below gives bit line 0 (16 pull-downs) 1 ns "
-              "after the eval net rises and after 2 us, `CODE0` after 2 us, and the supply current then.",
+              "after the eval net rises and after 2 us, `CODE0` after 2 us, and the supply current over the last "
+              "100 ns. Its time step is capped at 1 ns.",
               "",
-              "| Corner | Bit line at 1 ns (V) | Bit line at 2 us (V) | CODE0 at 2 us (V) | Supply (uA) |",
+              "| Corner | Bit line at 1 ns (V) | Bit line at 2 us (V) | CODE0 at 2 us (V) | Supply (nA) |",
               "| --- | ---: | ---: | ---: | ---: |"]
     for row in floats:
         lines.append(f"| {corner_text(row['corner'])} | {row['window_v']:.3f} | {row['bitline_v']:.3f} | "
-                     f"{row['code_v']:.4f} | {row['idd_ua']:.3f} |")
+                     f"{row['code_v']:.4f} | {row['idd_na']:.1f} |")
     lines.append("")
     return "\n".join(lines)
 

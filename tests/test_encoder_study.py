@@ -55,7 +55,7 @@ def test_deck_of_other_words_fails():
 
 
 def test_float_figures():
-    assert study.read(case("float"), study.FLOAT_KEYS)["idd_ua"] == pytest.approx(1.773)
+    assert study.read(case("float"), study.FLOAT_KEYS)["idd_na"] == pytest.approx(13.04)
     with pytest.raises(SimError):
         study.read(case("float_missing"), study.FLOAT_KEYS)
 
@@ -121,10 +121,10 @@ def test_summary_names_the_run_and_every_deck():
              "words": 64.0, "mismatches": 1.0, **timing, "latch_margin_ps": 90.0},
             {"case": "encoder_words_tt_27", "deck": "encoder_words.sp", "corner": "tt_27", "seconds": 3.0,
              "words": 33.0, "mismatches": 0.0, **timing},
-            {"case": "step_check_tt_27", "deck": "encoder_words.sp at 4ps", "corner": "tt_27", "seconds": 9.0,
+            {"case": "step_check_tt_27", "deck": "encoder_words.sp, 4 ps step", "corner": "tt_27", "seconds": 9.0,
              "words": 33.0, "mismatches": 0.0, **timing}]
     floats = [{"case": "float_ff_125", "corner": "ff_125", "seconds": 1.0, "window_v": 1.24, "bitline_v": 0.04,
-               "code_v": 0.0, "idd_ua": 1.8}]
+               "code_v": 0.0, "idd_na": 13.0}]
     record = {"run": "encoder-20261223-0000", "workers": 2, "wall": 60.0, "rows": rows, "floats": floats,
               "word_ns": 0.785, "word_corner": "ff_27"}
     text = study.summary(record)
