@@ -18,7 +18,7 @@ NPNS     := npn_pair_1 npn_pair_2 npn_pair_4
 CELLS    := $(ROWS) $(MIRRORS) $(RINGS) $(PAIRS) $(NPNS)
 BLOCK    := bias sampler flop residue encoder
 SIZING   := jiatap/tdc/sizing.py jiatap/tdc/measured.toml
-CONFIGS  := primitives
+CONFIGS  := primitives tdc
 SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py) $(SIZING)
 SIGNED   := build/signoff/primitives
 

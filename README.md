@@ -45,6 +45,9 @@ The following tools must be on the machine. They are not Python packages.
 each including the locked `signoff/NAME.limits.toml`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
 in `signoff/pending`, the list of what is not met or not built yet.
+`signoff/primitives.toml` signs off the layout primitives. `signoff/tdc.toml` holds the
+fine-stage TDC's rows, which are judged on the schematic until the block is laid out, so
+its run ends in `SIGNOFF OPEN`.
 
 The project's own checks use the same list. After the sign-off, `make test` sets the hand
 estimate of every primitive's area beside the area that signoff reports and fails a cell
