@@ -112,6 +112,8 @@ def test_near_edge_bubbles_give_a_code_within_one_of_their_ones():
     [1] * 31,
     [1] * 31 + [2],
     [True] * 32,
+    [1.0] * 32,
+    ["1"] * 32,
     None,
     17,
 ])

@@ -21,13 +21,9 @@ def bits(word):
         taps = tuple(word)
     except TypeError:
         raise EncoderError(f"word {word!r} is neither text nor a sequence of bits") from None
-    if len(taps) != STAGES or any(isinstance(bit, bool) or bit not in (0, 1) for bit in taps):
+    if len(taps) != STAGES or any(isinstance(bit, bool) or not isinstance(bit, int) or bit not in (0, 1) for bit in taps):
         raise EncoderError(f"word {word!r} is not {STAGES} bits of 0 and 1")
     return tuple(int(bit) for bit in taps)
-
-
-def text(word):
-    return "".join(map(str, bits(word)))
 
 
 def word_lines(word):
