@@ -1240,3 +1240,65 @@ its runs. The table below lists them.
        figures.
      - Run stop-path-20261223-1926, columns shortest pulse and pulse at
        ``IN`` of its summary; ``runs/stop_path.csv``.
+
+
+9 Encoder and the top schematic
+===============================
+
+The encoder was built from the sizing and compared with the reference
+encoder on the schematic (run encoder-20261223-2126, Encoder, section 4).
+The findings below came from its build and its runs. No reader outside the
+change has read it yet. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 82
+     - The sizing's precharge window assumes that the evaluate ends one
+       stage after the latch closes. In the residue generator ``EVALN``
+       stays low until the clear's edge has passed stage 13 again, about
+       stage 71 after the stop, so the sized 3440 ps describes a chain that
+       is not drawn.
+     - minor
+     - None yet. The drawn window is longer than the sized one, so the
+       precharge has more time than the sizing gives it.
+     - Run encoder-20261223-2126, timing table.
+   * - 83
+     - The sizing drives the eval drivers from chain tap 13 directly and
+       leaves out the two inverters before ``EVALN`` and the four gates of
+       the ``LATCH`` path. ``EVALN`` falls 0.976 ns after the stop against
+       0.913 ns sized, and the latch closes at 1.658 ns against 1.47 ns.
+     - minor
+     - None yet. The latch margin after the last ``CODE`` edge is still
+       154.4 ps at ss, -40 C, above the 100 ps timing margin.
+     - Run encoder-20261223-2126, timing table.
+   * - 84
+     - The plan says that a bubble far from the edge raises two word
+       lines. That holds for a stray one only. A stray zero inside the ones
+       raises no second line.
+     - minor
+     - The reference encoder models both, and its tests hold a case of
+       each. The encoder datasheet states it.
+     - ``tests/test_encoder.py``.
+   * - 85
+     - With ``PD`` high the chain holds the evaluate, the bit lines leak to
+       ``VSS`` and the encoder alone draws 792 nA at ff, 125 C (6 nA at tt,
+       27 C), most of the 1 uA of the power-down current row.
+     - major
+     - None yet. It belongs with the floating nodes of finding 68.
+     - ``benches/encoder_float.sp``, run encoder-20261223-2126.
+   * - 86
+     - The encoder decks run at three corners, and ss, 125 C, where the
+       chain is slowest, is not among them. An exploratory run there closed
+       the latch at 2.11 ns after the stop, 0.39 ns before the bench's
+       first reading.
+     - minor
+     - None. The bench's ``timing_faults`` figure would show a latch that
+       closes after the reading.
+     - Exploratory run, not recorded.
