@@ -16,7 +16,7 @@ RINGS    := ring_psub_4 ring_psub_8 ring_psub_16 ring_nwell_4 ring_nwell_8 ring_
 PAIRS    := diffpair_2 diffpair_4 diffpair_8
 NPNS     := npn_pair_1 npn_pair_2 npn_pair_4
 CELLS    := $(ROWS) $(MIRRORS) $(RINGS) $(PAIRS) $(NPNS)
-BLOCK    := bias sampler flop residue encoder
+BLOCK    := bias sampler flop residue encoder tdc
 SIZING   := jiatap/tdc/sizing.py jiatap/tdc/measured.toml
 CONFIGS  := primitives
 SOURCES  := $(wildcard jiatap/*.py jiatap/primitives/*.py) $(SIZING)
@@ -46,13 +46,16 @@ netlists: $(CELLS:%=build/xschem/%.spice) $(BLOCK:%=build/xschem/%.spice)
 xschem/stage.sch: xschem/stage.py $(SIZING)
 	python3 xschem/stage.py
 
-xschem/buffer_row_%.sch: xschem/rows.py $(SIZING)
+# The row schematics and symbols are committed, so make must not take them
+# for intermediate files and delete them after a netlist.
+.SECONDARY: $(ROWS:%=xschem/%.sch) $(ROWS:%=xschem/%.sym)
+xschem/buffer_row_%.sch xschem/buffer_row_%.sym: xschem/rows.py xschem/logic.py $(SIZING)
 	python3 xschem/rows.py $*
 
 xschem/mirror_%.sch: xschem/mirrors.py jiatap/primitives/mirror.py $(SIZING)
 	python3 xschem/mirrors.py $*
 
-xschem/bias.sch: xschem/bias.py xschem/mirrors.py $(SIZING)
+xschem/bias.sch xschem/bias.sym &: xschem/bias.py xschem/mirrors.py xschem/logic.py $(SIZING)
 	python3 xschem/bias.py
 
 build/xschem/bias.spice: xschem/mirror_trim.sch
@@ -67,6 +70,12 @@ build/xschem/residue.spice: xschem/sampler.sch xschem/flop.sch
 
 xschem/encoder.sch xschem/encoder.sym &: xschem/encoder.py xschem/logic.py $(SIZING)
 	python3 xschem/encoder.py
+
+TOPSYMBOLS := bias residue buffer_row_32 sampler encoder
+xschem/tdc.sch xschem/tdc.sym &: xschem/tdc.py xschem/logic.py $(TOPSYMBOLS:%=xschem/%.sym)
+	python3 xschem/tdc.py
+
+build/xschem/tdc.spice: $(TOPSYMBOLS:%=xschem/%.sch) xschem/flop.sch xschem/mirror_trim.sch
 
 xschem/ring_%.sch: xschem/rings.py xschem/mirrors.py jiatap/primitives/rings.py
 	python3 xschem/rings.py $*

@@ -9,8 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jiatap.primitives.mirror import weight_device  # noqa: E402
 from jiatap.tdc.sizing import TRIM_BITS, size  # noqa: E402
+from logic import symbol  # noqa: E402
 from mirrors import HEADER, fet, label  # noqa: E402
 
+
+PINS = ([("PD", "in")] + [(f"TRIM{bit}", "in") for bit in range(TRIM_BITS)]
+        + [("VBN", "out"), ("VBP", "out"), ("VDD", "inout"), ("VSS", "inout")])
 
 # trim mirror symbol pins and their offsets
 MIRROR_PINS = {"IN": (-80, -40), "BASE": (80, -40), "OUT1": (80, -20), "OUT2": (80, 0),
@@ -92,13 +96,13 @@ def schematic():
     lines += fet("pmos", "MDECAPP", 640, 1200, value("decap_vbp_um"), length, 4, "VDD", "VBP", "VDD", "VDD")
 
     # ports
-    ports = [("ipin", "PD")] + [("ipin", f"TRIM{bit}") for bit in range(TRIM_BITS)]
-    ports += [("opin", "VBN"), ("opin", "VBP"), ("iopin", "VDD"), ("iopin", "VSS")]
-    for number, (symbol, net) in enumerate(ports):
-        lines.append(f"C {{{symbol}.sym}} -300 {40 * number} 0 0 {{name=p{number} lab={net}}}")
+    for number, (net, direction) in enumerate(PINS):
+        kind = {"in": "ipin", "out": "opin", "inout": "iopin"}[direction]
+        lines.append(f"C {{{kind}.sym}} -300 {40 * number} 0 0 {{name=p{number} lab={net}}}")
     return HEADER + "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
     folder = Path(__file__).resolve().parent
     (folder / "bias.sch").write_text(schematic())
+    (folder / "bias.sym").write_text(symbol(PINS))

@@ -9,10 +9,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jiatap.pcell import microns  # noqa: E402
 from jiatap.tdc.sizing import row_strips  # noqa: E402
+from logic import symbol  # noqa: E402
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 PINS = {"IN": (-60, 0), "OUT": (60, -20), "TAP": (60, 20), "VBP": (-20, -80),
         "VBN": (-20, 80), "VDD": (20, -80), "VSS": (20, 80)}
+
+
+def row_pins(stages):
+    return ([("IN", "in"), ("VBP", "in"), ("VBN", "in"), ("VDD", "inout"), ("VSS", "inout")]
+            + [(f"TAP{number}", "out") for number in range(stages + 1)])
 
 
 def dummies(strips):
@@ -61,9 +67,8 @@ def schematic(stages, strips=None):
         lines += fet(kind, f"MD{number}", x + 200 * number, 200, width, length, rail, rail, rail, rail)
 
     # ports
-    ports = [("ipin", "IN"), ("ipin", "VBP"), ("ipin", "VBN"), ("iopin", "VDD"), ("iopin", "VSS")]
-    ports += [("opin", f"TAP{number}") for number in range(stages + 1)]
-    for number, (kind, net) in enumerate(ports):
+    for number, (net, direction) in enumerate(row_pins(stages)):
+        kind = {"in": "ipin", "out": "opin", "inout": "iopin"}[direction]
         lines.append(f"C {{{kind}.sym}} -300 {40 * number} 0 0 {{name=p{number} lab={net}}}")
     return HEADER + "\n".join(lines) + "\n"
 
@@ -72,3 +77,4 @@ if __name__ == "__main__":
     folder = Path(__file__).resolve().parent
     for stages in map(int, sys.argv[1:] or ["4", "16", "32"]):
         (folder / f"buffer_row_{stages}.sch").write_text(schematic(stages))
+        (folder / f"buffer_row_{stages}.sym").write_text(symbol(row_pins(stages)))
