@@ -187,11 +187,13 @@ let model_found = fit_a gt 0
 echo "model_found = $&model_found"
 
 * Operating point at every code, PD low, as a transient of 2 ps so that the
-* .ic lines hold the registers (an op without them found no solution).
+* .ic lines hold the registers (an op without them found no solution). The
+* figures are kept in the const plot, which every later plot can read.
 alter vtrim0 dc = 0
 alter vtrim1 dc = 0
 alter vtrim2 dc = 0
 tran 1p 2p
+setplot const
 let ibias0_ua = @n.xdut.xbias.xmdioden.nsg13_lv_nmos[ids] * 1e6
 let predicted0_ns = fit_a + fit_b / ibias0_ua + fit_c / ibias0_ua ^ 2
 echo "ibias0_ua = $&ibias0_ua"
@@ -201,6 +203,7 @@ alter vtrim0 dc = $&supply
 alter vtrim1 dc = 0
 alter vtrim2 dc = 0
 tran 1p 2p
+setplot const
 let ibias1_ua = @n.xdut.xbias.xmdioden.nsg13_lv_nmos[ids] * 1e6
 let predicted1_ns = fit_a + fit_b / ibias1_ua + fit_c / ibias1_ua ^ 2
 echo "ibias1_ua = $&ibias1_ua"
@@ -210,6 +213,7 @@ alter vtrim0 dc = 0
 alter vtrim1 dc = $&supply
 alter vtrim2 dc = 0
 tran 1p 2p
+setplot const
 let ibias2_ua = @n.xdut.xbias.xmdioden.nsg13_lv_nmos[ids] * 1e6
 let predicted2_ns = fit_a + fit_b / ibias2_ua + fit_c / ibias2_ua ^ 2
 echo "ibias2_ua = $&ibias2_ua"
@@ -219,6 +223,7 @@ alter vtrim0 dc = $&supply
 alter vtrim1 dc = $&supply
 alter vtrim2 dc = 0
 tran 1p 2p
+setplot const
 let ibias3_ua = @n.xdut.xbias.xmdioden.nsg13_lv_nmos[ids] * 1e6
 let predicted3_ns = fit_a + fit_b / ibias3_ua + fit_c / ibias3_ua ^ 2
 echo "ibias3_ua = $&ibias3_ua"
@@ -228,6 +233,7 @@ alter vtrim0 dc = 0
 alter vtrim1 dc = 0
 alter vtrim2 dc = $&supply
 tran 1p 2p
+setplot const
 let ibias4_ua = @n.xdut.xbias.xmdioden.nsg13_lv_nmos[ids] * 1e6
 let predicted4_ns = fit_a + fit_b / ibias4_ua + fit_c / ibias4_ua ^ 2
 echo "ibias4_ua = $&ibias4_ua"
@@ -237,6 +243,7 @@ alter vtrim0 dc = $&supply
 alter vtrim1 dc = 0
 alter vtrim2 dc = $&supply
 tran 1p 2p
+setplot const
 let ibias5_ua = @n.xdut.xbias.xmdioden.nsg13_lv_nmos[ids] * 1e6
 let predicted5_ns = fit_a + fit_b / ibias5_ua + fit_c / ibias5_ua ^ 2
 echo "ibias5_ua = $&ibias5_ua"
@@ -246,6 +253,7 @@ alter vtrim0 dc = 0
 alter vtrim1 dc = $&supply
 alter vtrim2 dc = $&supply
 tran 1p 2p
+setplot const
 let ibias6_ua = @n.xdut.xbias.xmdioden.nsg13_lv_nmos[ids] * 1e6
 let predicted6_ns = fit_a + fit_b / ibias6_ua + fit_c / ibias6_ua ^ 2
 echo "ibias6_ua = $&ibias6_ua"
@@ -255,6 +263,7 @@ alter vtrim0 dc = $&supply
 alter vtrim1 dc = $&supply
 alter vtrim2 dc = $&supply
 tran 1p 2p
+setplot const
 let ibias7_ua = @n.xdut.xbias.xmdioden.nsg13_lv_nmos[ids] * 1e6
 let predicted7_ns = fit_a + fit_b / ibias7_ua + fit_c / ibias7_ua ^ 2
 echo "ibias7_ua = $&ibias7_ua"
@@ -290,12 +299,15 @@ echo "first_code = $&first_code"
 
 * ---------------------------------------------------------------- transients
 
-let transients = 0
-let searching = model_found
-while searching gt 0
-  let bit2_v = floor(code / 4)
-  let bit1_v = floor((code - 4 * bit2_v) / 2)
-  let bit0_v = code - 4 * bit2_v - 2 * bit1_v
+* The search state is kept in variables, because each transient opens a plot
+* of its own and a vector set in one plot is not seen from the next.
+set code = $&code
+set transients = 0
+set searching = $&model_found
+while $searching gt 0
+  let bit2_v = floor($code / 4)
+  let bit1_v = floor(($code - 4 * bit2_v) / 2)
+  let bit0_v = $code - 4 * bit2_v - 2 * bit1_v
   let trim0_v = bit0_v * supply
   let trim1_v = bit1_v * supply
   let trim2_v = bit2_v * supply
@@ -303,7 +315,8 @@ while searching gt 0
   alter vtrim1 dc = $&trim1_v
   alter vtrim2 dc = $&trim2_v
   tran 1p $&tstop 0 4p
-  let transients = transients + 1
+  let transients_v = $transients + 1
+  set transients = $&transients_v
   let half = v(vdd)[0] / 2
 
   * a failed measure keeps the -1 set before it
@@ -407,12 +420,13 @@ while searching gt 0
       let line_ns = ((tap32_s - sck7_s) - (tap0_s - sck0_s)) * 1e9
     end
   end
-  let searching = 0
+  set searching = 0
   if line_ns lt 2.0
-    if code gt 0
-      if transients lt 2
-        let code = code - 1
-        let searching = 1
+    if $code gt 0
+      if $transients lt 2
+        let code_v = $code - 1
+        set code = $&code_v
+        set searching = 1
       end
     end
   end
@@ -420,9 +434,8 @@ end
 
 * ---------------------------------------------------------------- figures
 
-let trim_code = code
-echo "trim_code = $&trim_code"
-echo "transients = $&transients"
+echo "trim_code = $code"
+echo "transients = $transients"
 echo "deck_line_ns = $&line_ns"
 
 * start states
