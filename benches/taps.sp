@@ -3,8 +3,9 @@
 * With 1e12 the operating point of the samplers' latches found no solution;
 * 1 Gohm on every node moves no edge that the deck times.
 .option rshunt=1e9
-* Gmin stepping fails on this circuit at every corner tried and costs about a
-* minute before source stepping finds the point, so it is left out.
+* Gmin stepping failed on this circuit at tt, 27 C, as in the stop path runs,
+* and cost about a minute before source stepping found the point, so it is
+* left out.
 .option gminsteps=0
 
 * ---------------------------------------------------------------- supplies and inputs
@@ -103,9 +104,7 @@ Cstop   stop  0 5f
 .ic v(xdut.xenc.x4)=0
 .ic v(xdut.xenc.x5)=0
 
-
 .control
-set num_threads=1
 set num_threads=1
 let celsius = $temp
 
@@ -367,7 +366,8 @@ while $searching gt 0
   meas tran hit_s when v(hit)=half rise=1
   meas tran clk_s when v(clk)=half rise=1
 
-  * crossings at the sampler inputs: odd taps rise, even taps and the replica's fall
+  * Crossings at the sampler inputs: odd taps rise, even taps fall. Tap 0 is
+  * the replica stage's, loaded by a sampler whose clock is held at VDD.
   meas tran tap0_s when v(xdut.tap0)=half fall=1
   meas tran tap1_s when v(xdut.tap1)=half rise=1
   meas tran tap2_s when v(xdut.tap2)=half fall=1
@@ -412,6 +412,10 @@ while $searching gt 0
   meas tran sck6_s when v(xdut.sck6)=half fall=1
   meas tran sck7_s when v(xdut.sck7)=half fall=1
   meas tran tap1_end_s when v(xdut.tap1)=half fall=1
+
+  * pulse at the line's input and the stop, for comparison with the stop path runs
+  meas tran in_s when v(xdut.in)=half rise=1
+  meas tran stop_s when v(xdut.xres.stopq)=half rise=1
 
   * line delay at the thresholds; both end taps fall, so the apertures cancel
   let line_ns = 0
@@ -667,6 +671,10 @@ let clock7_ps = (sck7_s - clk_s) * 1e12
 echo "clock7_ps = $&clock7_ps"
 let trail_ps = (tap1_end_s - sck0_s) * 1e12
 echo "trail_ps = $&trail_ps"
+let in_ps = (in_s - hit_s) * 1e12
+let stop_ps = (stop_s - clk_s) * 1e12
+echo "in_ps = $&in_ps"
+echo "stop_ps = $&stop_ps"
 
 * thermometer word at the end
 let last = length(time) - 1
