@@ -98,7 +98,7 @@ Cstop   stop  0 5f
 .ic v(xdut.xres.xh7.s)={vdd} v(xdut.xres.xh7.sb)=0 v(xdut.xres.xh7.m)={vdd} v(xdut.xres.xh7.mb)=0
 .ic v(xdut.xres.xh8.s)={vdd} v(xdut.xres.xh8.sb)=0 v(xdut.xres.xh8.m)={vdd} v(xdut.xres.xh8.mb)=0
 * VALID starts low, as after the hold. With VALID high the pulse also turns
-* VALID's reset gate, and tap 1 crossed 10.2 ps later at tt, 27 C, code 4,
+* VALID's reset gate, and tap 1 crossed 10.6 ps later at tt, 27 C, code 4,
 * where the operating point had picked that state.
 .ic v(xdut.xres.validp)=0 v(xdut.xres.validm)={vdd}
 .ic v(xdut.xenc.x0)=0
