@@ -59,7 +59,9 @@ largest DNL and INL lie at taps 1 and 2 at most corners. At ff, 27 C code 2 was
 tried and missed 2.0 ns, and code 1 was taken. The core-seconds are those of the
 whole command, most of them in the eight operating points, which fell back to
 source stepping at every code and, at ss, -40 C code 5, to a transient
-operating point.
+operating point. The nine corners took 4,715 core-seconds (78.6 core-minutes),
+against the 12 core-minutes that the architecture plan gives the bench on the
+extracted sub-block at two transients a corner (Jiatap architecture, section 7).
 
 ## 3 Agreement with the stop path study
 
