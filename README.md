@@ -61,7 +61,7 @@ longer misses or if its ratio moves by more than 1 %.
 |---|---|
 | `jiatap/` | `tech.py` (kit layers and rules), `pcell.py`, `route.py`, `cells.py` (cell families), `build.py`, `sim.py` (the studies' ngspice run step: corner header, one thread and one folder a run) |
 | `jiatap/primitives/` | `row.py` (shared-diffusion strip), `buffer_row.py`, `mirror.py`, `diffpair.py`, `npn_pair.py`, `rings.py` |
-| `jiatap/tdc/` | the fine-stage TDC: `sizing.py` (every size of the block from `measured.toml`, `python -m jiatap.tdc.sizing` prints it), `calibration.py` (trim table and calibrated codes), `settling.py` (bias settling times), `bisection.py` (round-based bisection over ngspice runs), `sampler_table.py` (sampler figures by corner and the hand aperture sigma), `stop_path.py` (the stop path table, offset and hold margin), `encoder.py` (the reference encoder and its thermometer and single-bubble words), `netlist.py` (xschem netlists joined for a bench) |
+| `jiatap/tdc/` | the fine-stage TDC: `sizing.py` (every size of the block from `measured.toml`, `python -m jiatap.tdc.sizing` prints it), `calibration.py` (trim table and calibrated codes), `settling.py` (bias settling times), `bisection.py` (round-based bisection over ngspice runs), `sampler_table.py` (sampler figures by corner and the hand aperture sigma), `stop_path.py` (the stop path table, offset and hold margin), `encoder.py` (the reference encoder), `taps.py` (thresholds, LSB, DNL, INL and hold margin of the `taps` bench), `encoder.py` (the reference encoder and its thermometer and single-bubble words), `netlist.py` (xschem netlists joined for a bench) |
 | `jiatap/checks/` | `estimates.py` (hand estimates of the shared-diffusion area), `area.py` (estimate against the drawn and signed-off area), `ringcheck.py` (ring closure and contacts) |
 | `xschem/` | stage and trim mirror symbols; the schematics written by `stage.py`, `rows.py` (with the row symbols), `mirrors.py`, `bias.py` (with its symbol), `logic.py` (sampler and flip-flop, with their symbols), `residue.py` (residue generator and its symbol), `encoder.py` (encoder and its symbol), `tdc.py` (the TDC top and its symbol), `diffpairs.py`, `npn_pairs.py` and `rings.py` |
 | `benches/` | ngspice decks, the row and trim mirror benches, the TDC's `taps` bench (`taps.sp` with its post script `taps_post.py`), and the studies run by hand outside `make test` with their decks: the stage study, the trim study (`trim_study.py`), the ring oscillator check (`ring_study.py`), the sampler study (`sampler_study.py`), the stop path study (`stop_path_study.py`), the encoder study (`encoder_study.py`, with the decks written by `encoder_deck.py`) and the whole-block conversion from power-up (`tdc_study.py`) |
