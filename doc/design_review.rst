@@ -1247,8 +1247,15 @@ its runs. The table below lists them.
 
 The encoder was built from the sizing and compared with the reference
 encoder on the schematic (run encoder-20261223-2126, Encoder, section 4).
-The findings below came from its build and its runs. No reader outside the
-change has read it yet. The table below lists them.
+The top schematic joins the bias, the row, the samplers, the residue
+generator and the encoder, and a conversion from power-up through the
+start-up hold gave ``CODE`` equal to the samplers' count and to the
+reference encoder for three hits at tt, 27 C (run
+tdc-conversion-20261223-2141, 4.21 core-seconds per simulated ns at a 20 ps
+largest step). The ``taps`` bench ran on the top at all nine corners (runs
+taps-20261223-2246 to taps-20261223-2313). The findings below came from
+these builds and runs. No reader outside the change has read them yet. The
+table below lists them.
 
 .. list-table::
    :header-rows: 1
@@ -1302,3 +1309,45 @@ change has read it yet. The table below lists them.
      - None. The bench's ``timing_faults`` figure would show a latch that
        closes after the reading.
      - Exploratory run, not recorded.
+   * - 87
+     - The state in which ``VALID`` starts moves tap 1's threshold. With
+       ``VALID`` high the pulse also switches ``VALID``'s reset gate, and
+       tap 1 crossed 10.6 ps later at tt, 27 C, code 4 (0.17 LSB). In
+       operation ``VALID`` is high at every hit after the first, so the
+       thresholds of the taps bench and of the stop path study describe the
+       first hit after the hold only.
+     - serious
+     - None yet. The ``taps`` bench holds ``VALID`` low, as the stop path
+       study did. The load of ``PULSE`` must not depend on ``VALID``, or
+       the bench must take the state of a later hit.
+     - Run taps-20261223-2305 and the superseded first run at tt, 27 C.
+   * - 88
+     - With the samplers as loads the line is 1.05 to 1.77 % slower than in
+       the trim table, so the largest code that reaches 2.0 ns is one code
+       faster at tt, 27 C, tt, 125 C and ff, 125 C. There the LSB is 62.55
+       to 62.76 ps, and at tt, 125 C the line passes 2.0 ns by 1.7 ps.
+     - minor
+     - The ``taps`` bench predicts the code from the bias current and
+       confirms it with a transient on the top, so it takes the code that
+       the loaded line allows. The offset and hold figures of the stop path
+       study at those corners were taken at the trim table's codes.
+     - Runs taps-20261223-2255 and taps-20261223-2305; residue datasheet,
+       section 5.
+   * - 89
+     - The ``taps`` bench costs 78.6 core-minutes at nine corners against
+       its share of 12, mostly in the eight operating points of the trim
+       prediction, which converge only by source stepping.
+     - major
+     - None yet. One operating point for all eight currents, or fewer
+       codes, would cut it. The row ``benches:taps`` stays open with the
+       cost.
+     - Runs taps-20261223-2246 to taps-20261223-2313.
+   * - 90
+     - The trim prediction of the ``taps`` bench knows the nine corners
+       only, and reads the bias diode's current as a device current, which
+       needs the schematic. The crossed cases of the study outside CI and
+       the extracted sub-block would give no transient.
+     - minor
+     - None yet. The post script fails when no model was found, so the
+       case cannot pass unseen.
+     - ``tests/test_taps_post.py``.
