@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import encoder_deck  # noqa: E402
 from jiatap import sim  # noqa: E402
 from jiatap.tdc import netlist  # noqa: E402
-from jiatap.tdc.sizing import VDD  # noqa: E402
+from jiatap.tdc.sizing import TYPICAL, VDD  # noqa: E402
 
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build/xschem"
@@ -25,8 +25,7 @@ SUMMARY = ROOT / "runs/encoder.md"
 RECORD = STUDY / "record.json"
 WORKERS = 2
 
-CORNERS = ("tt_27", "ss_-40", "ff_125")
-TYPICAL = "tt_27"
+CORNERS = (TYPICAL, "ss_-40", "ff_125")
 FLOAT_CORNERS = ("tt_27", "ff_125")
 CHECK_CEILING = "4p"
 CHECK_TEXT = "4 ps"

@@ -4,10 +4,10 @@
 import math
 import re
 
-from jiatap.tdc import calibration, sampler_table
-from jiatap.tdc.sizing import CORNERS
+from jiatap.sim import NUMBER
+from jiatap.tdc import calibration, sampler_table, stop_path
+from jiatap.tdc.sizing import CORNERS, STAGES
 
-STAGES = 32
 TAPS = range(STAGES + 1)
 PER_LEAF = 4
 LEAVES = STAGES // PER_LEAF
@@ -24,7 +24,6 @@ TRY_NS = LINE_MIN_NS * (1 - MODEL_MARGIN)
 # kit parameter that tells the MOS corner apart in the deck
 PROCESS_TOXO = {"tt": 1.00, "ss": 1.04, "ff": 0.96}
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 START_KEYS = ("done_v", "arm_v", "start_v", "stop_v")
 
@@ -251,5 +250,5 @@ def results(figures, sampler, vdd):
         out.update({"inl_lsb": abs(inl_value), "inl_tap": inl_tap})
     if theta[1] is not None:
         out["theta1_ps"] = theta[1]
-    out["hold_margin_ps"] = need(figures, "trail_ps") - hold
+    out["hold_margin_ps"] = stop_path.hold_margin_ps(need(figures, "trail_ps"), hold)
     return out
